@@ -1,0 +1,60 @@
+lte_loop: local loop of the LTE buffer on the pass gate
+* ----------------------------------------------------------------------------
+* lte_loop.sp  LTE local loop gain by Tian injection
+* ----------------------------------------------------------------------------
+
+* pass current, with the divider's 8 uA standing in for no load
+Vset     set    0      {max(iload, 8u)}
+Rset     set    0      1meg
+
+* supply and bias
+Vsupply  supply 0      {vdd}
+Rsupply  supply vin    0.1
+Ibias    vin    ibias  2u
+Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
+
+* buffer on the pass gate
+Xlte     vin 0 ea gate ibp ibn lte_buffer
+Xpass    vin gate vout pass_device
+
+* VOUT is held by a source behind the capacitor's 1 nH, which is how the
+* 1 uF looks over the band where the local loop crosses.
+Vout     hold   0      1.2
+Lesl     hold   vout   1n
+
+* error amplifier output, resistance and load
+Vea      drive  0      0.6
+Rea      drive  ea     500k
+Cea      ea     0      100f
+
+.control
+set num_threads=1
+save set gate ea vout vout#branch xlte.n2 xlte.n2_coupled v.xlte.vtian#branch
+
+* ea for the set pass current
+dc Vea 0 2 0.002
+let gap = i(Vout) - v(set)
+meas dc ea_set when gap=0
+set ea_set = $&ea_set
+alter Vea dc = $ea_set
+op
+let pass = i(Vout)
+let target = v(set)
+if abs(pass / target - 1) > 0.05
+  echo "pass current missed its set value: $&pass"
+  quit 1
+end
+echo "gate_v = $&v(gate)"
+echo "n2_v = $&v(xlte.n2)"
+
+* Tian injection at N2
+alter @v.xlte.vtian[acmag] = 1
+alter @i.xlte.itian[acmag] = 0
+ac dec 40 100 1g
+wrdata lte_loop_v.txt v(xlte.n2_coupled) i(v.xlte.vtian)
+alter @v.xlte.vtian[acmag] = 0
+alter @i.xlte.itian[acmag] = 1
+ac dec 40 100 1g
+wrdata lte_loop_i.txt v(xlte.n2_coupled) i(v.xlte.vtian)
+.endc
+.end
