@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# Makefile  netlist, main simulation and tests of citron-rail
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := bias_mirrors error_amp lte_buffer pass_device divider source_follower
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: netlist sim test clean
+
+# top level from xschem, leaf cells appended
+netlist: build/citron_ldo.spice
+
+build/citron_ldo.spice: xschem/citron_ldo.sch $(wildcard xschem/*.sym) $(CELLS:%=cells/%.spice)
+	mkdir -p build $(HOME)/.xschem
+	rm -f build/citron_ldo.top.spice
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
+	  -o build --netlist_filename citron_ldo.top.spice xschem/citron_ldo.sch
+	grep -q '^\.subckt citron_ldo vin vout vsense vref ibias vss' build/citron_ldo.top.spice
+	cat build/citron_ldo.top.spice $(CELLS:%=cells/%.spice) > $@
+
+# load step at typical
+sim: netlist
+	signoff sim signoff/citron_rail.toml load_step --corner tt
+
+# unit tests, then the whole sign-off of every configuration
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "$$config: $$verdict"; exit 1 ;; \
+	  esac; \
+	done
+	@echo "pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,94 @@
+* ----------------------------------------------------------------------------
+* load_step.sp  0 to 50 mA load step and back, 100 ns edges
+* ----------------------------------------------------------------------------
+
+.include $ROOT/build/citron_ldo.spice
+
+* supply, reference and bias
+Vsrc  vsrc  0     {vdd}
+Rsrc  vsrc  vin   0.1
+Vrefs vrefs 0     0.6
+Rref  vrefs vref  1k
+Ibias vin   ibias 2u
+Vret  vss   0     0
+
+* regulator, sensed at the load
+Xreg vin vout vout vref ibias vss citron_ldo
+
+* off-chip capacitor
+Cout vout cesr 1u
+Resr cesr cesl {max(esr, 1e-6)}
+Lesl cesl 0    1n
+
+* load
+Iload vout 0 PWL(0 0 10u 0 10.1u 50m 40u 50m 40.1u 0)
+
+.options reltol=1e-4 vntol=1e-7 abstol=1e-12
+.control
+set num_threads=1
+save v(vout)
+tran 5n 70u
+let points = 0
+let points = length(time)
+if points < 10
+  echo "error: transient did not run"
+  quit 1
+end
+
+* levels and settling before each edge
+let vsentinel = 1e9
+let v_idle_a = vsentinel
+let v_idle_b = vsentinel
+let v_load_a = vsentinel
+let v_load_b = vsentinel
+meas tran v_idle_a find v(vout) at=8u
+meas tran v_idle_b find v(vout) at=9.9u
+meas tran v_load_a find v(vout) at=38u
+meas tran v_load_b find v(vout) at=39.9u
+
+* excursions after each edge
+let v_min = vsentinel
+let v_max = -vsentinel
+meas tran v_min min v(vout) from=10u to=39.9u
+meas tran v_max max v(vout) from=40u to=70u
+
+if v_idle_a >= vsentinel | v_idle_b >= vsentinel | v_load_a >= vsentinel
+  echo "error: a level measure found nothing"
+  quit 1
+end
+if v_load_b >= vsentinel | v_min >= vsentinel | v_max <= -vsentinel
+  echo "error: an excursion measure found nothing"
+  quit 1
+end
+
+* drift over each reading window, in uV/us
+let drift_idle = abs(v_idle_b - v_idle_a) / 1.9 * 1e6
+let drift_load = abs(v_load_b - v_load_a) / 1.9 * 1e6
+echo "drift_idle_uv_per_us = $&drift_idle"
+echo "drift_load_uv_per_us = $&drift_load"
+if drift_idle > 0.5
+  echo "error: output not settled at no load"
+  quit 1
+end
+if drift_load > 0.5
+  echo "error: output not settled at 50 mA"
+  quit 1
+end
+
+let undershoot = (v_idle_b - v_min) * 1e3
+let overshoot = (v_max - v_load_b) * 1e3
+let error_idle = abs(v_idle_b - 1.2) * 1e3
+let error_load = abs(v_load_b - 1.2) * 1e3
+let vout_error = error_idle
+if error_load > error_idle
+  let vout_error = error_load
+end
+let vout_idle = v_idle_b
+let vout_load = v_load_b
+echo "vout_idle_v = $&vout_idle"
+echo "vout_load_v = $&vout_load"
+echo "undershoot_mv = $&undershoot"
+echo "overshoot_mv = $&overshoot"
+echo "vout_error_mv = $&vout_error"
+.endc
+.end

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* loop.sp  loop gain by Tian injection in the sense line
+* ----------------------------------------------------------------------------
+
+.include $ROOT/build/citron_ldo.spice
+
+* supply, reference and bias
+Vsrc  vsrc  0     {vdd}
+Rsrc  vsrc  vin   0.1
+Vrefs vrefs 0     0.6
+Rref  vrefs vref  1k
+Ibias vin   ibias 2u
+Vret  vss   0     0
+
+* regulator, its sense line broken by the probe
+Xreg vin vout sense vref ibias vss citron_ldo
+Vtian sense vout DC 0 AC 0
+Itian 0     sense DC 0 AC 0
+
+* off-chip capacitor and load
+Cout  vout cesr 1u
+Resr  cesr cesl {max(esr, 1e-6)}
+Lesl  cesl 0    1n
+Iload vout 0    {iload}
+
+.control
+set num_threads=1
+save v(sense) i(Vtian)
+
+* voltage injection
+alter Vtian acmag=1
+alter Itian acmag=0
+ac dec 40 1 1g
+wrdata loop_v.txt v(sense) i(Vtian)
+
+* current injection
+alter Vtian acmag=0
+alter Itian acmag=1
+ac dec 40 1 1g
+wrdata loop_i.txt v(sense) i(Vtian)
+.endc
+.end

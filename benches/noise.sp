@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* noise.sp  output noise 10 Hz to 100 kHz at the set load
+* ----------------------------------------------------------------------------
+
+.include $ROOT/build/citron_ldo.spice
+
+* supply, reference and bias
+Vsrc  vsrc  0     {vdd}
+Rsrc  vsrc  vin   0.1
+Vrefs vrefs 0     DC 0.6 AC 1
+Rref  vrefs vref  1k
+Ibias vin   ibias 2u
+Vret  vss   0     0
+
+* regulator, sensed at the load
+Xreg vin vout vout vref ibias vss citron_ldo
+
+* off-chip capacitor and load
+Cout  vout cesr 1u
+Resr  cesr cesl 1e-6
+Lesl  cesl 0    1n
+Iload vout 0    {iload}
+
+* KLU gives wrong .noise results here, so the sparse solver is kept
+.options sparse
+.control
+set num_threads=1
+noise v(vout) Vrefs dec 20 10 100k
+setplot noise2
+let vnoise = onoise_total * 1e6
+echo "vnoise_uvrms = $&vnoise"
+.endc
+.end
