@@ -30,13 +30,13 @@ save v(sense) i(Vtian)
 * voltage injection
 alter Vtian acmag=1
 alter Itian acmag=0
-ac dec 40 1 1g
+ac dec 100 1 1g
 wrdata loop_v.txt v(sense) i(Vtian)
 
 * current injection
 alter Vtian acmag=0
 alter Itian acmag=1
-ac dec 40 1 1g
+ac dec 100 1 1g
 wrdata loop_i.txt v(sense) i(Vtian)
 .endc
 .end

@@ -1,0 +1,139 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=====================================
+citron-rail design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification by reviewers who had no part in it. Each
+finding below was shown on a worked case. The table gives the case, its severity, the fix that
+was taken and the test or run that now covers it. Figures quoted in the last column are from
+the schematic at the named run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gate window at ss_cold, 1.62 V, 50 mA. A 5 mm pass device needs its gate near 0.46 V
+       while a narrow lvt follower cannot bring it below 0.85 V.
+     - blocks regulation at ss_cold
+     - Window budgeted from the ss_cold end. Amplifier floor near 0.1 V, wide short lvt
+       follower M13, 20 mm pass device whose 30 pF gate is carried in the loop budget.
+     - ``dc`` at ss_cold, 1.62 V prints ``gate_v``, ``ea_v`` and ``tail_vsd_v`` at 50 mA;
+       rows vout_low and vout_high at ss_cold
+   * - 2
+     - Loop at ff_cold, 50 mA, ESR 0. Crossover can reach 5 MHz, and above the ESL resonance
+       the loop gain can cross 0 dB again between 10 and 50 MHz.
+     - risks phase margin
+     - Loop budgeted at ff_cold, 50 mA, ESR 0. Every 0 dB crossing is judged.
+     - ``loop`` at every corner, load and ESR; ``citron.loop`` tests with three crossings above
+       a resonance
+   * - 3
+     - A phase wrapped to +-180 deg misreads a crossing above resonance as a failure, or passes
+       the wrong crossing.
+     - risks phase margin
+     - Phase unwrapped from DC, least margin over every crossing.
+     - ``citron.loop`` tests: one- and two-pole loops, three crossings, garbled and missing
+       input
+   * - 4
+     - A zout ratio of exactly 0.25 at 1 + K = 10, raised by the pass-gate load. Coupling
+       resistor parasitics erode the coupling at 1 MHz.
+     - blocks buffer_zout_ratio
+     - 1 + K of at least 15, Cc of at least 0.5 pF with Rc near 3 MOhm, gate pole sized
+       against the real gate.
+     - ``zout`` on the real pass gate prints both impedances and the ratio
+   * - 5
+     - The load error of the mirror OTA runs one way. A divider of exactly 2 cannot centre it,
+       and the error sum reaches 42 mV against 36 mV.
+     - risks the output accuracy rows
+     - Divider of 61 over 60 units of one resistor; offset and line rejection budgeted as own
+       lines.
+     - ``dc`` prints ``load_reg_mv``; rows vout_low and vout_high at every corner with 30
+       samples
+   * - 6
+     - The supply rejection estimate omitted the buffer's loss and the pass device's output
+       resistance.
+     - risks psr at the worst corner
+     - Rejection budgeted with both terms. Amplifier output follows VIN through a long NMOS
+       and short PMOS output pair.
+     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures
+   * - 7
+     - The comparison follower had no bias port, so its current could not be equal by
+       construction.
+     - risks buffer_zout_ratio
+     - Port ``ib`` on ``source_follower``, fed from ``bias_mirrors`` and scaled to the LTE
+       buffer's whole current.
+     - ``zout`` prints both cells' supply currents
+   * - 8
+     - A modest tail-mirror slip cannot move undershoot past 40 mV, so the planted fault
+       would not be caught.
+     - fault not caught
+     - The fault is a 4x tail cut, aimed at the row that a run shows it fails.
+     - not built yet; listed in the pending list
+   * - 9
+     - Amplifier tail at ss_cold, 1.62 V. The pair leaves 0.13 to 0.38 V, so a stacked cascode
+       tail does not fit.
+     - risks psr and undershoot at ss_cold
+     - One low-Vdsat tail device, pair bulks on the common source.
+     - ``dc`` at ss_cold prints ``tail_vsd_v``; ``error_amp`` block bench prints the headroom
+   * - 10
+     - Start-up at ff_hot with a 10 us ramp. The pass device is fully on during the ramp and
+       the peak may reach 1.27 V.
+     - risks startup_peak
+     - Start-up runs from every node at 0 V, and from an operating point with the reference
+       already up. An RC soft start on the reference is the planned fix if the peak misses.
+     - ``startup`` at every corner
+   * - 11
+     - Behind 0.1 Ohm the VIN pin never reaches 1.62 V at the slow corners, and a failed
+       measure keeps its old value.
+     - wrong start-up figure
+     - The clock starts when the source ramp passes 1.62 V, computed from the deck's own
+       parameters. The bench fails when VOUT never enters and stays in the 3% band.
+     - ``startup`` at ss_cold and ss_hot
+   * - 12
+     - Readings taken at or after no load are not settled, and the VIN current less 50 mA is
+       within the simulator tolerance of 90 uA.
+     - risks quiescent_current and regulation
+     - The no-load level is read before the first step, quiescent current from the ground
+       return, and every bench fails unless the output drifts under 0.5 uV/us.
+     - ``iq`` at every load; ``load_step`` at every corner
+
+2. Second review
+================
+
+A second reading of the plan raised the cases below. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The LTE buffer's own loop (M13, N2, M12 and M15 around the pass gate) is closed inside
+       the sense-line probe, so a buffer that rings leaves the outer margin untouched.
+     - risks stability
+     - A second probe between N2 and both coupling capacitors, held to 45 deg at every load
+       and corner with the real pass gate.
+     - ``lte_loop``, a row of the project's own configuration
+   * - 14
+     - A soft start on the reference does nothing when the reference is up before VIN, and a
+       bench starting every node at 0 V hides it.
+     - risks startup_peak
+     - The start-up bench also starts from an operating point with VIN at 0 V and the
+       reference settled at 0.6 V, and reports the worse peak. Any soft start must reset
+       while VIN is low.
+     - ``startup``, both initial states
