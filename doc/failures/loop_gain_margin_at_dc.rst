@@ -7,8 +7,8 @@ Gain margin missing on a loop inverted at DC
 
 A loop with positive feedback at DC starts with its phase already past -180 deg. The first
 cut of ``citron.loop`` looked only for passes through -180 deg, found none, and reported no
-gain margin, so such a loop printed a phase margin and no warning at all. The case was seen
-in the package's own tests on a loop of gain -75 with one pole.
+gain margin for it. The case was seen in the package's own tests on a loop of gain -75 with
+one pole.
 
 The fix places the lowest-frequency phase in (-270, 90] deg, so the inversion counts as lag,
 and counts the lowest point itself when it already lies past -180 deg. The same loop now
