@@ -1,0 +1,151 @@
+error_amp testbench: DC transfer, operating point and open-loop AC
+* ----------------------------------------------------------------------------
+* error_amp.sp  error amplifier gain, swing, headroom and offset
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+VSUP  vsup  0     {vdd}
+RSUP  vsup  vin   0.1
+VIDD  vin   vamp  0
+IBIAS vin   ibias 2u
+
+XBIAS vin 0 ibias vbp ibp ibn ibf bias_mirrors
+
+* buffer diodes on the unused bias outputs, ibf grounded as in the regulator
+XM11 ibp ibp vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14 ibn ibn 0   0   sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VIBF ibf 0 0
+
+* ----------------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------------
+* fb through the divider's source resistance, vref through its 1 kOhm
+VFB   fbsrc 0     dc 0.6 ac 1
+RFB   fbsrc inp   75k
+VREF  ref   0     0.6
+RREF  ref   inn   1k
+
+XDUT vamp 0 inp inn out vbp error_amp
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+* LTE buffer follower M13 at 8 uA, bulk on source, drain to ground
+XM13 0 out s13 s13 sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+I13  vin s13 8u
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* DC transfer
+* ----------------------------------------------------------------------------
+dc vfb 0.49 0.71 0.2m
+let balance = v(out) - v(xdut.n3)
+let half_vin = v(vin)[0]/2
+let vbal = -1
+let vmid = -1
+meas dc vbal when balance=0
+meas dc vmid when v(out)=$&half_vin
+meas dc out_low_v  find v(out) at=0.5
+meas dc out_high_v find v(out) at=0.7
+if vbal < 0
+  echo "error: mirror balance point not found"
+  quit 1
+end
+if vmid < 0
+  echo "error: mid-supply output not found"
+  quit 1
+end
+let offset_mv     = (vbal - 0.6)*1000
+let offset_mid_mv = (vmid - 0.6)*1000
+set out_low_v = $&out_low_v
+set out_high_v = $&out_high_v
+set offset_mv = $&offset_mv
+set offset_mid_mv = $&offset_mid_mv
+set vbal = $&vbal
+
+* ----------------------------------------------------------------------------
+* Operating point at balance
+* ----------------------------------------------------------------------------
+alter vfb dc = $vbal
+op
+let out_bal_v    = v(out)
+let iamp_ua      = i(vidd)*1e6
+let tail_vsd     = v(vin) - v(xdut.tail)
+let tail_vdsat   = @m.xdut.xm5a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tail_headroom_v = tail_vsd - tail_vdsat
+let pair_vsg     = v(xdut.tail) - v(inp)
+let pair_vsd     = v(xdut.tail) - v(xdut.n1)
+let gm1_us       = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
+let ro_n         = 1/(5*@m.xdut.xm6a.msky130_fd_pr__nfet_01v8[gds])
+let ro_p         = 1/@m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[gds]
+let ro_ratio     = ro_n/ro_p
+let ro_p_kohm    = ro_p/1000
+set out_bal_v = $&out_bal_v
+set iamp_ua = $&iamp_ua
+set tail_headroom_v = $&tail_headroom_v
+set tail_vsd = $&tail_vsd
+set tail_vdsat = $&tail_vdsat
+set pair_vsg = $&pair_vsg
+set pair_vsd = $&pair_vsd
+set gm1_us = $&gm1_us
+set ro_p_kohm = $&ro_p_kohm
+set ro_ratio = $&ro_ratio
+
+* ----------------------------------------------------------------------------
+* Open-loop AC at balance
+* ----------------------------------------------------------------------------
+ac dec 40 10 1g
+let hd     = v(out)/(v(inp) - v(inn))
+let hd_db  = db(hd)
+let hd_ph  = cph(hd)*180/pi
+let hin_db = db(v(inp)/v(fbsrc))
+let gain_db = hd_db[0]
+let g3 = gain_db - 3
+let f2_hz = -1
+let ugf_hz = -1
+let fin_hz = -1
+meas ac f2_hz  when hd_db=$&g3 fall=1
+meas ac ugf_hz when hd_db=0 fall=1
+meas ac fin_hz when hin_db=-3 fall=1
+if f2_hz < 0
+  echo "error: f2 not found"
+  quit 1
+end
+if ugf_hz < 0
+  echo "error: unity-gain frequency not found"
+  quit 1
+end
+if fin_hz < 0
+  echo "error: input pole not found"
+  quit 1
+end
+meas ac ugf_phase_deg find hd_ph at=$&ugf_hz
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+echo "gain_db = $&gain_db"
+echo "f2_hz = $&f2_hz"
+echo "ugf_hz = $&ugf_hz"
+echo "ugf_phase_deg = $&ugf_phase_deg"
+echo "fin_hz = $&fin_hz"
+echo "out_low_v = $out_low_v"
+echo "out_high_v = $out_high_v"
+echo "out_bal_v = $out_bal_v"
+echo "tail_headroom_v = $tail_headroom_v"
+echo "tail_vsd_v = $tail_vsd"
+echo "tail_vdsat_v = $tail_vdsat"
+echo "pair_vsg_v = $pair_vsg"
+echo "pair_vsd_v = $pair_vsd"
+echo "offset_mv = $offset_mv"
+echo "offset_mid_mv = $offset_mid_mv"
+echo "iamp_ua = $iamp_ua"
+echo "gm1_us = $gm1_us"
+echo "ro_p_kohm = $ro_p_kohm"
+echo "ro_ratio = $ro_ratio"
+.endc
+.end

@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* bias_mirrors.spice  wide-swing cascode mirrors from the bench current
+* ----------------------------------------------------------------------------
+
+.subckt bias_mirrors vin vss ibias vbp ibp ibn ibf
+
+* ----------------------------------------------------------------------------
+* NMOS reference
+* ----------------------------------------------------------------------------
+* IBIAS drops across RN to give the cascode gate (ibias) above the mirror
+* gate (ngate), so every NMOS mirror device sits near 0.2 V of Vds.
+XRN   ibias ngate vss  sky130_fd_pr__res_high_po w=0.35 l=90
+XMN1  nx1   ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC1 ngate ibias nx1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* PMOS reference, vbp
+* ----------------------------------------------------------------------------
+XMN2  nx2   ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC2 pcasc ibias nx2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRP   vbp   pcasc vss  sky130_fd_pr__res_high_po w=0.35 l=90
+XMPC1 vbp   pcasc px1 vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1  px1   vbp   vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+* ibp, 2 uA sink
+XMN5  nx5   ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC5 ibp   ibias nx5 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ibf, 2 uA sink
+XMN6  nx6   ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC6 ibf   ibias nx6 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ibn, 1 uA source, two PMOS units in series
+XMP7A px7a  vbp   vin  vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP7B px7   vbp   px7a vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC7 ibn   pcasc px7 vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+CW1 ngate vss 5f
+CW2 ibias vss 5f
+CW3 vbp   vss 5f
+CW4 pcasc vss 5f
+
+.ends bias_mirrors
