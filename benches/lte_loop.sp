@@ -29,7 +29,7 @@ Cea      ea     0      100f
 
 .control
 set num_threads=1
-save set gate ea vout vout#branch xlte.n2 xlte.n2_coupled v.xlte.vtian#branch
+save set supply gate ea vout vout#branch xlte.n2 xlte.n2_coupled v.xlte.vtian#branch
 
 * ea for the set pass current
 dc Vea 0 2 0.002
@@ -47,14 +47,19 @@ end
 echo "gate_v = $&v(gate)"
 echo "n2_v = $&v(xlte.n2)"
 
+* room left under the amplifier's ceiling of VIN - 0.2 V, negative when the
+* set current needs more than the amplifier can give
+let ea_room = v(supply) - 0.2 - v(ea)
+echo "ea_room_v = $&ea_room"
+
 * Tian injection at N2
 alter @v.xlte.vtian[acmag] = 1
 alter @i.xlte.itian[acmag] = 0
-ac dec 40 100 1g
+ac dec 100 100 1g
 wrdata lte_loop_v.txt v(xlte.n2_coupled) i(v.xlte.vtian)
 alter @v.xlte.vtian[acmag] = 0
 alter @i.xlte.itian[acmag] = 1
-ac dec 40 100 1g
+ac dec 100 100 1g
 wrdata lte_loop_i.txt v(xlte.n2_coupled) i(v.xlte.vtian)
 .endc
 .end

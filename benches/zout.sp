@@ -12,6 +12,8 @@ Ibias    vin    ibias  2u
 Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
 * LTE buffer on its own pass device
+* Rea and Cea stand for the error amplifier's output resistance and the
+* wiring at its output. M13's own gate load comes from the cells.
 Rsupply_lte  supply   vin_a    0.1
 Vmeter_lte   vin_a    vin_lte  0
 Vmeter_ibn   ibn      ibn_lte  0
@@ -34,14 +36,13 @@ Rea_sf       drive_sf ea_sf 500k
 Cea_sf       ea_sf 0 100f
 Iac_sf       0 gate_sf DC 0 AC 0
 
-* Rea and Cea stand for the error amplifier's output, its own resistance and
-* the wiring and M13 load seen there.
-
 .control
 set num_threads=1
 save vout_lte vout_sf gate_lte gate_sf ea_lte ea_sf vout_lte#branch vout_sf#branch vmeter_lte#branch vmeter_ibn#branch vmeter_sf#branch
 
-* ---------------------------------------------------------------- 1 mA
+* ----------------------------------------------------------------------------
+* Pass current 1 mA
+* ----------------------------------------------------------------------------
 dc Vea_lte 0 1.6 0.002
 meas dc ea_lte_1ma when i(Vout_lte)=1m
 set ea_lte_1 = $&ea_lte_1ma
@@ -61,16 +62,21 @@ let pass_sf = i(Vout_sf)
 set pass_sf_1 = $&pass_sf
 alter Iac_lte acmag = 1
 alter Iac_sf acmag = 0
-ac dec 20 100k 10meg
+ac dec 20 100k 100meg
 meas ac z_lte find vm(gate_lte) at=1meg
 set z_lte_1 = $&z_lte
+let phase = vp(gate_lte)
+meas ac pole_lte when phase=-0.785398
+set pole_lte_1 = $&pole_lte
 alter Iac_lte acmag = 0
 alter Iac_sf acmag = 1
 ac dec 20 100k 10meg
 meas ac z_sf find vm(gate_sf) at=1meg
 set z_sf_1 = $&z_sf
 
-* ---------------------------------------------------------------- 50 mA
+* ----------------------------------------------------------------------------
+* Pass current 50 mA
+* ----------------------------------------------------------------------------
 dc Vea_lte 0 1.6 0.002
 meas dc ea_lte_50ma when i(Vout_lte)=50m
 set ea_lte_50 = $&ea_lte_50ma
@@ -90,18 +96,23 @@ let pass_sf = i(Vout_sf)
 set pass_sf_50 = $&pass_sf
 alter Iac_lte acmag = 1
 alter Iac_sf acmag = 0
-ac dec 20 100k 10meg
+ac dec 20 100k 100meg
 meas ac z_lte find vm(gate_lte) at=1meg
 set z_lte_50 = $&z_lte
+let phase = vp(gate_lte)
+meas ac pole_lte when phase=-0.785398
+set pole_lte_50 = $&pole_lte
 alter Iac_lte acmag = 0
 alter Iac_sf acmag = 1
 ac dec 20 100k 10meg
 meas ac z_sf find vm(gate_sf) at=1meg
 set z_sf_50 = $&z_sf
 
-* ---------------------------------------------------------------- figures
-* The operating point is refused unless both pass devices sit within 2% of
-* their set current, because a swept ea that missed would still print.
+* ----------------------------------------------------------------------------
+* Figures, the worse of the two currents
+* ----------------------------------------------------------------------------
+* The run fails unless both pass devices sit within 2% of their set current,
+* because an ea found on the wrong sweep would still print a figure.
 let off_1 = abs($pass_lte_1 / 1m - 1) + abs($pass_sf_1 / 1m - 1)
 let off_50 = abs($pass_lte_50 / 50m - 1) + abs($pass_sf_50 / 50m - 1)
 let zr_1 = $z_lte_1 / $z_sf_1
@@ -113,6 +124,8 @@ end
 
 echo "zout_ratio_1ma = $&zr_1"
 echo "zout_ratio_50ma = $&zr_50"
+echo "gate_pole_1ma_hz = $pole_lte_1"
+echo "gate_pole_50ma_hz = $pole_lte_50"
 if zr_1 > zr_50
   let zout_lte_ohm = $z_lte_1
   let zout_sf_ohm = $z_sf_1
