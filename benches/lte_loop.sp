@@ -24,8 +24,10 @@ Lesl     hold   vout   1n
 
 * error amplifier output, resistance and load
 Vea      drive  0      0.6
-Rea      drive  ea     500k
+Rea      drive  ea     170k
 Cea      ea     0      100f
+Rdamp    ea     damp   200k
+Cdamp    damp   0      2p
 
 .control
 set num_threads=1

@@ -65,4 +65,13 @@ CW3 n2   vss 5f
 CW4 n3   vss 5f
 CW5 out  vss 5f
 
+* ----------------------------------------------------------------------------
+* Output damper
+* ----------------------------------------------------------------------------
+* M13 driving the 30 to 50 pF pass gate shows a negative input conductance
+* near 4 MHz, which peaked the gain of this node by 4 dB and left 23 deg of
+* loop margin at 50 mA. 200 kOhm with 2 pF holds the node's conductance
+* positive there and lowers the gain above 400 kHz by about 5 dB.
+XRD out nd vss sky130_fd_pr__res_high_po w=0.35 l=213
+XCD nd vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .ends error_amp

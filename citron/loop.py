@@ -64,13 +64,15 @@ def loop_gain(run_v, run_i):
     return gain
 
 
-def phase_from_dc(gain):
+def phase_from_dc(gain, zeros_at_origin=0):
     """Phase in degrees, unwrapped from the lowest frequency."""
     phase = np.degrees(np.unwrap(np.angle(gain)))
 
     # The lowest point is moved into (-270, 90] deg, so a loop inverted at DC
-    # counts its inversion as lag and gets a margin near zero or below.
-    return phase - 360 * np.ceil((phase[0] - 90) / 360)
+    # counts its inversion as lag and gets a margin near zero or below. Each
+    # zero at the origin (an AC-coupled loop) shifts that window by 90 deg.
+    top = 90 + 90 * zeros_at_origin
+    return phase - 360 * np.ceil((phase[0] - top) / 360)
 
 
 def level_crossings(values, level):
@@ -88,11 +90,11 @@ def interpolate(values, index, fraction):
 # ----------------------------------------------------------------------------
 # Margins
 # ----------------------------------------------------------------------------
-def margins(frequency, gain):
+def margins(frequency, gain, zeros_at_origin=0):
     """Least phase margin over every 0 dB crossing, and the gain margin."""
     log_frequency = np.log10(frequency)
     magnitude_db = 20 * np.log10(np.maximum(np.abs(gain), np.finfo(float).tiny))
-    phase = phase_from_dc(gain)
+    phase = phase_from_dc(gain, zeros_at_origin)
 
     index, fraction = level_crossings(magnitude_db, 0.0)
     if index.size == 0:
@@ -145,11 +147,18 @@ def main(argv=None):
         default=os.environ.get("SIGNOFF_DIR", "."),
         help="folder of the probe files (default $SIGNOFF_DIR, else the current one)",
     )
+    parser.add_argument(
+        "--zeros-at-origin",
+        type=int,
+        choices=(0, 1),
+        default=0,
+        help="1 for an AC-coupled loop, whose phase starts near +90 deg",
+    )
     arguments = parser.parse_args(argv)
 
     try:
         frequency, run_v, run_i = read_runs(arguments.dir, arguments.name)
-        result = margins(frequency, loop_gain(run_v, run_i))
+        result = margins(frequency, loop_gain(run_v, run_i), arguments.zeros_at_origin)
     except ProbeError as error:
         print(f"citron.loop: {error}", file=sys.stderr)
         return 1

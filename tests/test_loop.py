@@ -190,6 +190,43 @@ def test_positive_feedback_crossing_near_dc_phase(tmp_path, capsys):
     assert abs(figures["pm_deg"]) < 20
 
 
+def coupled_loop(gain, corner, pole_1, pole_2):
+    """An AC-coupled loop: one zero at the origin, a corner and two poles."""
+    s = 1j * FREQUENCY
+    return gain * (s / corner) / (1 + s / corner) / ((1 + s / pole_1) * (1 + s / pole_2))
+
+
+def test_ac_coupled_loop(tmp_path, capsys):
+    gain = coupled_loop(20, 1e4, 2e6, 2e7)
+    write_probe(tmp_path, "coupled", FREQUENCY, gain)
+    assert loop.main(["coupled", "--dir", str(tmp_path), "--zeros-at-origin", "1"]) == 0
+    figures = parse(capsys.readouterr().out)
+    fine = np.logspace(0, 9, 200001)
+    exact = coupled_loop(20, 1e4, 2e6, 2e7)
+    exact = np.interp(fine, FREQUENCY, np.abs(exact))
+    crossover = fine[np.nonzero(exact >= 1)[0][-1]]
+    s = 1j * crossover
+    answer = 180 + math.degrees(np.angle((s / 1e4) / (1 + s / 1e4) / ((1 + s / 2e6) * (1 + s / 2e7))))
+    assert figures["pm_deg"] == pytest.approx(answer, abs=1.0)
+    assert figures["crossings"] == 2
+
+
+def test_ac_coupled_loop_with_lead_at_lowest_point(tmp_path, capsys):
+    # a small lead at the lowest point must not throw the phase a turn away
+    gain = coupled_loop(20, 1e4, 2e6, 2e7) * np.exp(1j * np.radians(1.0) / (1 + FREQUENCY / 10))
+    write_probe(tmp_path, "lead", FREQUENCY, gain)
+    assert loop.main(["lead", "--dir", str(tmp_path), "--zeros-at-origin", "1"]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert 30 < figures["pm_deg"] < 90
+
+
+def test_ac_coupled_loop_inverted(tmp_path, capsys):
+    write_probe(tmp_path, "inverted", FREQUENCY, -coupled_loop(20, 1e4, 2e6, 2e7))
+    assert loop.main(["inverted", "--dir", str(tmp_path), "--zeros-at-origin", "1"]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["pm_deg"] < 5
+
+
 @pytest.mark.parametrize("case, worst", [(ESL_LATE, 2), (ESL_FIRST, 0)], ids=["worst_last", "worst_first"])
 def test_esl_three_crossings(tmp_path, capsys, case, worst):
     crossing_hz, crossing_margin = dense_crossings(*case)
