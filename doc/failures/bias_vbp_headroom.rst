@@ -2,7 +2,7 @@ vbp reference out of headroom at ss_cold
 ========================================
 
 The first PMOS reference in bias_mirrors used pfet_01v8 units (W 8, L 4) under a
-wide-swing cascode. At ss_cold and 1.62 V (``signoff sim signoff/dev_amp.toml
+wide-swing cascode. At ss_cold and 1.62 V (``signoff sim signoff/citron_rail.toml
 bias_mirrors --corner ss_cold``) the diode needed a Vsg of 1.30 V, which left the
 cascode gate ``pcasc`` at 0.14 V, below the source of the NMOS cascode that sinks the
 branch. The sink fell into triode and ``ibn`` moved by 3.5 % over the line sweep.

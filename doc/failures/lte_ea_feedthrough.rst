@@ -7,7 +7,7 @@ Gate pole held down by ea following the output
 
 The first cut (M12 W 36, M15 W 20 at L 0.5, Cc 1 pF, Rc 3 MOhm, R3 35 kOhm) gave an LTE
 output impedance of 789 Ohm at 1 MHz and 1 mA, against 465 Ohm with ea driven from a low
-impedance (``signoff sim signoff/dev_buf.toml zout --corner tt``). Behind the 500 kOhm and
+impedance (``signoff sim signoff/citron_rail.toml zout --corner tt``). Behind the 500 kOhm and
 100 fF of the amplifier output, ea followed the output by 0.62 through M13's gate
 capacitance, so only about 40% of the output swing reached M13 as Vsg.
 

@@ -6,7 +6,7 @@ No-load set point unreachable at ff_hot
 =======================================
 
 At ff_hot the lte_loop testbench fails at 0 and 0.1 mA because no ea gives the set pass
-current (``signoff sim signoff/dev_buf.toml lte_loop --corner ff_hot --at iload=0``). With
+current (``signoff sim signoff/citron_rail.toml lte_loop --corner ff_hot --at iload=0``). With
 ea driven to 2.2 V in a block run, the gate reaches 1.93 V and the 20 mm pass device still
 carries about 106 uA at a Vsd of 0.78 V, well above the divider's 8 uA.
 
