@@ -5,13 +5,14 @@
 No-load set point unreachable at ff_hot
 =======================================
 
-At ff_hot the lte_loop testbench fails at 0 and 0.1 mA because no ea gives the set pass
-current (``signoff sim signoff/citron_rail.toml lte_loop --corner ff_hot --at iload=0``). With
-ea driven to 2.2 V in a block run, the gate reaches 1.93 V and the 20 mm pass device still
-carries about 106 uA at a Vsd of 0.78 V, well above the divider's 8 uA.
+At ff_hot the ``lte_loop`` testbench found no ea that gives the set pass current at 0 and
+0.1 mA (``signoff sim signoff/citron_rail.toml lte_loop --corner ff_hot --at iload=0``), and
+stopped with a failed search. With ea at the amplifier's ceiling of VIN less 0.2 V (1.78 V),
+the gate reaches only 1.66 V and the 36 mm pass device passes 363 uA, well above the divider's
+8 uA. M13 (lvt) conducts its bias current at a source-gate voltage near -0.12 V there, so the
+gate sits below ea.
 
-Two limits meet here. The pass device leaks more than the divider draws even with its gate
-at VIN, and M13 (lvt) conducts its 7 uA at a Vsg near -0.12 V, so the gate sits about 0.12 V
-below ea and reaches 1.66 V (2.8 mA) when ea is at VIN - 0.2 V. The buffer alone cannot
-close the second gap without losing the ss_cold end of the window. Both runs are kept as
-failing cases.
+The testbench now probes the loop at the ceiling, which is where the regulator leaves it, and
+prints the pass current with a note, so the local loop margin is still measured there
+(41.2 deg at no load). The set point itself is a circuit miss, analysed in Pass gate window, section 2. Its rows
+stay listed.

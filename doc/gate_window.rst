@@ -1,0 +1,79 @@
+.. ----------------------------------------------------------------------------
+.. gate_window.rst  pass gate window at ss_cold and ff_hot
+.. ----------------------------------------------------------------------------
+
+Pass gate window
+================
+
+1. Low end at ss_cold
+---------------------
+
+At ss_cold, VIN 1.62 V and 50 mA the pass gate must come down to the voltage at which the
+36 mm pass device (L 0.18) carries the load with a drop of 0.42 V. The gate is the amplifier
+output plus M13's source-gate voltage, so the amplifier's floor, M13's width and the pass
+device's width share the window. The ``dc`` bench at this point gives the figures below
+(``signoff sim signoff/citron_rail.toml dc --corner ss_cold --at vdd=1.62 --samples 0``,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Value at 50 mA
+   * - Pass gate (``gate_v``)
+     - 0.564 V
+   * - Amplifier output (``ea_v``)
+     - 0.113 V
+   * - Amplifier tail source-drain voltage (``tail_vsd_v``)
+     - 0.343 V
+   * - Lowest output over 0 to 50 mA (``vout_min_v``)
+     - 1.1697 V
+   * - Load regulation, 0 to 50 mA (``load_reg_mv``)
+     - 34.1 mV
+
+The mean circuit holds its output 5.7 mV above the 1.164 V limit, with M13's source-gate
+voltage at 0.45 V and the amplifier within 13 mV of its 0.1 V floor. The load regulation of
+34 mV is the amplifier running out of gain as its output device leaves saturation. The window
+therefore holds for the mean circuit and no more.
+
+The 30 mismatch samples of the same point in the whole sign-off run spread the lowest output
+from 1.140 to 1.186 V, and one sample fell to 0.679 V with its gate at the floor. The row
+``vout_low`` reads 0.882 V (mean less 3 sigma) there and is listed as unmet. The ``load_step``
+bench at ss_cold ends at 1.170 V at 50 mA and is still falling by 5.6 uV/us after 290 us, so
+that bench refuses a figure there.
+
+The widths were set from the runs below, each from the ``dc`` bench at this point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass device
+     - Lowest output (V)
+     - Cost
+   * - 31 mm, L 0.18
+     - 1.1635
+     - none
+   * - 36 mm, L 0.18 (kept)
+     - 1.1697
+     - LTE local loop margin
+   * - 43 mm, L 0.18
+     - 1.1757
+     - outer phase margin 47.5 deg at tt, 50 mA
+
+2. High end at ff_hot
+---------------------
+
+At ff_hot and no load the gate must rise to about 1.86 V so that the pass device passes no
+more than the divider's 8 uA. The amplifier's ceiling is VIN less 0.2 V (1.78 V), and M13,
+sized for the ss_cold end, conducts its bias current at a source-gate voltage near -0.12 V
+there. In
+the ``lte_loop`` bench at ff_hot and no load the gate stops at 1.66 V with ea at the ceiling,
+and the pass device then passes 363 uA. The output rises to about 1.53 V in the ``load_step``
+bench, and ``regulation``, ``undershoot``, ``phase_margin`` (no load) and ``vout_high`` miss
+there.
+
+The two ends ask M13 for a source-gate voltage of at most 0.45 V at ss_cold and at least
+0.08 V at ff_hot. In these runs it gives 0.45 V at ss_cold and -0.12 V at ff_hot, so the
+follower alone cannot cover both ends. The ways still open are a gate pull-up that
+acts only when the amplifier reaches its ceiling, a longer pass device with more width, and a
+higher amplifier ceiling. Each is left for the work on corners, and the rows stay listed.
