@@ -11,8 +11,9 @@ citron-rail design review
 
 The plan was reviewed against the specification by reviewers who had no part in it. Each
 finding below was shown on a worked case. The table gives the case, its severity, the fix that
-was taken and the test or run that now covers it. Figures quoted in the last column are from
-the schematic at the named run.
+was taken and the test or run that now covers it. Figures quoted in the last column come from
+the schematic, in the whole sign-off run (``signoff run signoff/citron_rail.toml``) unless a
+single ``signoff sim`` run is named.
 
 .. list-table::
    :header-rows: 1
@@ -28,16 +29,18 @@ the schematic at the named run.
        while a narrow lvt follower cannot bring it below 0.85 V.
      - blocks regulation at ss_cold
      - Window budgeted from the ss_cold end. Amplifier floor near 0.1 V, wide short lvt
-       follower M13, 20 mm pass device whose 30 pF gate is carried in the loop budget.
-     - ``dc`` at ss_cold, 1.62 V prints ``gate_v``, ``ea_v`` and ``tail_vsd_v`` at 50 mA;
-       rows vout_low and vout_high at ss_cold
+       follower M13 (W 400, L 0.35), 36 mm pass device at L 0.18 whose gate is carried in
+       the loop budget.
+     - ``dc`` at ss_cold, 1.62 V, 50 mA prints gate 0.564 V, ea 0.113 V, tail 0.343 V and a
+       lowest output of 1.1697 V for the mean circuit. Mismatch samples and the ff_hot end
+       still miss (rows vout_low, vout_high, listed), analysed in Pass gate window
    * - 2
      - Loop at ff_cold, 50 mA, ESR 0. Crossover can reach 5 MHz, and above the ESL resonance
        the loop gain can cross 0 dB again between 10 and 50 MHz.
      - risks phase margin
      - Loop budgeted at ff_cold, 50 mA, ESR 0. Every 0 dB crossing is judged.
-     - ``loop`` at every corner, load and ESR; ``citron.loop`` tests with three crossings above
-       a resonance
+     - ``loop`` at every corner, load and ESR (ff_cold 50 mA: 1.47 MHz, 55.5 deg);
+       ``citron.loop`` tests with three crossings above a resonance
    * - 3
      - A phase wrapped to +-180 deg misreads a crossing above resonance as a failure, or passes
        the wrong crossing.
@@ -51,7 +54,7 @@ the schematic at the named run.
      - blocks buffer_zout_ratio
      - 1 + K of at least 15, Cc of at least 0.5 pF with Rc near 3 MOhm, gate pole sized
        against the real gate.
-     - ``zout`` on the real pass gate prints both impedances and the ratio
+     - ``zout`` on the real pass gate prints both impedances and the ratio (0.187 at tt)
    * - 5
      - The load error of the mirror OTA runs one way. A divider of exactly 2 cannot centre it,
        and the error sum reaches 42 mV against 36 mV.
@@ -59,14 +62,15 @@ the schematic at the named run.
      - Divider of 61 over 60 units of one resistor; offset and line rejection budgeted as own
        lines.
      - ``dc`` prints ``load_reg_mv``; rows vout_low and vout_high at every corner with 30
-       samples
+       samples. The 3 sigma spread is near 25 mV, twice its budget, so both rows are listed
    * - 6
      - The supply rejection estimate omitted the buffer's loss and the pass device's output
        resistance.
      - risks psr at the worst corner
      - Rejection budgeted with both terms. Amplifier output follows VIN through a long NMOS
        and short PMOS output pair.
-     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures
+     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures (56 to 65 dB, except
+       5.5 dB at ss_cold, listed)
    * - 7
      - The comparison follower had no bias port, so its current could not be equal by
        construction.
@@ -92,7 +96,8 @@ the schematic at the named run.
      - risks startup_peak
      - Start-up runs from every node at 0 V, and from an operating point with the reference
        already up. An RC soft start on the reference is the planned fix if the peak misses.
-     - ``startup`` at every corner
+     - ``startup`` at every corner. The peak misses at ff_hot (1.308 V) and ff_cold, and the
+       soft start is listed as not built
    * - 11
      - Behind 0.1 Ohm the VIN pin never reaches 1.62 V at the slow corners, and a failed
        measure keeps its old value.
@@ -106,7 +111,8 @@ the schematic at the named run.
      - risks quiescent_current and regulation
      - The no-load level is read before the first step, quiescent current from the ground
        return, and every bench fails unless the output drifts under 0.5 uV/us.
-     - ``iq`` at every load; ``load_step`` at every corner
+     - ``iq`` at every load (68.8 to 70.1 uA at tt); ``load_step`` at every corner, which
+       refuses a figure at ss_cold because the output is still moving at 50 mA
 
 2. Second review
 ================
@@ -127,8 +133,10 @@ A second reading of the plan raised the cases below. Both held for the plan.
        the sense-line probe, so a buffer that rings leaves the outer margin untouched.
      - risks stability
      - A second probe between N2 and both coupling capacitors, held to 45 deg at every load
-       and corner with the real pass gate.
-     - ``lte_loop``, a row of the project's own configuration
+       and corner with the real pass gate, with ea behind the amplifier's output resistance
+       and damper.
+     - ``lte_loop``, row lte_loop_margin of the project's own configuration. It misses
+       (26 to 45 deg) and is listed
    * - 14
      - A soft start on the reference does nothing when the reference is up before VIN, and a
        bench starting every node at 0 V hides it.
@@ -136,4 +144,5 @@ A second reading of the plan raised the cases below. Both held for the plan.
      - The start-up bench also starts from an operating point with VIN at 0 V and the
        reference settled at 0.6 V, and reports the worse peak. Any soft start must reset
        while VIN is low.
-     - ``startup``, both initial states
+     - ``startup``, both initial states. The soft start is not built and is listed with
+       this rule
