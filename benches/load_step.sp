@@ -20,14 +20,14 @@ Cout vout cesr 1u
 Resr cesr cesl {max(esr, 1e-6)}
 Lesl cesl 0    1n
 
-* load; the release waits out the couplings' slow recovery, near 60 us
-Iload vout 0 PWL(0 0 10u 0 10.1u 50m 300u 50m 300.1u 0)
+* load; the release waits out the couplings' slow recovery, near 90 us at ss_cold
+Iload vout 0 PWL(0 0 10u 0 10.1u 50m 700u 50m 700.1u 0)
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12
 .control
 set num_threads=1
 save v(vout)
-tran 5n 360u 0 20n
+tran 5n 760u 0 20n
 let points = 0
 let points = length(time)
 if points < 10
@@ -43,14 +43,14 @@ let v_load_a = vsentinel
 let v_load_b = vsentinel
 meas tran v_idle_a find v(vout) at=8u
 meas tran v_idle_b find v(vout) at=9.9u
-meas tran v_load_a find v(vout) at=280u
-meas tran v_load_b find v(vout) at=299.9u
+meas tran v_load_a find v(vout) at=680u
+meas tran v_load_b find v(vout) at=699.9u
 
 * excursions after each edge
 let v_min = vsentinel
 let v_max = -vsentinel
-meas tran v_min min v(vout) from=10u to=299.9u
-meas tran v_max max v(vout) from=300u to=360u
+meas tran v_min min v(vout) from=10u to=699.9u
+meas tran v_max max v(vout) from=700u to=760u
 
 if v_idle_a >= vsentinel | v_idle_b >= vsentinel | v_load_a >= vsentinel
   echo "error: a level measure found nothing"

@@ -111,8 +111,8 @@ single ``signoff sim`` run is named.
      - risks quiescent_current and regulation
      - The no-load level is read before the first step, quiescent current from the ground
        return, and every bench fails unless the output drifts under 0.5 uV/us.
-     - ``iq`` at every load (68.8 to 70.1 uA at tt); ``load_step`` at every corner, which
-       refuses a figure at ss_cold because the output is still moving at 50 mA
+     - ``iq`` at every load (68.8 to 70.1 uA at tt); ``load_step`` at every corner, whose
+       50 mA level is read at 680 to 699.9 us because ss_cold settles slowly
 
 2. Second review
 ================

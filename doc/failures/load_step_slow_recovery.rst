@@ -15,5 +15,8 @@ the buffer's own loop feeds N2 back onto the coupled gates with gain K, so the r
 slowed to about Rc Cc (1 + K). The output moves by only a few tenths of a millivolt.
 
 The circuit was kept, because a faster corner would erode the coupling at 1 MHz. The load
-step now releases the load at 300 us, reads the 50 mA level from 280 to 299.9 us, and at tt
-drifts 0.05 uV/us there.
+step was moved to release the load at 300 us. That settled tt, but at ss_cold the output
+still fell 5.6 uV/us at 290 us, because the amplifier sits near its floor there and the slow
+mode has a time constant near 90 us. The load is now released at 700 us and the 50 mA level
+is read from 680 to 699.9 us, where ss_cold drifts 0.10 uV/us and tt 0.00 uV/us
+(``signoff sim signoff/citron_rail.toml load_step --corner ss_cold --at esr=0``).
