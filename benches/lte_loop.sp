@@ -40,13 +40,13 @@ let ea_set = 1e9
 meas dc ea_set when gap=0
 
 * Where the pass device leaks more than the set current even with ea at
-* the amplifier's ceiling (ff_hot, no load), the loop is probed at that
-* ceiling, which is where the regulator leaves it.
+* VIN (ff_hot, no load), the loop is probed with ea 10 mV under VIN,
+* which is where the regulator's amplifier ends up there.
 set at_ceiling = 0
 if ea_set >= 1e9
   set at_ceiling = 1
-  let ea_set = v(supply)[0] - 0.2
-  echo "note: pass leakage exceeds the set current, ea held at VIN - 0.2 V"
+  let ea_set = v(supply)[0] - 0.01
+  echo "note: pass leakage exceeds the set current, ea held 10 mV under VIN"
 end
 set ea_set = $&ea_set
 alter Vea dc = $ea_set
@@ -61,11 +61,6 @@ let pass_ua = pass * 1e6
 echo "pass_ua = $&pass_ua"
 echo "gate_v = $&v(gate)"
 echo "n2_v = $&v(xlte.n2)"
-
-* room left under the amplifier's ceiling of VIN - 0.2 V, negative when the
-* set current needs more than the amplifier can give
-let ea_room = v(supply) - 0.2 - v(ea)
-echo "ea_room_v = $&ea_room"
 
 * Tian injection at N2
 alter @v.xlte.vtian[acmag] = 1

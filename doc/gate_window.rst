@@ -63,17 +63,43 @@ The widths were set from the runs below, each from the ``dc`` bench at this poin
 2. High end at ff_hot
 ---------------------
 
-At ff_hot and no load the gate must rise to about 1.86 V so that the pass device passes no
-more than the divider's 8 uA. The amplifier's ceiling is VIN less 0.2 V (1.78 V), and M13,
-sized for the ss_cold end, conducts its bias current at a source-gate voltage near -0.12 V
-there. In
-the ``lte_loop`` bench at ff_hot and no load the gate stops at 1.66 V with ea at the ceiling,
-and the pass device then passes 363 uA. The output rises to about 1.53 V in the ``load_step``
-bench, and ``regulation``, ``undershoot``, ``phase_margin`` (no load) and ``vout_high`` miss
-there.
+At ff_hot and no load the pass device must pass no more than the divider's current, near
+11 uA with the output high. The ``dc`` bench at ff_hot, 1.98 V, run with its first point
+printed, leaves the amplifier output at 1.974 V and the gate at only 1.827 V, and the output at
+no load at 1.5 V or more. M13 (lvt), sized for the ss_cold end, conducts its bias current at a
+source-gate voltage near -0.15 V there, so the gate stays below ea even with ea at VIN.
 
-The two ends ask M13 for a source-gate voltage of at most 0.45 V at ss_cold and at least
-0.08 V at ff_hot. In these runs it gives 0.45 V at ss_cold and -0.12 V at ff_hot, so the
-follower alone cannot cover both ends. The ways still open are a gate pull-up that
-acts only when the amplifier reaches its ceiling, a longer pass device with more width, and a
-higher amplifier ceiling. Each is left for the work on corners, and the rows stay listed.
+Single 600 um segments at a drop of 0.78 V (ff_hot) and 0.42 V (ss_cold, 50 mA shared over the
+segments) give the figures below, scaled to the whole device. They come from a scratch deck on
+the kit's models and are not a bench of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - Off current at ff_hot, gate 1.82 V, 36 mm (uA)
+     - Off current at ff_hot, gate 1.86 V, 36 mm (uA)
+     - Gate at ss_cold, 50 mA, 36 mm (V)
+     - Gate at ss_cold, 50 mA, 45 mm (V)
+   * - 0.18
+     - 27.4
+     - 12.3
+     - 0.579
+     - 0.592
+   * - 0.20
+     - 3.7
+     - 1.5
+     - 0.538
+     - 0.551
+   * - 0.22
+     - 1.0
+     - 0.39
+     - 0.518
+     - 0.531
+
+A longer pass device holds the ff_hot end but costs 40 mV or more of the ss_cold end, where the
+gate already sits within 15 mV of its floor, and a wider one adds gate capacitance that the
+two loops cannot afford. M13 gives 0.45 V of source-gate voltage at ss_cold and -0.15 V at
+ff_hot, so the follower alone cannot cover both ends either. The ways still open are a gate
+pull-up that acts only when the amplifier reaches its ceiling, and a pass length near 0.2 um
+with a lower amplifier floor. Each is left for the work on corners, and the rows stay listed.
