@@ -7,10 +7,12 @@
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
-* M13 W/L near 1100 keeps Vsg at 0.45 V for the 50 mA gate at ss_cold
-XM13  n2   ea   out  out  sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35  nf=80 ad=58    as=59.45 pd=423.2 ps=433.78
-* R3 32 kOhm holds N2 near 0.26 to 0.30 V at typical
-XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=137.5
+* M13 W/L near 700 keeps Vsg at 0.45 V for the 50 mA gate at ss_cold. A
+* wider M13 loads ea with more Cgs and Cgd, so ea follows the gate above
+* 1 MHz and the local loop loses phase.
+XM13  n2   ea   out  out  sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35  nf=50 ad=36.25 as=37.7  pd=264.5 ps=275.08
+* R3 22 kOhm for a faster N2, held near 0.12 to 0.19 V at typical
+XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=96
 
 * ----------------------------------------------------------------------------
 * Local loop probe
@@ -23,19 +25,21 @@ Itian vss n2_coupled DC 0 AC 0
 * ----------------------------------------------------------------------------
 * Source mirror, 2 uA to 22 uA
 * ----------------------------------------------------------------------------
-XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=6    l=0.5   nf=2  ad=0.87  as=1.74  pd=6.58  ps=13.16
-* wide for gm/Id near 16 at 21 uA, gate kept near 0.15 pF for N2
-XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=66   l=0.5   nf=22 ad=9.57  as=10.44 pd=72.38 ps=78.96
+XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
+* short and wide for gm/Id near 16 with a small gate load on N2
+XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=46.2 l=0.35  nf=22 ad=6.699 as=7.308 pd=52.58 ps=57.36
 * 1.5 MOhm with 2 pF puts the coupling corner at 53 kHz
 XRc1  ibp  gp   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
 XCc1  n2_coupled gp       sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
 * ----------------------------------------------------------------------------
-* Shunt mirror, 1 uA to 12 uA
+* Shunt mirror, 1 uA to 13 uA
 * ----------------------------------------------------------------------------
-* L 1 on both, so that the shunt current moves little with the gate voltage
-XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=3    l=1     nf=2  ad=0.435 as=0.87  pd=3.58  ps=7.16
-XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=36   l=1     nf=24 ad=5.22  as=5.655 pd=42.96 ps=46.54
+* L 0.5 quarters the gate load on N2 against L 1. The shunt current now
+* moves more with the gate voltage.
+XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.5   nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
+* ratio 12.8 takes about 1 uA from M13, which holds its Vsg at the narrower width
+XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=19.2 l=0.5   nf=12 ad=2.784 as=3.248 pd=22.68 ps=26.46
 XRc2  ibn  gn   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
 XCc2  n2_coupled gn       sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
