@@ -33,7 +33,8 @@ Attempts
 Figures are pm_deg of ``lte_loop``, the ``zout`` ratio at tt, and vout_min_v of ``dc`` at
 ss_cold and 1.62 V. Entries left blank were not run. The rows before the last come from edited
 copies of the testbench decks, rerun with ngspice in the run folder. The last row and the
-table under Fix come from ``signoff sim`` runs.
+table under Fix come from ``signoff sim`` runs. The zout ratio with R3 at 25.6 kOhm and the two
+rows with M13 at W 300 and W 200 are earlier figures that were not rerun.
 
 .. list-table::
    :header-rows: 1
