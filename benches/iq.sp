@@ -21,7 +21,9 @@ Resr  cesr cesl 1e-6
 Lesl  cesl 0    1n
 Iload vout 0    {iload}
 
-.options reltol=1e-4 vntol=1e-7 abstol=1e-12
+* Trapezoidal integration rang numerically around the 1 nH and the pass
+* device's drain at 0.1 mA, with steps under 1 ps for minutes, so Gear is used.
+.options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
 .control
 set num_threads=1
 save v(vout) i(Vret)
