@@ -35,11 +35,12 @@ XCc1  n2_coupled gp       sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 * ----------------------------------------------------------------------------
 * Shunt mirror, 1 uA to 13 uA
 * ----------------------------------------------------------------------------
-* L 0.5 quarters the gate load on N2 against L 1. The shunt current now
-* moves more with the gate voltage.
-XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.5   nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
+* L 0.75 keeps the gate load on N2 near half that of L 1. At L 0.5 the
+* shunt current rose enough with its drain voltage to match M12 with M13
+* off, which held the gate low and the output near VIN at no load.
+XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
 * ratio 12.8 takes about 1 uA from M13, which holds its Vsg at the narrower width
-XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=19.2 l=0.5   nf=12 ad=2.784 as=3.248 pd=22.68 ps=26.46
+XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=19.2 l=0.75  nf=12 ad=2.784 as=3.248 pd=22.68 ps=26.46
 XRc2  ibn  gn   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
 XCc2  n2_coupled gn       sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
