@@ -6,7 +6,7 @@ LTE buffer held off by its shunt mirror
 =======================================
 
 After M14 and M15 were shortened to L 0.5 for the buffer's own loop margin, two of the 30
-mismatch samples of the ``dc`` testbench at ss_cold and 1.98 V (seeds 17 and 22) started the
+mismatch samples of the ``dc`` testbench at ss_cold and 1.98 V (samples 17 and 22) started the
 load sweep with the output at 1.93 and 1.96 V. The operating point at no load had ea at VIN,
 M13 off, the gate at 1.32 V and the pass device fully on, and a 100 us transient from it did
 not move, so the state is a stable one of the circuit.
@@ -17,8 +17,9 @@ passed the same 18.5 uA. The gate therefore rested far below the voltage that tu
 device off, and the amplifier, already at VIN, could not turn M13 back on.
 
 M14 and M15 were moved to L 0.75 at the same widths. Both seeds then gave a highest output of
-1.207 and 1.199 V, the 150 samples of ``dc`` at 1.98 V over tt, ss_cold, ss_hot, ff_cold
-and ff_hot showed no such state (ff_hot misses for its pass leakage alone), and the buffer's
+1.207 and 1.199 V, and the 120 samples of ``dc`` at 1.98 V over tt, ss_cold, ss_hot and
+ff_cold stayed under 1.232 V. ff_hot still misses through its pass leakage, which hides any
+such state there. The buffer's
 own loop kept 47.95 deg at its worst point, ss_cold with no load
 (``signoff sim signoff/citron_rail.toml lte_loop``). L 1 also cleared the two seeds but left
 45.2 deg there.
