@@ -16,10 +16,9 @@ With M13 off, the gate node carries only M12 and M15. M15 at L 0.5 and a drain v
 passed the same 18.5 uA. The gate therefore rested far below the voltage that turns the pass
 device off, and the amplifier, already at VIN, could not turn M13 back on.
 
-M14 and M15 were moved to L 0.75 at the same widths. Both seeds then gave a highest output of
+M14 and M15 were moved to L 0.75 at the same widths. Both samples then gave a highest output of
 1.207 and 1.199 V, and the 120 samples of ``dc`` at 1.98 V over tt, ss_cold, ss_hot and
 ff_cold stayed under 1.232 V. ff_hot still misses through its pass leakage, which hides any
-such state there. The buffer's
-own loop kept 47.95 deg at its worst point, ss_cold with no load
-(``signoff sim signoff/citron_rail.toml lte_loop``). L 1 also cleared the two seeds but left
-45.2 deg there.
+such state there. The buffer's own loop kept 47.95 deg at its worst point, ss_cold with no
+load (``signoff sim signoff/citron_rail.toml lte_loop``). L 1 also cleared the two samples
+but left 45.2 deg there.
