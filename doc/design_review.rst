@@ -29,10 +29,10 @@ single ``signoff sim`` run is named.
        while a narrow lvt follower cannot bring it below 0.85 V.
      - blocks regulation at ss_cold
      - Window budgeted from the ss_cold end. Amplifier floor near 0.1 V, wide short lvt
-       follower M13 (W 400, L 0.35), 36 mm pass device at L 0.18 whose gate is carried in
+       follower M13 (W 250, L 0.35), 36 mm pass device at L 0.18 whose gate is carried in
        the loop budget.
      - ``dc`` at ss_cold, 1.62 V, 50 mA prints gate 0.564 V, ea 0.113 V, tail 0.343 V and a
-       lowest output of 1.1697 V for the mean circuit. Mismatch samples and the ff_hot end
+       lowest output of 1.1695 V for the mean circuit. Mismatch samples and the ff_hot end
        still miss (rows vout_low, vout_high, listed), analysed in Pass gate window
    * - 2
      - Loop at ff_cold, 50 mA, ESR 0. Crossover can reach 5 MHz, and above the ESL resonance

@@ -27,11 +27,11 @@ schematic).
    * - Amplifier tail source-drain voltage (``tail_vsd_v``)
      - 0.343 V
    * - Lowest output over 0 to 50 mA (``vout_min_v``)
-     - 1.1697 V
+     - 1.1695 V
    * - Load regulation, 0 to 50 mA (``load_reg_mv``)
-     - 34.1 mV
+     - 34.2 mV
 
-The mean circuit holds its output 5.7 mV above the 1.164 V limit, with M13's source-gate
+The mean circuit holds its output 5.5 mV above the 1.164 V limit, with M13's source-gate
 voltage at 0.45 V and the amplifier within 13 mV of its 0.1 V floor. The load regulation of
 34 mV is the amplifier running out of gain as its output device leaves saturation. The window
 therefore holds for the mean circuit and no more.
@@ -65,9 +65,10 @@ The widths were set from the runs below, each from the ``dc`` bench at this poin
 
 At ff_hot and no load the pass device must pass no more than the divider's current, near
 11 uA with the output high. The ``dc`` bench at ff_hot, 1.98 V, run with its first point
-printed, leaves the amplifier output at 1.974 V and the gate at only 1.827 V, and the output at
-no load at 1.5 V or more. M13 (lvt), sized for the ss_cold end, conducts its bias current at a
-source-gate voltage near -0.15 V there, so the gate stays below ea even with ea at VIN.
+printed, leaves the amplifier output at 1.958 V, the gate at only 1.837 V and the output at
+no load at 1.49 V. M13 (lvt, W 250, L 0.35), sized for the ss_cold end, conducts its bias
+current at a source-gate voltage near -0.12 V there, so the gate stays below ea even with ea
+near VIN.
 
 Single 600 um segments at a drop of 0.78 V (ff_hot) and 0.42 V (ss_cold, 50 mA shared over the
 segments) give the figures below, scaled to the whole device. They come from a scratch deck on
@@ -99,7 +100,7 @@ the kit's models and are not a bench of the project.
 
 A longer pass device holds the ff_hot end but costs 40 mV or more of the ss_cold end, where the
 gate already sits within 15 mV of its floor, and a wider one adds gate capacitance that the
-two loops cannot afford. M13 gives 0.45 V of source-gate voltage at ss_cold and -0.15 V at
+two loops cannot afford. M13 gives 0.45 V of source-gate voltage at ss_cold and -0.12 V at
 ff_hot, so the follower alone cannot cover both ends either. The ways still open are a gate
 pull-up that acts only when the amplifier reaches its ceiling, and a pass length near 0.2 um
 with a lower amplifier floor. Each is left for the work on corners, and the rows stay listed.
