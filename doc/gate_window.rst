@@ -37,8 +37,8 @@ voltage at 0.45 V and the amplifier within 13 mV of its 0.1 V floor. The load re
 therefore holds for the mean circuit and no more.
 
 The 30 mismatch samples of the same point in the whole sign-off run spread the lowest output
-from 1.0865 to 1.189 V. The lowest (sample 7) has its amplifier output at 56 mV, and the row ``vout_low`` reads 1.1075 V (mean less 3 sigma) there and is
-listed as unmet. The ``load_step`` testbench at ss_cold settles at 1.170 V at 50 mA, with a
+from 1.0865 to 1.189 V. The lowest (sample 7) has its amplifier output at 56 mV, and the
+row ``vout_low`` reads 1.1075 V (mean less 3 sigma) there and is listed as unmet. The ``load_step`` testbench at ss_cold settles at 1.170 V at 50 mA, with a
 slow mode near 90 us because the amplifier has little gain left.
 
 The widths were set from the runs below, each from the ``dc`` bench at this point.
