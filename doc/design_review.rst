@@ -39,7 +39,7 @@ single ``signoff sim`` run is named.
        the loop gain can cross 0 dB again between 10 and 50 MHz.
      - risks phase margin
      - Loop budgeted at ff_cold, 50 mA, ESR 0. Every 0 dB crossing is judged.
-     - ``loop`` at every corner, load and ESR (ff_cold 50 mA: 1.47 MHz, 55.5 deg);
+     - ``loop`` at every corner, load and ESR (ff_cold 50 mA: 1.45 MHz, 53.7 deg);
        ``citron.loop`` tests with three crossings above a resonance
    * - 3
      - A phase wrapped to +-180 deg misreads a crossing above resonance as a failure, or passes
@@ -54,7 +54,7 @@ single ``signoff sim`` run is named.
      - blocks buffer_zout_ratio
      - 1 + K of at least 15, Cc of at least 0.5 pF with Rc near 3 MOhm, gate pole sized
        against the real gate.
-     - ``zout`` on the real pass gate prints both impedances and the ratio (0.187 at tt)
+     - ``zout`` on the real pass gate prints both impedances and the ratio (0.211 at tt)
    * - 5
      - The load error of the mirror OTA runs one way. A divider of exactly 2 cannot centre it,
        and the error sum reaches 42 mV against 36 mV.
@@ -69,8 +69,8 @@ single ``signoff sim`` run is named.
      - risks psr at the worst corner
      - Rejection budgeted with both terms. Amplifier output follows VIN through a long NMOS
        and short PMOS output pair.
-     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures (56 to 65 dB, except
-       5.5 dB at ss_cold, listed)
+     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures (58 to 67 dB, except
+       5.9 dB at ss_cold, listed)
    * - 7
      - The comparison follower had no bias port, so its current could not be equal by
        construction.
@@ -96,8 +96,8 @@ single ``signoff sim`` run is named.
      - risks startup_peak
      - Start-up runs from every node at 0 V, and from an operating point with the reference
        already up. An RC soft start on the reference is the planned fix if the peak misses.
-     - ``startup`` at every corner. The peak misses at ff_hot (1.308 V) and ff_cold, and the
-       soft start is listed as not built
+     - ``startup`` at every corner. The peak misses at ff_hot (1.283 V), and the soft start
+       is listed as not built
    * - 11
      - Behind 0.1 Ohm the VIN pin never reaches 1.62 V at the slow corners, and a failed
        measure keeps its old value.
@@ -111,7 +111,7 @@ single ``signoff sim`` run is named.
      - risks quiescent_current and regulation
      - The no-load level is read before the first step, quiescent current from the ground
        return, and every bench fails unless the output drifts under 0.5 uV/us.
-     - ``iq`` at every load (68.8 to 70.1 uA at tt); ``load_step`` at every corner, whose
+     - ``iq`` at every load (67.9 to 70.1 uA at tt); ``load_step`` at every corner, whose
        50 mA level is read at 680 to 699.9 us because ss_cold settles slowly
 
 2. Second review
@@ -134,9 +134,10 @@ A second reading of the plan raised the cases below. Both held for the plan.
      - risks stability
      - A second probe between N2 and both coupling capacitors, held to 45 deg at every load
        and corner with the real pass gate, with ea behind the amplifier's output resistance
-       and damper.
-     - ``lte_loop``, row lte_loop_margin of the project's own configuration. It misses
-       (26 to 45 deg) and is listed
+       and damper. The first cut gave 26 to 45 deg. M13 was narrowed, R3 lowered to 22 kOhm
+       and the mirrors shortened, which gives 47.95 to 70.5 deg.
+     - ``lte_loop``, row lte_loop_margin of the project's own configuration, met at every
+       load and corner
    * - 14
      - A soft start on the reference does nothing when the reference is up before VIN, and a
        bench starting every node at 0 V hides it.

@@ -41,13 +41,37 @@ xschem schematic in `xschem/`, also typed out by a script.
 
 ## 2. Results
 
-The figures below are the worst over the corners that each row names. They come from the
-schematic with estimated wire loads, in the sign-off run `signoff run
-signoff/citron_rail.toml` of the commit that carries this table. No block is drawn yet, so no
+The table below gives the worst figure over the corners that each row names. Every figure
+comes from the schematic with estimated wire loads, in the sign-off run `signoff run
+signoff/citron_rail.toml` that `make test` made on the present circuit. No block is drawn yet, so no
 figure comes from an extracted layout, and the model does not exist yet. Rows that miss are
 listed in `signoff/pending` with their attempts.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| `regulation_typical`, settled error in the load step | at most 36 mV | 13.9 mV | tt | met |
+| `regulation`, settled error, both ESR values | at most 36 mV | 293 mV | ff_hot, no load | missed (8.8 to 30.5 mV elsewhere) |
+| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 304 mV | ff_hot | missed (38.3 mV at ss_hot, 33.7 mV at tt) |
+| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 34.6 mV | ff_hot | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 53.2 deg | ff_hot, 50 mA, ESR 0 | met |
+| `startup_time` | at most 100 us | 44.1 us | ff_hot | met |
+| `startup_peak` | at most 1.26 V | 1.283 V | ff_hot | missed (1.254 V at ff_cold) |
+| `quiescent_current`, every load | at most 90 uA | 70.1 uA | tt, 50 mA | met |
+| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1075 V | ss_cold, 1.62 V | missed (1.1653 V at ss_cold, 1.98 V) |
+| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.801 V | ff_hot, 1.98 V | missed (1.245 V at ss_hot, 1.239 V at tt) |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 5.9 dB | ss_cold | missed (58.5 dB and more elsewhere) |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.211 | tt | met |
+| `model_undershoot_error` | at most 20 % | none | | not built |
+| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 42.4 uVrms | tt, 50 mA | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 47.95 deg | ss_cold, no load | met |
+
+Two limits of the circuit cause most of the misses. At ss_cold and 1.62 V the pass gate sits
+at the bottom of its window, so the amplifier has little gain left (`psr`) and mismatch pushes
+some samples out of regulation (`vout_low`). At ff_hot with no load the gate cannot rise far
+enough to turn the pass device off, and the output rises to about 1.49 V (`regulation`,
+`undershoot`, `vout_high`). The phase margin of 144 deg at ff_hot with no load is read in that
+unregulated state. The 3 sigma output spread of about 25 mV is twice its budget (`vout_high`
+at tt and ss_hot). The soft start for `startup_peak` is not built yet.
 
 ## 3. Use
 
@@ -74,4 +98,6 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-SIGNOFF_TIME
+The whole sign-off run takes about 10 minutes of wall time on the 8-core machine that the
+project is built on. The last run spent 599 s in its `spec` check, and the whole of `.ci/run`
+on a fresh clone took 10 min 4 s.
