@@ -101,3 +101,10 @@ pending list. `.ci/run` installs the Python packages and calls `make test`, and 
 The whole sign-off run takes about 10 minutes of wall time on the 8-core machine that the
 project is built on. The last run spent 599 s in its `spec` check, and the whole of `.ci/run`
 on a fresh clone took 10 min 4 s.
+
+## 5. Documents
+
+The review of the plan, with the test or run that covers each finding, is in
+`doc/design_review.rst`. The pass gate window at ss_cold and ff_hot is analysed in
+`doc/gate_window.rst`, and each design failure met so far has a short note in
+`doc/failures/` with its cause and fix.
