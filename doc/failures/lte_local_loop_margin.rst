@@ -207,7 +207,10 @@ gate load on N2, and the lower R3 moves the N2 pole up. M15's ratio of 12.8 take
 
 The before figures at ss_cold, ss_hot, ff_cold and ff_hot are the worse of 0 and 50 mA only. At ff_hot with
 no load the pass device leaks more than the set current, so that figure is taken with ea at
-the amplifier's ceiling (see *No-load set point unreachable at ff_hot*).
+the amplifier's ceiling (see *No-load set point unreachable at ff_hot*), which the testbench
+now places 10 mV under VIN.
 
 N2 now sits between 0.11 V (ff_cold, no load) and 0.22 V (ss_cold, 50 mA). The shunt
-current moves more with the gate voltage at L 0.5 than at L 1.
+current moved so much with the gate voltage at L 0.5 that the buffer could latch with M13 off,
+so M14 and M15 were moved to L 0.75 (*LTE buffer held off by its shunt mirror*). The whole
+sign-off run then gave 47.95 to 70.5 deg over every load and corner.
