@@ -54,7 +54,7 @@ single ``signoff sim`` run is named.
      - blocks buffer_zout_ratio
      - 1 + K of at least 15, Cc of at least 0.5 pF with Rc near 3 MOhm, gate pole sized
        against the real gate.
-     - ``zout`` on the real pass gate prints both impedances and the ratio (0.211 at tt)
+     - ``zout`` on the real pass gate prints both impedances and the ratio (0.240 at tt)
    * - 5
      - The load error of the mirror OTA runs one way. A divider of exactly 2 cannot centre it,
        and the error sum reaches 42 mV against 36 mV.

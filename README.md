@@ -60,7 +60,7 @@ listed in `signoff/pending` with their attempts.
 | `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1075 V | ss_cold, 1.62 V | missed (1.1653 V at ss_cold, 1.98 V) |
 | `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.801 V | ff_hot, 1.98 V | missed (1.245 V at ss_hot, 1.239 V at tt) |
 | `psr` at 10 kHz, 50 mA | at least 35 dB | 5.9 dB | ss_cold | missed (58.5 dB and more elsewhere) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.211 | tt | met |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.240 | tt | met |
 | `model_undershoot_error` | at most 20 % | none | | not built |
 | `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 42.4 uVrms | tt, 50 mA | met |
 | `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 47.95 deg | ss_cold, no load | met |
