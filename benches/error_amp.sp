@@ -13,9 +13,7 @@ IBIAS vin   ibias 2u
 
 XBIAS vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
-* buffer diodes on the unused bias outputs, ibf grounded as in the regulator
-XM11 ibp ibp vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM14 ibn ibn 0   0   sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ibf grounded as in the regulator
 VIBF ibf 0 0
 
 * ----------------------------------------------------------------------------
@@ -32,9 +30,10 @@ XDUT vamp 0 inp inn out vbp error_amp
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
-* LTE buffer follower M13 at 8 uA, bulk on source, drain to ground
-XM13 0 out s13 s13 sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-I13  vin s13 8u
+* LTE buffer on the pass device, VOUT held at 1.2 V
+XLTE  vin 0 out gate ibp ibn lte_buffer
+XPASS vin gate vhold pass_device
+VHOLD vhold 0 1.2
 
 .control
 set num_threads=1

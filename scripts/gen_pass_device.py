@@ -10,7 +10,7 @@ from pathlib import Path
 SEGMENTS = 60           # 60 x 600 um = 36 mm
 WIDTH_UM = 600.0
 FINGERS = 60            # 10 um fingers
-LENGTH_UM = 0.18        # off current at ff_hot 0.5 uA, against 45 uA at 0.15
+LENGTH_UM = 0.18        # off current at ff_hot 0.5 uA per 20 mm, 45 uA at L 0.15
 DIFF_UM = 0.29          # contacted source or drain strip
 
 
