@@ -22,34 +22,47 @@ Xpass    vin gate vout pass_device
 Vout     hold   0      1.2
 Lesl     hold   vout   1n
 
-* error amplifier output, resistance and load
-Vea      drive  0      0.6
-Rea      drive  ea     170k
-Cea      ea     0      100f
-Rdamp    ea     damp   200k
-Cdamp    damp   0      2p
+* error amplifier, its feedback input set for the pass current
+Vfb      fbsrc  0      0.6
+Rfb      fbsrc  inp    75k
+Vref     ref    0      0.6
+Rref     ref    inn    1k
+Xamp     vin 0 inp inn ea vbp error_amp
 
 .control
 set num_threads=1
 save set supply gate ea vout vout#branch xlte.n2 xlte.n2_coupled v.xlte.vtian#branch
 
-* ea for the set pass current
-dc Vea 0 2 0.002
+* feedback input for the set pass current, coarse then fine
+dc Vfb 0.45 0.75 0.001
 let gap = i(Vout) - v(set)
-let ea_set = 1e9
-meas dc ea_set when gap=0
+let fb_set = 1e9
+meas dc fb_set when gap=0
 
-* Where the pass device leaks more than the set current even with ea at
-* VIN (ff_hot, no load), the loop is probed with ea 10 mV under VIN,
-* which is where the regulator's amplifier ends up there.
+* Where the pass device leaks more than the set current even with the
+* amplifier at its ceiling (ff_hot, no load), the loop is probed there,
+* which is where the regulator leaves it.
 set at_ceiling = 0
-if ea_set >= 1e9
+if fb_set >= 1e9
   set at_ceiling = 1
-  let ea_set = v(supply)[0] - 0.01
-  echo "note: pass leakage exceeds the set current, ea held 10 mV under VIN"
+  let fb_set = 0.75
+  echo "note: pass leakage exceeds the set current, amplifier at its ceiling"
+else
+  let fb_low = fb_set - 0.001
+  let fb_high = fb_set + 0.001
+  set fb_low = $&fb_low
+  set fb_high = $&fb_high
+  dc Vfb $fb_low $fb_high 2e-6
+  let gap = i(Vout) - v(set)
+  let fb_set = 1e9
+  meas dc fb_set when gap=0
+  if fb_set >= 1e9
+    echo "error: fine search for the set current found nothing"
+    quit 1
+  end
 end
-set ea_set = $&ea_set
-alter Vea dc = $ea_set
+set fb_set = $&fb_set
+alter Vfb dc = $fb_set
 op
 let pass = i(Vout)
 let target = v(set)
@@ -61,6 +74,7 @@ let pass_ua = pass * 1e6
 echo "pass_ua = $&pass_ua"
 echo "gate_v = $&v(gate)"
 echo "n2_v = $&v(xlte.n2)"
+echo "ea_v = $&v(ea)"
 
 * Tian injection at N2
 alter @v.xlte.vtian[acmag] = 1

@@ -11,29 +11,31 @@ Rsupply  supply vin    0.1
 Ibias    vin    ibias  2u
 Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
-* LTE buffer on its own pass device
-* Rea and Cea stand for the error amplifier's output resistance and the
-* wiring at its output. M13's own gate load comes from the cells.
+* reference shared by both error amplifiers
+Vref         ref      0        0.6
+Rref         ref      inn      1k
+
+* LTE buffer on its own pass device, driven by its own error amplifier
 Rsupply_lte  supply   vin_a    0.1
 Vmeter_lte   vin_a    vin_lte  0
 Vmeter_ibn   ibn      ibn_lte  0
 Xlte         vin_lte 0 ea_lte gate_lte ibp ibn_lte lte_buffer
 Xpass_lte    vin_a gate_lte vout_lte pass_device
 Vout_lte     vout_lte 0 1.2
-Vea_lte      drive_lte 0 0.6
-Rea_lte      drive_lte ea_lte 500k
-Cea_lte      ea_lte 0 100f
+Vfb_lte      fb_lte   0        0.6
+Rfb_lte      fb_lte   inp_lte  75k
+Xamp_lte     vin_a 0 inp_lte inn ea_lte vbp error_amp
 Iac_lte      0 gate_lte DC 0 AC 0
 
-* plain follower on its own pass device
+* plain follower on its own pass device and error amplifier
 Rsupply_sf   supply   vin_b    0.1
 Vmeter_sf    vin_b    vin_sf   0
 Xsf          vin_sf 0 ea_sf gate_sf ibf source_follower
 Xpass_sf     vin_b gate_sf vout_sf pass_device
 Vout_sf      vout_sf 0 1.2
-Vea_sf       drive_sf 0 0.6
-Rea_sf       drive_sf ea_sf 500k
-Cea_sf       ea_sf 0 100f
+Vfb_sf       fb_sf    0        0.6
+Rfb_sf       fb_sf    inp_sf   75k
+Xamp_sf      vin_b 0 inp_sf inn ea_sf vbp error_amp
 Iac_sf       0 gate_sf DC 0 AC 0
 
 .control
@@ -43,14 +45,36 @@ save vout_lte vout_sf gate_lte gate_sf ea_lte ea_sf vout_lte#branch vout_sf#bran
 * ----------------------------------------------------------------------------
 * Pass current 1 mA
 * ----------------------------------------------------------------------------
-dc Vea_lte 0 1.6 0.002
-meas dc ea_lte_1ma when i(Vout_lte)=1m
-set ea_lte_1 = $&ea_lte_1ma
-alter Vea_lte dc = $ea_lte_1
-dc Vea_sf 0 1.6 0.002
-meas dc ea_sf_1ma when i(Vout_sf)=1m
-set ea_sf_1 = $&ea_sf_1ma
-alter Vea_sf dc = $ea_sf_1
+dc Vfb_lte 0.45 0.75 0.001
+let fb_lte_1 = 1e9
+meas dc fb_lte_1 when i(Vout_lte)=1m
+if fb_lte_1 >= 1e9
+  echo "error: no feedback input gives 1m in the lte half"
+  quit 1
+end
+let fb_low = fb_lte_1 - 0.001
+let fb_high = fb_lte_1 + 0.001
+set fb_low = $&fb_low
+set fb_high = $&fb_high
+dc Vfb_lte $fb_low $fb_high 2e-6
+meas dc fb_lte_1 when i(Vout_lte)=1m
+set fb_lte_1 = $&fb_lte_1
+alter Vfb_lte dc = $fb_lte_1
+dc Vfb_sf 0.45 0.75 0.001
+let fb_sf_1 = 1e9
+meas dc fb_sf_1 when i(Vout_sf)=1m
+if fb_sf_1 >= 1e9
+  echo "error: no feedback input gives 1m in the sf half"
+  quit 1
+end
+let fb_low = fb_sf_1 - 0.001
+let fb_high = fb_sf_1 + 0.001
+set fb_low = $&fb_low
+set fb_high = $&fb_high
+dc Vfb_sf $fb_low $fb_high 2e-6
+meas dc fb_sf_1 when i(Vout_sf)=1m
+set fb_sf_1 = $&fb_sf_1
+alter Vfb_sf dc = $fb_sf_1
 op
 let i_lte = 1e6 * (i(Vmeter_lte) + i(Vmeter_ibn))
 set i_lte_1 = $&i_lte
@@ -77,14 +101,36 @@ set z_sf_1 = $&z_sf
 * ----------------------------------------------------------------------------
 * Pass current 50 mA
 * ----------------------------------------------------------------------------
-dc Vea_lte 0 1.6 0.002
-meas dc ea_lte_50ma when i(Vout_lte)=50m
-set ea_lte_50 = $&ea_lte_50ma
-alter Vea_lte dc = $ea_lte_50
-dc Vea_sf 0 1.6 0.002
-meas dc ea_sf_50ma when i(Vout_sf)=50m
-set ea_sf_50 = $&ea_sf_50ma
-alter Vea_sf dc = $ea_sf_50
+dc Vfb_lte 0.45 0.75 0.001
+let fb_lte_50 = 1e9
+meas dc fb_lte_50 when i(Vout_lte)=50m
+if fb_lte_50 >= 1e9
+  echo "error: no feedback input gives 50m in the lte half"
+  quit 1
+end
+let fb_low = fb_lte_50 - 0.001
+let fb_high = fb_lte_50 + 0.001
+set fb_low = $&fb_low
+set fb_high = $&fb_high
+dc Vfb_lte $fb_low $fb_high 2e-6
+meas dc fb_lte_50 when i(Vout_lte)=50m
+set fb_lte_50 = $&fb_lte_50
+alter Vfb_lte dc = $fb_lte_50
+dc Vfb_sf 0.45 0.75 0.001
+let fb_sf_50 = 1e9
+meas dc fb_sf_50 when i(Vout_sf)=50m
+if fb_sf_50 >= 1e9
+  echo "error: no feedback input gives 50m in the sf half"
+  quit 1
+end
+let fb_low = fb_sf_50 - 0.001
+let fb_high = fb_sf_50 + 0.001
+set fb_low = $&fb_low
+set fb_high = $&fb_high
+dc Vfb_sf $fb_low $fb_high 2e-6
+meas dc fb_sf_50 when i(Vout_sf)=50m
+set fb_sf_50 = $&fb_sf_50
+alter Vfb_sf dc = $fb_sf_50
 op
 let i_lte = 1e6 * (i(Vmeter_lte) + i(Vmeter_ibn))
 set i_lte_50 = $&i_lte

@@ -13,10 +13,10 @@ XM1   vss  ea   out  out  sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.2
 * ----------------------------------------------------------------------------
 * Load mirror, 2 uA to 23 uA
 * ----------------------------------------------------------------------------
-* 23 fingers against 2 give about 23.6 uA at the gate voltages of the zout
+* 23 fingers of 1.93 um against 2 of 2 um match the LTE buffer near 23.6 uA at the zout
 * testbench, the LTE buffer's M11, M12 and M14 branches together.
 XM2   ib   ib   vin  vin  sky130_fd_pr__pfet_01v8     w=4   l=0.5  nf=2  ad=0.58 as=1.16  pd=4.58  ps=9.16
-XM3   out  ib   vin  vin  sky130_fd_pr__pfet_01v8     w=46  l=0.5  nf=23 ad=6.96 as=6.96  pd=54.96 ps=54.96
+XM3   out  ib   vin  vin  sky130_fd_pr__pfet_01v8     w=44.5 l=0.5 nf=23 ad=6.733 as=6.733 pd=53.4  ps=53.4
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
