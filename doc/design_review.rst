@@ -54,7 +54,7 @@ single ``signoff sim`` run is named.
      - blocks buffer_zout_ratio
      - 1 + K of at least 15, Cc of at least 0.5 pF with Rc near 3 MOhm, gate pole sized
        against the real gate.
-     - ``zout`` on the real pass gate prints both impedances and the ratio (0.240 at tt)
+     - ``zout`` on the real pass gate prints both impedances and the ratio (0.249 at tt, both cells driven by the error amplifier)
    * - 5
      - The load error of the mirror OTA runs one way. A divider of exactly 2 cannot centre it,
        and the error sum reaches 42 mV against 36 mV.
@@ -133,11 +133,11 @@ A second reading of the plan raised the cases below. Both held for the plan.
        the sense-line probe, so a buffer that rings leaves the outer margin untouched.
      - risks stability
      - A second probe between N2 and both coupling capacitors, held to 45 deg at every load
-       and corner with the real pass gate, with ea behind the amplifier's output resistance
-       and damper. The first cut gave 26 to 45 deg. M13 was narrowed, R3 lowered to 22 kOhm
-       and the mirrors shortened, which gives 47.95 to 70.5 deg.
-     - ``lte_loop``, row lte_loop_margin of the project's own configuration, met at every
-       load and corner
+       and corner with the real pass gate and the real amplifier on ea. M13 was narrowed,
+       R3 lowered to 22 kOhm and the mirrors shortened.
+     - ``lte_loop`` with the real error amplifier driving ea, row lte_loop_margin of the
+       project's own configuration. It misses at light load (36.3 deg at ss_cold, no load)
+       and is listed
    * - 14
      - A soft start on the reference does nothing when the reference is up before VIN, and a
        bench starting every node at 0 V hides it.

@@ -213,4 +213,7 @@ now places 10 mV under VIN.
 N2 now sits between 0.11 V (ff_cold, no load) and 0.22 V (ss_cold, 50 mA). The shunt
 current moved so much with the gate voltage at L 0.5 that the buffer could latch with M13 off,
 so M14 and M15 were moved to L 0.75 (*LTE buffer held off by its shunt mirror*). The whole
-sign-off run then gave 47.95 to 70.5 deg over every load and corner.
+sign-off run then gave 47.95 to 70.5 deg over every load and corner. Every figure in this note
+comes from the testbench with a resistor standing in for the amplifier. With the real
+amplifier on ea the loop misses at light load (*Amplifier stand-in in the buffer
+testbenches*), so the row is still open.

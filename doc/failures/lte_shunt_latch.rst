@@ -20,5 +20,5 @@ M14 and M15 were moved to L 0.75 at the same widths. Both samples then gave a hi
 1.207 and 1.199 V, and the 120 samples of ``dc`` at 1.98 V over tt, ss_cold, ss_hot and
 ff_cold stayed under 1.232 V. ff_hot still misses through its pass leakage, which hides any
 such state there. The buffer's own loop kept 47.95 deg at its worst point, ss_cold with no
-load (``signoff sim signoff/citron_rail.toml lte_loop``). L 1 also cleared the two samples
+load, on the testbench of that time with a resistor in place of the amplifier. L 1 also cleared the two samples
 but left 45.2 deg there.

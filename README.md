@@ -60,10 +60,10 @@ listed in `signoff/pending` with their attempts.
 | `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1075 V | ss_cold, 1.62 V | missed (1.1653 V at ss_cold, 1.98 V) |
 | `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.801 V | ff_hot, 1.98 V | missed (1.245 V at ss_hot, 1.239 V at tt) |
 | `psr` at 10 kHz, 50 mA | at least 35 dB | 5.9 dB | ss_cold | missed (58.5 dB and more elsewhere) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.240 | tt | met |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.249 | tt | met |
 | `model_undershoot_error` | at most 20 % | none | | not built |
 | `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 42.4 uVrms | tt, 50 mA | met |
-| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 47.95 deg | ss_cold, no load | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 36.3 deg | ss_cold, no load | missed (43.4 to 44.8 deg at tt and ss_hot, light load) |
 
 Two limits of the circuit cause most of the misses. At ss_cold and 1.62 V the pass gate sits
 at the bottom of its window, so the amplifier has little gain left (`psr`) and mismatch pushes
@@ -71,7 +71,9 @@ some samples out of regulation (`vout_low`). At ff_hot with no load the gate can
 enough to turn the pass device off, and the output rises to about 1.49 V (`regulation`,
 `undershoot`, `vout_high`). The phase margin of 144 deg at ff_hot with no load is read in that
 unregulated state. The 3 sigma output spread of about 25 mV is twice its budget (`vout_high`
-at tt and ss_hot). The soft start for `startup_peak` is not built yet.
+at tt and ss_hot). The soft start for `startup_peak` is not built yet. The LTE buffer's own loop
+misses at light load because the amplifier's output follows the gate through M13 near the
+loop's crossover.
 
 ## 3. Use
 
