@@ -15,3 +15,7 @@ The follower is now M13's twin again (W 250, L 0.35, 50 fingers) with a 23:2 loa
 same run gives 23.56 against 24.05 uA and a ratio of 0.240 at 1 MHz
 (``signoff sim signoff/citron_rail.toml zout --corner tt``), which meets the limit of 0.25
 with less room than the earlier figure suggested.
+
+The ratio of 0.240 came from a resistor standing in for the amplifier. With the real
+amplifier on both cells and the load mirror trimmed to equal current, it is 0.249
+(*Amplifier stand-in in the buffer testbenches*).

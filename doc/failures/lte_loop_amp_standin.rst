@@ -8,8 +8,8 @@ Amplifier stand-in in the buffer testbenches
 The ``lte_loop`` and ``zout`` testbenches first drove ea from an ideal source through a
 resistor: 170 kOhm with a copy of the amplifier's damper in ``lte_loop``, and 500 kOhm with
 no damper in ``zout``. The two stand-ins disagreed, and neither was the amplifier. With the
-zout stand-in moved to 410 kOhm and the damper, the ratio read 0.253, and at 170 kOhm it
-read 0.249, against 0.240 with the first stand-in.
+zout stand-in moved to 410 kOhm and the damper, the ratio read 0.253, and at 170 kOhm with
+no damper it read 0.249, against 0.240 with the first stand-in.
 
 Both testbenches now drive ea from a copy of ``error_amp`` whose feedback input is set by a
 coarse and then a fine DC search for the pass current, with the reference on the other
