@@ -25,3 +25,6 @@ stand-in (``signoff sim signoff/citron_rail.toml lte_loop``). The row is listed 
 
 The amplifier's damper at 100 kOhm in place of 200 kOhm was tried. It raised the ss_cold
 figure to 38.3 deg but cut the outer loop at tt and 50 mA to 43.1 deg, so it was not kept.
+
+M13 at W 200 was also tried. It gave 39.1 deg at ss_cold with no load, but the mean output
+at ss_cold, 1.62 V and 50 mA fell to 1.163 V, below the 1.164 V limit, so it was not kept.
