@@ -31,7 +31,7 @@ XDUT vamp 0 inp inn out vbp error_amp
 * Next stage
 * ----------------------------------------------------------------------------
 * LTE buffer on the pass device, VOUT held at 1.2 V
-XLTE  vin 0 out gate ibp ibn lte_buffer
+XLTE  vin 0 out gate ibp ibn n2 n2 lte_buffer
 XPASS vin gate vhold pass_device
 VHOLD vhold 0 1.2
 

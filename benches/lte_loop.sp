@@ -13,8 +13,11 @@ Rsupply  supply vin    0.1
 Ibias    vin    ibias  2u
 Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
-* buffer on the pass gate
-Xlte     vin 0 ea gate ibp ibn lte_buffer
+* buffer on the pass gate, its local loop broken between N2 and the
+* coupling plates; both probe sources are zero until the AC runs
+Vtian    n2c    n2     DC 0 AC 0
+Itian    0      n2c    DC 0 AC 0
+Xlte     vin 0 ea gate ibp ibn n2 n2c lte_buffer
 Xpass    vin gate vout pass_device
 
 * VOUT is held by a source behind the capacitor's 1 nH, which is how the
@@ -31,7 +34,7 @@ Xamp     vin 0 inp inn ea vbp error_amp
 
 .control
 set num_threads=1
-save set supply gate ea vout vout#branch xlte.n2 xlte.n2_coupled v.xlte.vtian#branch
+save set supply gate ea vout vout#branch n2 n2c vtian#branch
 
 * feedback input for the set pass current, coarse then fine
 dc Vfb 0.45 0.75 0.001
@@ -73,17 +76,17 @@ end
 let pass_ua = pass * 1e6
 echo "pass_ua = $&pass_ua"
 echo "gate_v = $&v(gate)"
-echo "n2_v = $&v(xlte.n2)"
+echo "n2_v = $&v(n2)"
 echo "ea_v = $&v(ea)"
 
 * Tian injection at N2
-alter @v.xlte.vtian[acmag] = 1
-alter @i.xlte.itian[acmag] = 0
+alter Vtian acmag=1
+alter Itian acmag=0
 ac dec 100 100 1g
-wrdata lte_loop_v.txt v(xlte.n2_coupled) i(v.xlte.vtian)
-alter @v.xlte.vtian[acmag] = 0
-alter @i.xlte.itian[acmag] = 1
+wrdata lte_loop_v.txt v(n2c) i(Vtian)
+alter Vtian acmag=0
+alter Itian acmag=1
 ac dec 100 100 1g
-wrdata lte_loop_i.txt v(xlte.n2_coupled) i(v.xlte.vtian)
+wrdata lte_loop_i.txt v(n2c) i(Vtian)
 .endc
 .end

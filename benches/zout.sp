@@ -19,7 +19,7 @@ Rref         ref      inn      1k
 Rsupply_lte  supply   vin_a    0.1
 Vmeter_lte   vin_a    vin_lte  0
 Vmeter_ibn   ibn      ibn_lte  0
-Xlte         vin_lte 0 ea_lte gate_lte ibp ibn_lte lte_buffer
+Xlte         vin_lte 0 ea_lte gate_lte ibp ibn_lte n2_lte n2_lte lte_buffer
 Xpass_lte    vin_a gate_lte vout_lte pass_device
 Vout_lte     vout_lte 0 1.2
 Vfb_lte      fb_lte   0        0.6

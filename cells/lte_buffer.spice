@@ -2,7 +2,7 @@
 * lte_buffer.spice  LTE buffer driving the pass gate
 * ----------------------------------------------------------------------------
 
-.subckt lte_buffer vin vss ea out ibp ibn
+.subckt lte_buffer vin vss ea out ibp ibn n2 n2c
 
 * ----------------------------------------------------------------------------
 * Follower
@@ -15,14 +15,6 @@ XM13  n2   ea   out  out  sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35  nf=50 ad=36.
 XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=96
 
 * ----------------------------------------------------------------------------
-* Local loop probe
-* ----------------------------------------------------------------------------
-* Both sources are zero in operation. The loop benches set their AC
-* magnitudes to break the loop between N2 and the coupling plates.
-Vtian n2_coupled n2 DC 0 AC 0
-Itian vss n2_coupled DC 0 AC 0
-
-* ----------------------------------------------------------------------------
 * Source mirror, 2 uA to 22 uA
 * ----------------------------------------------------------------------------
 XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
@@ -30,7 +22,7 @@ XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.
 XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=46.2 l=0.35  nf=22 ad=6.699 as=7.308 pd=52.58 ps=57.36
 * 1.5 MOhm with 2 pF puts the coupling corner at 53 kHz
 XRc1  ibp  gp   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
-XCc1  n2_coupled gp       sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
+XCc1  n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
 * ----------------------------------------------------------------------------
 * Shunt mirror, 1 uA to 13 uA
@@ -42,11 +34,13 @@ XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.
 * ratio 12.8 takes about 1 uA from M13, which holds its Vsg at the narrower width
 XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=19.2 l=0.75  nf=12 ad=2.784 as=3.248 pd=22.68 ps=26.46
 XRc2  ibn  gn   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
-XCc2  n2_coupled gn       sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
+XCc2  n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
+* n2 and n2c are one net in citron_ldo. They stay two ports so that the
+* lte_loop testbench can break the local loop between them.
 * gp and gn carry the MIM bottom plates (about 1000 um2 of metal 3 each).
 CW1   n2   vss  5f
 CW2   gp   vss  40f

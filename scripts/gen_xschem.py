@@ -19,7 +19,7 @@ BLOCKS = {
     "error_amp": [("vin", "l"), ("vss", "l"), ("inp", "l"), ("inn", "l"),
                   ("out", "r"), ("vbp", "l")],
     "lte_buffer": [("vin", "l"), ("vss", "l"), ("ea", "l"), ("out", "r"),
-                   ("ibp", "l"), ("ibn", "l")],
+                   ("ibp", "l"), ("ibn", "l"), ("n2", "r"), ("n2c", "r")],
     "pass_device": [("vin", "l"), ("gate", "l"), ("vout", "r")],
     "divider": [("top", "l"), ("fb", "r"), ("vss", "l")],
 }
@@ -34,7 +34,7 @@ INSTANCES = [
       "vbp": "vbp"}),
     ("xbuf", "lte_buffer", (800, 0),
      {"vin": "vin", "vss": "vss", "ea": "ea", "out": "gate", "ibp": "ibp",
-      "ibn": "ibn"}),
+      "ibn": "ibn", "n2": "n2", "n2c": "n2"}),
     ("xpass", "pass_device", (1200, 0),
      {"vin": "vin", "gate": "gate", "vout": "vout"}),
     ("xdiv", "divider", (400, 300),

@@ -28,5 +28,11 @@ T {ibp} -76 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=ibn dir=inout}
 T {ibn} -76 14 0 0 0.2 0.2 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=n2 dir=inout}
+T {n2} 76 -46 0 1 0.2 0.2 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=n2c dir=inout}
+T {n2c} 76 -26 0 1 0.2 0.2 {}
 T {@symname} -60 -100 0 0 0.25 0.25 {}
 T {@name} -60 45 0 0 0.2 0.2 {}
