@@ -4,7 +4,7 @@
 
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := bias_mirrors error_amp lte_buffer pass_device divider source_follower
+CELLS    := bias_mirrors error_amp lte_buffer pass_device divider soft_start source_follower
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: netlist sim test clean

@@ -31,7 +31,7 @@ Vclock clock 0 {clock_start * 1e6}
 * operating point with VIN at 0 V and the reference already at 0.6 V.
 .control
 set num_threads=1
-save v(vout) v(clock)
+save v(vout) v(clock) v(xreg.target)
 let peak_worst = 0
 let settle_worst = 0
 let run = 0
@@ -48,6 +48,7 @@ repeat 2
     quit 1
   end
   let t_start = v(clock)[0] * 1e-6
+  let target_start = v(xreg.target)[0]
 
   let vsentinel = 1e9
   let peak = vsentinel
@@ -76,7 +77,7 @@ repeat 2
   if settle < 0
     let settle = 0
   end
-  echo "run $&run: peak $&peak V, settle $&settle us"
+  echo "run $&run: target at 0 $&target_start V, peak $&peak V, settle $&settle us"
   if peak > peak_worst
     let peak_worst = peak
   end

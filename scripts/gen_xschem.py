@@ -22,6 +22,7 @@ BLOCKS = {
                    ("ibp", "l"), ("ibn", "l"), ("n2", "r"), ("n2c", "r")],
     "pass_device": [("vin", "l"), ("gate", "l"), ("vout", "r")],
     "divider": [("top", "l"), ("fb", "r"), ("vss", "l")],
+    "soft_start": [("vin", "l"), ("vss", "l"), ("ref", "l"), ("out", "r")],
 }
 
 # top-level instances: block, origin, and the net on each port
@@ -30,7 +31,7 @@ INSTANCES = [
      {"vin": "vin", "vss": "vss", "ibias": "ibias", "vbp": "vbp",
       "ibp": "ibp", "ibn": "ibn", "ibf": "vss"}),
     ("xamp", "error_amp", (400, 0),
-     {"vin": "vin", "vss": "vss", "inp": "fb", "inn": "vref", "out": "ea",
+     {"vin": "vin", "vss": "vss", "inp": "fb", "inn": "target", "out": "ea",
       "vbp": "vbp"}),
     ("xbuf", "lte_buffer", (800, 0),
      {"vin": "vin", "vss": "vss", "ea": "ea", "out": "gate", "ibp": "ibp",
@@ -39,6 +40,8 @@ INSTANCES = [
      {"vin": "vin", "gate": "gate", "vout": "vout"}),
     ("xdiv", "divider", (400, 300),
      {"top": "vsense", "fb": "fb", "vss": "vss"}),
+    ("xsoft", "soft_start", (0, 300),
+     {"vin": "vin", "vss": "vss", "ref": "vref", "out": "target"}),
 ]
 
 PORTS = ["vin", "vout", "vsense", "vref", "ibias", "vss"]
