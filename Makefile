@@ -7,7 +7,11 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias_mirrors error_amp lte_buffer pass_device divider soft_start source_follower
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist sim test clean
+CROSSINGS        := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ss_hot_low_rc \
+                    ff_cold_high_rc ff_hot_high_rc
+CROSSING_BENCHES := error_amp bias_mirrors lte_loop zout dc startup
+
+.PHONY: netlist sim test crossings clean
 
 # top level from xschem, leaf cells appended
 netlist: build/citron_ldo.spice
@@ -40,6 +44,24 @@ test: netlist
 	done
 	@echo "pending:"
 	@cat signoff/pending
+
+# block benches at the crossings of the ranges, outside CI
+# Each run keeps its exit status, so one that fails is recorded and the rest
+# still run. Two runs at a time keep to the share of the machine.
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(corner).rc))
+
+crossings: netlist
+	$(MAKE) -j2 --no-print-directory $(CROSSING_RUNS)
+	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
+
+build/crossings/%.rc: build/citron_ldo.spice benches/crossings.toml $(CROSSING_BENCHES:%=benches/%.sp)
+	@mkdir -p build/crossings
+	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
+	case $$bench in lte_loop) at="--at iload=0" ;; *) at="" ;; esac; \
+	echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 $$at"; \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 $$at \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	echo $$? > $@
 
 clean:
 	rm -rf build .pytest_cache
