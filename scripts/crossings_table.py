@@ -23,7 +23,7 @@ BENCHES = [
     ("bias_mirrors", "Bias mirrors (bias_mirrors)",
      ["ibp_ua", "ibn_ua", "itail_ua", "px1_vsd", "ibn_line_pct"]),
     ("lte_loop", "LTE buffer, own loop at no load (lte_loop)",
-     ["pm_deg", "fu_hz", "gate_v", "ea_v", "n2_v"]),
+     ["pm_deg", "pm_fu_hz", "crossings", "gate_v", "ea_v", "n2_v"]),
     ("zout", "LTE buffer output impedance (zout)",
      ["zout_ratio", "zout_lte_ohm", "zout_sf_ohm", "i_lte_ua", "i_sf_ua"]),
     ("dc", "Regulator, load sweep of the mean circuit (dc)",
@@ -49,17 +49,21 @@ def read_run(folder, bench, corner):
         if line.startswith(prefix) and ": " in line:
             for pair in line.split(": ", 1)[1].split(", "):
                 name, _, value = pair.partition("=")
-                figures[name] = value
+                low, _, high = value.partition("..")
+                figures[name] = low if high in ("", low) else value
     rows = []
     for line in text:
         match = ROW.match(line)
         if match:
             rows.append(f"{match.group(1)} {match.group(2).split(' on ')[0]}")
     code = int(status.read_text().strip() or 1)
-    if code != 0 or not figures:
-        tail = [line for line in text if line.strip()][-1:] or ["no output"]
-        return code, figures, rows, f"failed: {tail[0][:90]}"
-    return code, figures, rows, "ran"
+    missed = any(" missed" in row for row in rows)
+    if figures and code == 0:
+        return code, figures, rows, "ran"
+    if figures and missed:
+        return code, figures, rows, "ran, row missed"
+    tail = [line for line in text if line.strip()][-1:] or ["no output"]
+    return code, figures, rows, f"failed (exit {code}): {tail[0][:90]}"
 
 
 def table(folder, bench, title, names):
@@ -68,7 +72,7 @@ def table(folder, bench, title, names):
     for corner in CORNERS:
         _, figures, rows, state = read_run(folder, bench, corner)
         body.append([corner] + [figures.get(name, "none") for name in names]
-                    + ["; ".join(rows) or "none", state])
+                    + ["; ".join(rows) or "no row", state])
     widths = [max(len(cell) for cell in column) for column in zip(header, *body)]
     rule = " ".join("=" * width for width in widths)
     lines = [f"The figures of ``{bench}`` at each crossing are listed below.", "",
