@@ -221,7 +221,7 @@ crossing are listed below with their case.
    * - LTE buffer, ``buffer_zout_ratio`` (at most 0.25, set at tt)
      - ``ff_hot_low_vin``, ``ss_cold_low_rc``, ``ss_hot_low_rc``
      - 0.312, 0.265, 0.329
-     - 0.249 at tt
+     - 0.249 at tt, 0.322 at ff_hot
    * - Regulator, mean output above 1.236 V with no load
      - ``ff_hot_low_vin``, ``ff_hot_high_rc``
      - 1.369 V, 1.544 V
@@ -236,7 +236,8 @@ command at ff_cold (46.7 deg), schematic.
 
 The zout ratio follows the resistor corner and not the supply. A run at the sign-off corner
 ff_hot (low resistors, 1.98 V) gives 0.322 (``signoff sim signoff/citron_rail.toml zout
---corner ff_hot``, schematic), against 0.249 at ``ff_hot_high_rc``. A low R3 lowers K, the
+--corner ff_hot``, schematic), against 0.249 at ``ff_hot_high_rc``, and tt gives 0.249 by the
+same command. A low R3 lowers K, the
 loop gain of the buffer's current-shunt feedback, and the ratio rises with it. The row is set
 at the typical corner alone, so these figures judge the technique's spread and not a
 sign-off row.

@@ -13,6 +13,7 @@ lte_loop --corner NAME --samples 0 --at iload=0``, schematic). The same testbenc
 ``ss_cold_low_rc``.
 
 The high corner of the resistors and capacitors costs 11 to 12 deg at the cold end with
-either device corner. R3 with the N2 capacitance sets the N2 pole, and the high corner of both
-lowers it near the local crossover of about 7 MHz. No fix has been made. The miss at ff_cold
+either device corner. The likely cause is the N2 pole, set by R3 with the capacitance on N2,
+which the high corner of both lowers near the local crossover of about 7 MHz. No run has
+isolated it yet, and no fix has been made. The miss at ff_cold
 with high passives is new, because the sign-off corner ff_cold holds the passives low.

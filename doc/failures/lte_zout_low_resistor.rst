@@ -13,6 +13,6 @@ schematic). The sign-off corner ff_hot, with low resistors at 1.98 V, gives 0.32
 not the cause.
 
 The buffer's attenuation 1 + K scales with R3, and the low corner of res_high_po lowers R3
-and with it K. The row is set at the typical corner alone, where the ratio is 0.249, so no
-sign-off row fails. No fix has been made. A ratio under 0.25 at every resistor corner needs
+and with it K. The row is set at the typical corner alone, where the ratio is 0.249 (``signoff sim
+signoff/citron_rail.toml zout --corner tt``, schematic), so no sign-off row fails. No fix has been made. A ratio under 0.25 at every resistor corner needs
 K with margin at typical, the ratio of 0.2 that the buffer's budget already asks for.
