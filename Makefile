@@ -25,6 +25,11 @@ build/citron_ldo.spice: xschem/citron_ldo.sch $(wildcard xschem/*.sym) $(CELLS:%
 sim: netlist
 	signoff sim signoff/citron_rail.toml load_step --corner tt
 
+# output sigma of each mismatch group at tt
+.PHONY: mismatch
+mismatch: netlist
+	$(PYTHON) scripts/mismatch_groups.py --normal --doc doc/mismatch.rst
+
 # unit tests, then the whole sign-off of every configuration
 test: netlist
 	$(PYTHON) -m pytest -q tests

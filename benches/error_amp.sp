@@ -66,6 +66,32 @@ set offset_mv = $&offset_mv
 set offset_mid_mv = $&offset_mid_mv
 set vbal = $&vbal
 
+* swing at 20 mV of input error either side of balance
+let vup = vbal + 0.02
+let vdown = vbal - 0.02
+let out_up_v = -1
+let out_down_v = -1
+let vin_up_v = -1
+meas dc out_up_v find v(out) at=$&vup
+meas dc vin_up_v find v(vin) at=$&vup
+meas dc out_down_v find v(out) at=$&vdown
+if out_up_v < 0
+  echo "error: output 20 mV above balance not found"
+  quit 1
+end
+if out_down_v < 0
+  echo "error: output 20 mV below balance not found"
+  quit 1
+end
+if vin_up_v < 0
+  echo "error: supply 20 mV above balance not found"
+  quit 1
+end
+let ceiling_gap = vin_up_v - out_up_v
+set out_up_v = $&out_up_v
+set out_down_v = $&out_down_v
+set ceiling_gap_v = $&ceiling_gap
+
 * ----------------------------------------------------------------------------
 * Operating point at balance
 * ----------------------------------------------------------------------------
@@ -134,6 +160,9 @@ echo "ugf_phase_deg = $&ugf_phase_deg"
 echo "fin_hz = $&fin_hz"
 echo "out_low_v = $out_low_v"
 echo "out_high_v = $out_high_v"
+echo "out_up_20mv_v = $out_up_v"
+echo "out_down_20mv_v = $out_down_v"
+echo "ceiling_gap_v = $ceiling_gap_v"
 echo "out_bal_v = $out_bal_v"
 echo "tail_headroom_v = $tail_headroom_v"
 echo "tail_vsd_v = $tail_vsd"

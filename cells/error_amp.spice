@@ -18,43 +18,48 @@ XM5F tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 p
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 60 um2 each for a pair offset sigma near 2 mV. W/L is held at 60 because
-* a wider pair drops Vsg so far at ff_hot that it leaves saturation.
-XM1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-XM2 n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* 86 um2 each (1.5 mV of threshold sigma). W/L stays at 60, because a wider
+* pair drops Vsg so far at ff_hot that it leaves saturation, and the input
+* pole with the divider's 75 kOhm falls near 19 MHz.
+XM1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=1.2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+XM2 n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=1.2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
 
 * ----------------------------------------------------------------------------
-* NMOS mirrors, 3 units to 5
+* NMOS mirrors, 3 units to 6
 * ----------------------------------------------------------------------------
-XM3A n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM3B n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM3C n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* W/L 3 units keep the output device in weak inversion down to ea near
+* 0.1 V at ss_cold, where the L 8 units of W/L 0.375 were in triode.
+XM3A n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM3B n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM3C n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-XM4A n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4B n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4C n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4A n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM4B n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM4C n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* output device, L 8 so that ro_n stays ten times ro_p
-XM6A out n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6B out n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6C out n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6D out n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6E out n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* output device, ratio 2 for the rate of ea after a load step
+XM6A out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM6B out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM6C out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM6D out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM6E out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM6F out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-XM7A n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM7B n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM7C n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM7D n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM7E n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7A n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM7B n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM7C n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM7D n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM7E n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM7F n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ----------------------------------------------------------------------------
 * PMOS fold mirror
 * ----------------------------------------------------------------------------
-* L 0.9 against the NMOS L 8, so ro_p sets the gain and out follows vin.
-* The lvt device lifts the balance point and with it the NMOS Vds, which
-* keeps ro_n up at ss_cold.
-XM8 n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.9 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM9 out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.9 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 134 um2 each (1.2 mV), the largest mismatch term of the first cut. W/L 69
+* holds the output device in weak inversion at 12 uA, so ea reaches within
+* about 0.1 V of VIN at ff_hot. L 1.4 sets ro_p and the gain near 36 dB.
+XM8 n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=1.4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+XM9 out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=1.4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -70,8 +75,9 @@ CW5 out  vss 5f
 * ----------------------------------------------------------------------------
 * M13 driving the 30 to 50 pF pass gate shows a negative input conductance
 * near 4 MHz, which peaked the gain of this node by 4 dB and left 23 deg of
-* loop margin at 50 mA. 200 kOhm with 2 pF holds the node's conductance
-* positive there and lowers the gain above 400 kHz by about 5 dB.
-XRD out nd vss sky130_fd_pr__res_high_po w=0.35 l=213
+* loop margin at 50 mA. The damper holds the node's conductance positive
+* there. 240 kOhm with 2 pF keeps the buffer's zout ratio under 0.25 with
+* the lower output resistance of the present mirrors.
+XRD out nd vss sky130_fd_pr__res_high_po w=0.35 l=256
 XCD nd vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .ends error_amp
