@@ -213,7 +213,7 @@ The first cut had the pair at 60 um2 each (W 60, L 1) and the fold mirror at 14.
    * - Root sum of squares of the groups
      -
      - 7.69
-     - 7.72
+     - 7.71
    * - Sign-off configuration
      -
      - 8.33
