@@ -37,7 +37,10 @@ comes from, as listed below.
 The group runs of the mismatch target confirm it. With mismatch drawn on M11 to M15 alone,
 sample 7 starts the sweep at 1.618 V at a supply of 1.62 V and at 1.980 V at 1.98 V
 (``signoff sim build/mismatch/lte.toml dc --corner tt --at vdd=1.62,1.98 --samples 30 -j 2``,
-schematic), while every other group leaves it regulating.
+schematic), while every other group leaves it regulating. At ss_cold the same state takes sample 7 at both
+supplies and sample 17 at 1.98 V (``signoff sim signoff/citron_rail.toml dc --corner ss_cold
+--at vdd=1.62,1.98 --samples 30 -j 2``, schematic), so the row ``vout_high`` now reads 1.7515 V
+there and 1.6574 V at tt, 1.98 V.
 
 The state is the one described for the shunt mirror at L 0.5: with M13 off, M15's current
 (set from ibn) reaches M12's (set from ibp) at a gate voltage far under VIN, so the amplifier
