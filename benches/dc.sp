@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* dc.sp  output over load 0 to 50 mA, gate window at full load
+* dc.sp  output over load 0 to 50 mA, both ends of the gate window
 * ----------------------------------------------------------------------------
 
 .include $ROOT/build/citron_ldo.spice
@@ -16,9 +16,25 @@ Vret  vss   0     0
 Xreg vin vout vout vref ibias vss citron_ldo
 Iload vout 0 0
 
+* Gate ceiling. A second buffer and pass device, with ea held at the
+* amplifier's conductance ceiling (VIN - 0.12 V) and the output held at
+* 1.2 V, give the pass leakage there against a divider at the same output.
+Xwbias   vin vss ibias_w vbp_w ibp_w ibn_w ibf_w bias_mirrors
+Ibias_w  vin ibias_w 2u
+Eceil    ea_w  0 vin 0 1
+Vceil    ea_w  ea_c 0.12
+Xwbuf    vin vss ea_c gate_w ibp_w ibn_w n2_w n2_w lte_buffer
+Xwpass   vin gate_w vout_w pass_device
+Vwout    vout_w 0 1.2
+Xwdiv    top_w fb_w vss divider
+Vwdiv    top_w 0 1.2
+
 .control
 set num_threads=1
-save v(vout) v(vin) v(xreg.gate) v(xreg.ea) v(xreg.xamp.tail)
+save v(vout) v(vin) v(xreg.gate) v(xreg.ea) v(xreg.n2) v(xreg.xamp.tail)
++ @m.xreg.xbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
++ gate_w ea_c n2_w vwout#branch vwdiv#branch
++ @m.xwbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
 let points = 0
 dc Iload 0 50m 1m
 let points = length(v(vout))
@@ -35,12 +51,42 @@ echo "vout_min_v = $&vout_min"
 echo "vout_max_v = $&vout_max"
 echo "load_reg_mv = $&load_reg"
 
-* gate window at 50 mA
+* low end, 50 mA
+let i13 = 1e6 * @m.xreg.xbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
 let gate = v(xreg.gate)[50]
 let ea = v(xreg.ea)[50]
+let n2 = v(xreg.n2)[50]
+let i13_full = i13[50]
 let tail_vsd = v(vin)[50] - v(xreg.xamp.tail)[50]
 echo "gate_v = $&gate"
 echo "ea_v = $&ea"
+echo "n2_v = $&n2"
+echo "i13_ua = $&i13_full"
 echo "tail_vsd_v = $&tail_vsd"
+
+* no load
+let gate = v(xreg.gate)[0]
+let ea = v(xreg.ea)[0]
+let n2 = v(xreg.n2)[0]
+let i13_none = i13[0]
+let headroom = v(vin)[0] - v(xreg.ea)[0]
+echo "gate_noload_v = $&gate"
+echo "ea_noload_v = $&ea"
+echo "n2_noload_v = $&n2"
+echo "i13_noload_ua = $&i13_none"
+echo "ea_headroom_noload_v = $&headroom"
+
+* high end, gate ceiling
+let i13_w = 1e6 * @m.xwbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+let gate = v(gate_w)[0]
+let i13_top = i13_w[0]
+let leak = 1e6 * i(Vwout)[0]
+let divider = -1e6 * i(Vwdiv)[0]
+let ratio = leak / divider
+echo "ceiling_gate_v = $&gate"
+echo "ceiling_i13_ua = $&i13_top"
+echo "ceiling_leak_ua = $&leak"
+echo "divider_ua = $&divider"
+echo "ceiling_leak_ratio = $&ratio"
 .endc
 .end

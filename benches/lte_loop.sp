@@ -3,8 +3,8 @@ lte_loop: local loop of the LTE buffer on the pass gate
 * lte_loop.sp  LTE local loop gain by Tian injection
 * ----------------------------------------------------------------------------
 
-* pass current, with the divider's 8 uA standing in for no load
-Vset     set    0      {max(iload, 8u)}
+* pass current, with the divider's 13 uA standing in for no load
+Vset     set    0      {max(iload, 13u)}
 Rset     set    0      1meg
 
 * supply and bias

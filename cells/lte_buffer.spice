@@ -7,12 +7,13 @@
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
-* M13 W/L near 700 keeps Vsg at 0.45 V for the 50 mA gate at ss_cold. A
-* wider M13 loads ea with more Cgs and Cgd, so ea follows the gate above
-* 1 MHz and the local loop loses phase.
-XM13  n2   ea   out  out  sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35  nf=50 ad=36.25 as=37.7  pd=264.5 ps=275.08
-* R3 22 kOhm for a faster N2, held near 0.12 to 0.19 V at typical
-XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=96
+* M13's n-well is tied to ea, so its threshold falls with Vsg. That gives
+* about 80 mV more gate window at ss_cold and lets W drop to 200, which
+* cuts the Cgs and well capacitance through which ea follows the gate.
+XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35  nf=40 ad=29    as=30.45 pd=211.6 ps=222.18
+* R3 27.5 kOhm for the zout ratio. Higher, N2 leaves M13 too little
+* source-drain voltage at the ss_cold gate window.
+XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=120
 
 * ----------------------------------------------------------------------------
 * Source mirror, 2 uA to 22 uA
@@ -31,8 +32,9 @@ XCc1  n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 * shunt current rose enough with its drain voltage to match M12 with M13
 * off, which held the gate low and the output near VIN at no load.
 XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
-* ratio 12.8 takes about 1 uA from M13, which holds its Vsg at the narrower width
-XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=19.2 l=0.75  nf=12 ad=2.784 as=3.248 pd=22.68 ps=26.46
+* Ratio 9.6 leaves M12 ahead of M15 up to 0.1 V under VIN with M13 off,
+* and keeps M13 near 9 uA at the ff_hot gate ceiling.
+XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=14.4 l=0.75  nf=9  ad=1.856 as=2.32  pd=15.12 ps=18.9
 XRc2  ibn  gn   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
 XCc2  n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
@@ -46,5 +48,7 @@ CW1   n2   vss  5f
 CW2   gp   vss  40f
 CW3   gn   vss  40f
 CW4   out  vss  20f
+* n-well of M13 on ea, about 200 um2
+CW5   ea   vss  30f
 
 .ends lte_buffer

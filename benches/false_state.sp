@@ -1,0 +1,39 @@
+false_state: LTE buffer gate node with its follower held off
+* ----------------------------------------------------------------------------
+* false_state.sp  mirror against shunt current with M13 off
+* ----------------------------------------------------------------------------
+
+.include $ROOT/build/citron_ldo.spice
+
+* supply and bias
+Vsupply  supply 0      {vdd}
+Rsupply  supply vin    0.1
+Ibias    vin    ibias  2u
+Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
+
+* ea at VIN, and the gate swept by a source
+Xlte     vin 0 vin gate ibp ibn n2 n2 lte_buffer
+Vgate    gate   0      0
+
+.control
+set num_threads=1
+save supply vin gate vgate#branch @m.xlte.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+op
+
+* M12 less M15 up to 0.1 V under VIN
+let top = v(supply) - 0.1
+set top = $&top
+dc Vgate 0 $top 5m
+let points = length(v(gate))
+if points < 100
+  echo "error: gate sweep did not finish"
+  quit 1
+end
+* The lvt M13 still passes a few uA at ff_hot with its gate 0.1 V above
+* its source. That current is the way back into regulation, so it is added
+* back to leave M12 less M15 alone.
+let net = 1e6 * (i(Vgate) + @m.xlte.xm13.msky130_fd_pr__pfet_01v8_lvt[id])
+let margin = vecmin(net)
+echo "false_state_margin_ua = $&margin"
+.endc
+.end
