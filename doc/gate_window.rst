@@ -5,101 +5,139 @@
 Pass gate window
 ================
 
-1. Low end at ss_cold
----------------------
+1. Design
+---------
 
-At ss_cold, VIN 1.62 V and 50 mA the pass gate must come down to the voltage at which the
-36 mm pass device (L 0.18) carries the load with a drop of 0.42 V. The gate is the amplifier
-output plus M13's source-gate voltage, so the amplifier's floor, M13's width and the pass
-device's width share the window. The ``dc`` bench at this point gives the figures below
-(``signoff sim signoff/citron_rail.toml dc --corner ss_cold --at vdd=1.62 --samples 0``,
-schematic).
+The pass gate must reach from full-on at ss_cold, 1.62 V and 50 mA to nearly off at ff_hot
+with no load. The gate is the amplifier output ea plus M13's source-gate voltage, and each end
+of the window is held as one inequality.
 
-.. list-table::
-   :header-rows: 1
+* Low end (ss_cold, 1.62 V, 50 mA): ea must stay at or above the amplifier's conductance floor
+  of 0.16 V while the gate is low enough for the pass device to carry 50 mA.
+* High end (ff_hot, 1.98 and 1.62 V, no load): the pass leakage at the gate ceiling must be at
+  most a third of the divider current. The gate ceiling is ea at the amplifier's conductance
+  ceiling (VIN - 0.12 V) plus M13's source-gate voltage at the current that M12 and M15 leave it
+  there.
 
-   * - Node
-     - Value at 50 mA
-   * - Pass gate (``gate_v``)
-     - 0.564 V
-   * - Amplifier output (``ea_v``)
-     - 0.113 V
-   * - Amplifier tail source-drain voltage (``tail_vsd_v``)
-     - 0.343 V
-   * - Lowest output over 0 to 50 mA (``vout_min_v``)
-     - 1.1695 V
-   * - Load regulation, 0 to 50 mA (``load_reg_mv``)
-     - 34.2 mV
+The present circuit has M13 (W 200, L 0.35) with its n-well on ea, the pass device at 45 mm and
+L 0.22, the divider at about twice its first current (unit length 2.1 um, counts 61 over 60),
+M15 at a ratio of 9.6 and R3 at 27.5 kOhm. The ``dc`` testbench prints both ends, with the
+gate ceiling taken from a second buffer and pass device whose ea is held at VIN - 0.12 V and
+whose output is held at 1.2 V.
 
-The mean circuit holds its output 5.5 mV above the 1.164 V limit, with M13's source-gate
-voltage at 0.45 V and the amplifier within 13 mV of its 0.1 V floor. The load regulation of
-34 mV is the amplifier running out of gain as its output device leaves saturation. The window
-therefore holds for the mean circuit and no more.
+2. Results
+----------
 
-The 30 mismatch samples of the same point in the whole sign-off run spread the lowest output
-from 1.0865 to 1.189 V. The lowest (sample 7) has its amplifier output at 56 mV, and the
-row ``vout_low`` reads 1.1075 V (mean less 3 sigma) there and is listed as unmet. The ``load_step`` testbench at ss_cold settles at 1.170 V at 50 mA, with a
-slow mode near 90 us because the amplifier has little gain left.
-
-The widths were set from the runs below, each from the ``dc`` bench at this point.
+The table below comes from the schematic, one run each with mean devices
+(``signoff sim signoff/citron_rail.toml dc --corner CORNER --at vdd=VDD --samples 0``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Pass device
-     - Lowest output (V)
-     - Cost
-   * - 31 mm, L 0.18
-     - 1.1635
-     - none
-   * - 36 mm, L 0.18 (kept)
-     - 1.1697
-     - LTE local loop margin
-   * - 43 mm, L 0.18
-     - 1.1757
-     - outer phase margin 47.5 deg at tt, 50 mA
+   * - Corner, VIN
+     - ea at 50 mA (V)
+     - Low end
+     - Gate ceiling (V)
+     - Leakage over divider current
+     - High end
+     - Output, no load (V)
+   * - ss_cold, 1.62 V
+     - 0.126
+     - missed by 34 mV
+     - 1.583
+     - under 0.001
+     - met
+     - 1.203
+   * - ff_hot, 1.98 V
+     - 1.228
+     - met
+     - 1.797
+     - 0.147 (2.17 of 14.7 uA)
+     - met
+     - 1.229
+   * - ff_hot, 1.62 V
+     - 0.837
+     - met
+     - 1.447
+     - 0.095 (1.40 of 14.7 uA)
+     - met
+     - 1.225
 
-2. High end at ff_hot
----------------------
+The first cut gave ea 0.113 V at the low end, and at ff_hot and 1.98 V a gate of 1.837 V
+with a no-load output of 1.493 V. The high end now holds at both supplies for the mean
+circuit. The mismatch runs (``--samples 30``) of these three points were not made on the
+present circuit, so the 3 sigma extremes of I13 are not yet in the table. A run at tt and
+1.98 V with 30 samples on an earlier step of this work gave a sigma of I13 near 2.5 uA
+(27 %), set mostly by M12's and M15's own areas and by the bias currents, so sizing M11 and
+M14 alone cannot bring it under 5 %.
 
-At ff_hot and no load the pass device must pass no more than the divider's current, near
-11 uA with the output high. The ``dc`` bench at ff_hot, 1.98 V, run with its first point
-printed, leaves the amplifier output at 1.958 V, the gate at only 1.837 V and the output at
-no load at 1.49 V. M13 (lvt, W 250, L 0.35), sized for the ss_cold end, conducts its bias
-current at a source-gate voltage near -0.12 V there, so the gate stays below ea even with ea
-near VIN.
+3. Levers
+---------
 
-Single 600 um segments at a drop of 0.78 V (ff_hot) and 0.42 V (ss_cold, 50 mA shared over the
-segments) give the figures below, scaled to the whole device. They come from a scratch deck on
-the kit's models and are not a bench of the project.
+The levers below were priced on the ``dc`` points above, ``zout`` at tt and ``lte_loop`` at
+ss_cold with no load. The figures come from copies of the testbench decks with the cell edited,
+rerun with ngspice in the run folder, and each row adds to the one above.
 
 .. list-table::
    :header-rows: 1
 
-   * - L (um)
-     - Off current at ff_hot, gate 1.82 V, 36 mm (uA)
-     - Off current at ff_hot, gate 1.86 V, 36 mm (uA)
-     - Gate at ss_cold, 50 mA, 36 mm (V)
-     - Gate at ss_cold, 50 mA, 45 mm (V)
-   * - 0.18
-     - 27.4
-     - 12.3
-     - 0.579
-     - 0.592
-   * - 0.20
-     - 3.7
-     - 1.5
-     - 0.538
-     - 0.551
-   * - 0.22
-     - 1.0
-     - 0.39
-     - 0.518
-     - 0.531
+   * - Change
+     - ea, ss_cold (V)
+     - Leakage ratio, ff_hot 1.98 V
+     - zout ratio
+     - Local margin (deg)
+   * - first cut
+     - 0.113
+     - 10.2
+     - 0.249
+     - 36.3
+   * - M13's n-well on ea, pass 45 mm at L 0.22
+     - 0.163
+     - 0.474
+     - 0.289
+     - 48.1
+   * - divider current doubled
+     - 0.163
+     - 0.290
+     - 0.289
+     - 48.1
+   * - M15 ratio 9.6
+     - 0.144
+     - 0.185
+     - 0.277
+     - 47.4
+   * - and pass 54 mm
+     - 0.156
+     - 0.222
+     - 0.294
+     - 47.2
+   * - M15 ratio 9.6, M13 W 200, R3 27.5 kOhm (kept)
+     - 0.126
+     - 0.148
+     - 0.243
+     - 45.0
+   * - M15 ratio 14, R3 30.5 kOhm
+     - 0.172
+     - 0.439
+     - 0.276
+     - 45.4
 
-A longer pass device holds the ff_hot end but costs 40 mV or more of the ss_cold end, where the
-gate already sits within 15 mV of its floor, and a wider one adds gate capacitance that the
-two loops cannot afford. M13 gives 0.45 V of source-gate voltage at ss_cold and -0.12 V at
-ff_hot, so the follower alone cannot cover both ends either. The ways still open are a gate
-pull-up that acts only when the amplifier reaches its ceiling, and a pass length near 0.2 um
-with a lower amplifier floor. Each is left for the work on corners, and the rows stay listed.
+The body tie moves about 70 fF of source junction from M13's own terminals to between the
+gate and ea, so ea follows the gate more and the zout ratio rises by about 0.03 (removing only
+that junction in a trial run gave 0.270 against 0.290). Every lever that recovers the zout
+ratio (R3, a narrower M13) costs ea at the low end, and every lever that lowers I13 at the
+bottom costs the high end and the false-state margin. With the zout limit held, the low end
+misses by 34 mV for the mean circuit. A gate pull-up that acts near the amplifier's ceiling
+was not built.
+
+4. False state
+--------------
+
+With M13 off, M15 could hold the gate low against M12 and leave the output near VIN. The
+``false_state`` testbench holds ea at VIN, sweeps the gate from 0 to VIN - 0.1 V and prints the
+least M12 less M15 current, with M13's own leakage added back because at ff_hot the lvt device
+still conducts a few uA there. Mean devices give 5.7 uA (ss_cold), 6.6 uA (tt), 6.9 uA
+(ss_hot), 5.9 uA (ff_cold) and 7.2 uA (ff_hot) at the corner's own supply
+(``signoff sim signoff/citron_rail.toml false_state --corner CORNER --samples 0``). With M15 at
+its first ratio of 12.8 the margin at ff_hot was 3.8 uA. The 30-sample runs of the row were not
+made.

@@ -217,3 +217,61 @@ sign-off run then gave 47.95 to 70.5 deg over every load and corner. Every figur
 comes from the testbench with a resistor standing in for the amplifier. With the real
 amplifier on ea the loop misses at light load (*Amplifier stand-in in the buffer
 testbenches*), so the row is still open.
+
+Body tie and new pass device
+----------------------------
+
+With the real amplifier on ea, the gate window work changed the buffer as listed in *Pass gate
+window*, section 3. Each step was priced on ``lte_loop`` at ss_cold with no load and ``zout`` at
+tt, from copies of the testbench decks rerun with ngspice in the run folder, and the last row
+from ``signoff sim`` runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_cold 0 (deg)
+     - tt 0.1 mA (deg)
+     - zout ratio
+   * - first cut
+     - 36.3
+     - 44.1
+     - 0.249
+   * - M13's n-well on ea, pass 45 mm at L 0.22
+     - 48.1
+     - 51.4
+     - 0.289
+   * - M15 ratio 9.6
+     - 47.4
+     - 49.1
+     - 0.277
+   * - and R3 25.2 kOhm
+     - 46.1
+     - 46.9
+     - 0.264
+   * - and pass 54 mm, M13 W 200
+     - 47.4
+     - 51.2
+     - 0.281
+   * - and R3 27.5 kOhm
+     - 44.9
+     - 47.1
+     - 0.258
+   * - n-well fed from ea through 1 MOhm
+     -
+     -
+     - 0.308
+   * - 45 mm, M15 ratio 9.6, M13 W 200, R3 27.5 kOhm, 30 fF of n-well on ea (kept)
+     - 50.4
+     - 51.4
+     - 0.246
+
+The kept state gives 50.4 to 53.7 deg at ss_cold (0 and 0.1 mA), tt, ss_hot and ff_cold
+over every load, and 56.0 to 59.9 deg at ff_hot
+(``signoff sim signoff/citron_rail.toml lte_loop --corner CORNER --at iload=0,0.0001,0.001,0.01,0.05``).
+The ss_cold runs at 1, 10 and 50 mA were not made. The zout ratio is 0.246 at tt
+(``signoff sim signoff/citron_rail.toml zout --corner tt``), with the comparison follower's load
+mirror trimmed to 45.75 um for 24.79 against 24.92 uA. The testbench now sets 13 uA for no load,
+the divider's current at tt. The outer loop at 50 mA and ESR 0 fell from 56.1 to 50.6 deg at
+tt and from 54.1 to 48.7 deg at ff_cold (``signoff sim signoff/citron_rail.toml loop --corner
+tt --at iload=0.05 --at esr=0``), through the larger gate.
