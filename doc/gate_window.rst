@@ -139,5 +139,35 @@ least M12 less M15 current, with M13's own leakage added back because at ff_hot 
 still conducts a few uA there. Mean devices give 5.7 uA (ss_cold), 6.6 uA (tt), 6.9 uA
 (ss_hot), 5.9 uA (ff_cold) and 7.2 uA (ff_hot) at the corner's own supply
 (``signoff sim signoff/citron_rail.toml false_state --corner CORNER --samples 0``). With M15 at
-its first ratio of 12.8 the margin at ff_hot was 3.8 uA. The 30-sample runs of the row were not
-made.
+its first ratio of 12.8 the margin at ff_hot was 3.8 uA.
+
+5. Whole regulator
+------------------
+
+The rows that the window sets were rerun on the kept circuit, schematic, mean devices
+(``signoff sim signoff/citron_rail.toml load_step --corner CORNER --at esr=0`` and ``iq --corner
+tt --at iload=0.05``). The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First cut
+     - Now
+   * - ``load_step`` ff_hot, settled error, undershoot (mV)
+     - 293, 304
+     - 29.3, 48.7
+   * - ``load_step`` ss_hot, undershoot (mV)
+     - 38.3
+     - 34.6
+   * - ``load_step`` tt, settled error, undershoot (mV)
+     - 13.9, 33.7
+     - 9.9, 31.0
+   * - ``iq`` tt, 50 mA (uA)
+     - 70.1
+     - 75.3
+
+The false-state row holds every one of 30 samples at ff_hot (least 4.86 uA) and ss_cold (least
+2.06 uA) at 1.62 and 1.98 V
+(``signoff sim signoff/citron_rail.toml false_state --corner CORNER --at vdd=1.62,1.98 --samples 30``).
+The other corners were run with mean devices only.
