@@ -10,7 +10,7 @@ from pathlib import Path
 TOP_UNITS = 61          # one unit over the bottom string centres the load band
 BOTTOM_UNITS = 60
 WIDTH_UM = 1.41         # matched width of the kit's high-resistance poly
-LENGTH_UM = 2.1         # 0.63 kOhm at tt, 121 units near 76 kOhm and 16 uA
+LENGTH_UM = 2.1         # contacts hold 121 units near 92 kOhm, about 13 uA at tt
 
 
 def string(prefix, start, stop, count):
