@@ -25,7 +25,7 @@ XM1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=1.2 nf=4 ad=10.44 as=15.
 XM2 n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=1.2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
 
 * ----------------------------------------------------------------------------
-* NMOS mirrors, 3 units to 6
+* NMOS mirrors, 3 units to 5
 * ----------------------------------------------------------------------------
 * W/L 3 units keep the output device in weak inversion down to ea near
 * 0.1 V at ss_cold, where the L 8 units of W/L 0.375 were in triode.
@@ -37,20 +37,19 @@ XM4A n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.5
 XM4B n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM4C n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* output device, ratio 2 for the rate of ea after a load step
+* output device, ratio 5/3. A ratio of 2 raised ea's rate after a load step
+* but left 42 deg of outer margin at 50 mA with the 45 mm pass gate.
 XM6A out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM6B out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM6C out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM6D out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM6E out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM6F out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 XM7A n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM7B n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM7C n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM7D n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM7E n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM7F n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ----------------------------------------------------------------------------
 * PMOS fold mirror
@@ -76,8 +75,10 @@ CW5 out  vss 5f
 * M13 driving the 30 to 50 pF pass gate shows a negative input conductance
 * near 4 MHz, which peaked the gain of this node by 4 dB and left 23 deg of
 * loop margin at 50 mA. The damper holds the node's conductance positive
-* there. 240 kOhm with 2 pF keeps the buffer's zout ratio under 0.25 with
-* the lower output resistance of the present mirrors.
-XRD out nd vss sky130_fd_pr__res_high_po w=0.35 l=256
-XCD nd vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* there. 240 kOhm keeps the buffer's zout ratio under 0.25 with the lower
+* output resistance of the present mirrors. 2.5 pF splits outer margin and
+* undershoot at ff_hot: 2 pF left 45.9 deg, 3 pF 39.1 mV.
+XRD  out nd vss sky130_fd_pr__res_high_po w=0.35 l=256
+XCD  nd vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCD2 nd vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends error_amp

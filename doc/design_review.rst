@@ -114,8 +114,77 @@ single ``signoff sim`` run is named.
      - ``iq`` at every load (67.9 to 70.1 uA at tt); ``load_step`` at every corner, whose
        50 mA level is read at 680 to 699.9 us because ss_cold settles slowly
 
-2. Second review
-================
+2. Review of the revision after the first cut
+=============================================
+
+The revision of the plan after the first cut (measured gate window, accuracy, the LTE buffer's
+own loop and its probe, start-up) was read by one reviewer who had no part in it, working by
+hand arithmetic from the first cut's netlists and records. The findings and their cover are
+given below. Figures in the last column come from the schematic, in ``signoff sim`` runs of
+each testbench at every corner that its row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Low end of the gate window with a pass length of 0.20 um at ss_cold, 1.62 V, 50 mA. The
+       gate must reach 0.523 V, so ea would sit at 0.072 V, while 35 dB of supply rejection
+       needs ea near 0.16 V, where the output device's conductance is still near 1/ro.
+     - blocks psr and vout_low at ss_cold
+     - Each end of the window written as one inequality with I13 at its 3 sigma extremes.
+       M13's n-well on ea, pass length and width chosen together, the divider current and
+       the M12 to M15 ratio weighed at both ends.
+     - ``dc`` at every corner and supply prints ea, the gate, N2 and I13 at 50 mA and at no load,
+       and the gate ceiling with its leakage over the divider current. The high end holds
+       (0.147 of the divider current at ff_hot, 1.98 V). The low end misses at ss_cold,
+       1.62 V (ea 0.126 V, psr 25.5 dB, listed). Both inequalities are tabled in Pass gate
+       window
+   * - 14
+     - The buffer's own loop cannot be bought back by moving current into M13, because the
+       zout ratio and the local crossover both follow gm13 K. At a ratio of 0.2 the first
+       cut would keep about 33 deg.
+     - blocks lte_loop_margin with buffer_zout_ratio
+     - The lever was dropped. The local loop is budgeted at its crossover and its margin is
+       sought in the lags there (ea following the gate, the N2 pole, the mirror gate loads).
+     - ``lte_loop`` at every load and corner with the real amplifier on ea, least 58.5 deg
+       (ss_cold, no load), with ``zout`` at 0.246 at tt
+   * - 15
+     - The kit's coefficients give 2.54 mV for the lvt pair and 2.6 to 3.3 mV for the lvt fold
+       mirror, 22 to 25 mV at the output against about 18.6 mV allowed. I13 = I12 - I15 has a
+       sigma near 21%, so a low sample starves M13 at the ff_hot ceiling.
+     - risks vout_low and vout_high at every corner
+     - Mismatch allocated from the kit's coefficients, pair and fold mirror enlarged and
+       checked against the outer margin, M11 and M14 sized for sigma(I13) under 5%.
+     - ``make mismatch`` records each group's output sigma (Output spread by mismatch group).
+       The 3 sigma spread of ``dc`` at tt is 17 mV over 30 samples. I13's sigma is 18 %,
+       not under 5 %, and sets vout_low at ss_cold (listed)
+   * - 16
+     - The plan put ``n2c`` on the lower plates of the couplings. In the kit ``c0`` is the
+       top plate, and the kit's LVS setup does not permute the MIM's terminals.
+     - risks lte_loop_margin and LVS
+     - Terminals named rather than described: ``n2c`` on ``c0``, ``gp`` and ``gn`` on
+       ``c1``, alike in the cell, the testbenches and the fault patch.
+     - ``lte_buffer`` ports ``n2`` and ``n2c``, joined in ``citron_ldo``, with the Tian probe
+       in the ``lte_loop`` testbench. The planted fault ``fault_cc1_plate`` moves Cc1's
+       ``c0`` to ``vss`` and fails buffer_zout_ratio (0.511 against 0.25 at tt). LVS comes
+       with the drawn buffer
+   * - 17
+     - A soft start on the amplifier's bias cannot lower the start-up peak. The gate stays
+       low until VOUT reaches 1.2 V, and the peak is what VIN adds while M12 lifts the gate.
+     - risks startup_peak
+     - The soft start acts on the amplifier's target and resets from what is present while
+       VIN is 0.
+     - ``startup`` at every corner from both initial states (peak 1.205 V at ff_hot, start-up
+       62.4 us at ss_cold)
+
+3. Second reading of the plan
+=============================
 
 A second reading of the plan raised the cases below. Both held for the plan.
 
@@ -128,7 +197,7 @@ A second reading of the plan raised the cases below. Both held for the plan.
      - Severity
      - Fix
      - Covered by
-   * - 13
+   * - 18
      - The LTE buffer's own loop (M13, N2, M12 and M15 around the pass gate) is closed inside
        the sense-line probe, so a buffer that rings leaves the outer margin untouched.
      - risks stability
@@ -138,7 +207,7 @@ A second reading of the plan raised the cases below. Both held for the plan.
      - ``lte_loop`` with the real error amplifier driving ea, row lte_loop_margin of the
        project's own configuration. It misses at light load (36.3 deg at ss_cold, no load)
        and is listed
-   * - 14
+   * - 19
      - A soft start on the reference does nothing when the reference is up before VIN, and a
        bench starting every node at 0 V hides it.
      - risks startup_peak

@@ -10,33 +10,37 @@ the output capacitor sets the dominant pole at every load.
 
 ## 1. Blocks
 
-The regulator is built from five blocks, shown below with the comparison follower that the
-LTE buffer is measured against.
+The regulator is built from six blocks, shown below, and the LTE buffer is measured against a
+plain comparison follower. The soft start filters the reference that the amplifier compares
+against, so the output rises with it at power-up.
 
 ```
  VIN ──┬────────────────┬────────────────────────┬────────────────┐
   ┌────┴───────┐  ┌─────┴──────┐   ea    ┌───────┴───────┐  ┌─────┴──────┐
   │bias_mirrors├─▶│ error_amp  ├────────▶│  lte_buffer   ├─▶│pass_device │ gate
   └────┬───────┘  │ inp = fb   │         │ M13 follower, │  └─────┬──────┘
-   IBIAS          │ inn = vref │         │ M12, M15, Cc  │        │ VOUT ── 1 uF, ESR, 1 nH
-                  └─────▲──────┘         └───────────────┘        │      └─ load
-                        │ fb       ┌─────────┐                    │
-                        └──────────┤ divider ├─ VSENSE ◀──────────┘
-                                   └─────────┘
+   IBIAS          │inn = target│         │ M12, M15, Cc  │        │ VOUT ── 1 uF, ESR, 1 nH
+  ┌────────────┐  └──▲─────▲───┘         └───────────────┘        │      └─ load
+  │ soft_start ├─────┘     │ fb       ┌─────────┐                 │
+  └─────▲──────┘           └──────────┤ divider ├─ VSENSE ◀───────┘
+       VREF                           └─────────┘
 ```
 
 The blocks are listed in the table below. Each is one hand-written SPICE subcircuit in
 `cells/`, except the divider and pass device, whose regular netlists are typed out by the
 scripts in `scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias vss`) is an
-xschem schematic in `xschem/`, also typed out by a script.
+xschem schematic in `xschem/`, also typed out by a script. It joins the buffer's `n2` and
+`n2c`, which stay two ports so that the `lte_loop` testbench can break the buffer's own loop
+between them.
 
 | Cell | Ports | Content |
 |---|---|---|
 | `error_amp` | `vin vss inp inn out vbp` | current-mirror OTA, pfet_01v8_lvt pair, output damper |
-| `lte_buffer` | `vin vss ea out ibp ibn` | M13 lvt follower, M11/M12 and M14/M15 mirrors, Cc1 Rc1 Cc2 Rc2 R3 |
-| `pass_device` | `vin gate vout` | pfet_01v8, 60 segments of 600 um, L 0.18 (36 mm) |
+| `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower with its n-well on `ea`, M11/M12 and M14/M15 mirrors, Cc1 Rc1 Cc2 Rc2 R3 |
+| `pass_device` | `vin gate vout` | pfet_01v8, 75 segments of 600 um, L 0.22 (45 mm) |
 | `divider` | `top fb vss` | res_high_po units, 61 over 60 |
 | `bias_mirrors` | `vin vss ibias vbp ibp ibn ibf` | cascode mirrors from the 2 uA bench current |
+| `soft_start` | `vin vss ref out` | RC filter on the reference, discharge switch held from the reference while VIN is low |
 | `source_follower` | `vin vss ea out ib` | comparison cell, plain follower at the buffer's whole current |
 
 ## 2. Results
@@ -77,7 +81,7 @@ loop's crossover.
 
 ## 3. Use
 
-The two set-up commands are below. `make sim` runs the load step at the typical corner and
+The two main commands are below. `make sim` runs the load step at the typical corner and
 prints its figures. `make test` runs the unit tests of the measurement scripts, then `signoff
 run` on each configuration in `signoff/`, then prints the pending list.
 
@@ -90,6 +94,13 @@ make test
 cells. The benches in `benches/` are plain ngspice decks that include it, and each one can be
 run at one corner while designing, for example `signoff sim signoff/citron_rail.toml loop
 --corner tt --at iload=0.05 --at esr=0`.
+
+Two longer runs stay outside CI, and each writes its figures into a document.
+
+| Target | Run | Document |
+|---|---|---|
+| `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | `doc/mismatch.rst` |
+| `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | `doc/crossings.rst` |
 
 ## 4. Tools
 
@@ -107,6 +118,7 @@ on a fresh clone took 12 min 28 s.
 ## 5. Documents
 
 The review of the plan, with the test or run that covers each finding, is in
-`doc/design_review.rst`. The pass gate window at ss_cold and ff_hot is analysed in
-`doc/gate_window.rst`, and each design failure met so far has a short note in
+`doc/design_review.rst`. The pass gate window at both ends is analysed in
+`doc/gate_window.rst`, the output spread of each mismatch group in `doc/mismatch.rst`, and the
+crossings run in `doc/crossings.rst`. Each design failure met so far has a short note in
 `doc/failures/` with its cause and fix.
