@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CELLS = ["bias_mirrors", "error_amp", "lte_buffer", "pass_device", "divider"]
+CELLS = ["bias_mirrors", "error_amp", "lte_buffer", "pass_device", "divider", "soft_start"]
 FREEZE = "mult=1e12"
 FIGURES = ["vout_min_v", "vout_max_v"]
 
