@@ -28,8 +28,11 @@ whose output is held at 1.2 V.
 2. Results
 ----------
 
-The table below comes from the schematic, one run each with mean devices
-(``signoff sim signoff/citron_rail.toml dc --corner CORNER --at vdd=VDD --samples 0``).
+The table below gives both inequalities at every corner and supply for the joined regulator,
+from the schematic with mean devices (``signoff sim signoff/citron_rail.toml dc --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 0``). The low end is ea at
+50 mA against the 0.16 V floor, and the high end is the pass leakage at the gate ceiling over
+the divider current, against a third.
 
 .. list-table::
    :header-rows: 1
@@ -37,44 +40,109 @@ The table below comes from the schematic, one run each with mean devices
    * - Corner, VIN
      - ea at 50 mA (V)
      - Low end
+     - I13 at 50 mA (uA)
      - Gate ceiling (V)
      - Leakage over divider current
      - High end
-     - Output, no load (V)
+     - Output over 0 to 50 mA (V)
+   * - tt, 1.62 V
+     - 0.498
+     - met
+     - 12.5
+     - 1.573
+     - under 0.001
+     - met
+     - 1.1909 to 1.2067
+   * - tt, 1.98 V
+     - 0.891
+     - met
+     - 12.1
+     - 1.930
+     - under 0.001
+     - met
+     - 1.1923 to 1.2074
    * - ss_cold, 1.62 V
      - 0.126
      - missed by 34 mV
+     - 12.6
      - 1.583
      - under 0.001
      - met
-     - 1.203
-   * - ff_hot, 1.98 V
-     - 1.228
+     - 1.1831 to 1.1998
+   * - ss_cold, 1.98 V
+     - 0.528
      - met
-     - 1.797
-     - 0.147 (2.17 of 14.7 uA)
+     - 12.0
+     - 1.941
+     - under 0.001
      - met
-     - 1.229
+     - 1.1873 to 1.2008
+   * - ss_hot, 1.62 V
+     - 0.600
+     - met
+     - 12.3
+     - 1.565
+     - 0.001 (0.01 of 11.3 uA)
+     - met
+     - 1.1937 to 1.2104
+   * - ss_hot, 1.98 V
+     - 0.992
+     - met
+     - 11.8
+     - 1.921
+     - 0.002 (0.02 of 11.3 uA)
+     - met
+     - 1.1950 to 1.2111
+   * - ff_cold, 1.62 V
+     - 0.359
+     - met
+     - 12.9
+     - 1.585
+     - under 0.001
+     - met
+     - 1.1880 to 1.2018
+   * - ff_cold, 1.98 V
+     - 0.754
+     - met
+     - 12.4
+     - 1.942
+     - under 0.001
+     - met
+     - 1.1897 to 1.2027
    * - ff_hot, 1.62 V
      - 0.837
      - met
+     - 12.5
      - 1.447
      - 0.095 (1.40 of 14.7 uA)
      - met
-     - 1.225
+     - 1.1950 to 1.2146
+   * - ff_hot, 1.98 V
+     - 1.228
+     - met
+     - 12.2
+     - 1.797
+     - 0.147 (2.17 of 14.7 uA)
+     - met
+     - 1.1961 to 1.2165
 
-The first cut gave ea 0.113 V at the low end, and at ff_hot and 1.98 V a gate of 1.837 V
-with a no-load output of 1.493 V. The high end now holds at both supplies for the mean
-circuit. The mismatch runs (``--samples 30``) of these three points were not made on the
-present circuit, so the 3 sigma extremes of I13 are not yet in the table. A run at tt and
-1.98 V with 30 samples on an earlier step of this work gave a sigma of I13 near 2.5 uA
-(27 %), set mostly by M12's and M15's own areas and by the bias currents, so sizing M11 and
-M14 alone cannot bring it under 5 %.
+The first cut gave ea 0.113 V at the low end, and at ff_hot and 1.98 V a gate of 1.837 V with
+a no-load output of 1.493 V. The high end now holds at every corner and supply, and the low end
+misses only at ss_cold and 1.62 V, by 34 mV for the mean circuit.
+
+The 30 mismatch samples of the same points (``signoff sim signoff/citron_rail.toml dc --corner
+CORNER --at vdd=1.62,1.98 --samples 30``) give a sigma of I13 near 2.3 uA (18 %) at every
+corner. At the high end the output stays within the band for every sample, with vout_high at
+1.2329 V at ff_hot and 1.98 V. At the low end, sample 5 at ss_cold and 1.62 V carries I13 of
+18.0 uA, its ea reaches 0 V at 50 mA and the output collapses, so vout_low reads 0.215 V there.
+The other 29 samples give 1.153 V at mean less 3 sigma. The low-end inequality therefore fails
+with I13 at its 3 sigma high, and I13's sigma is the open lever (it is set by the mirror devices
+M11, M12, M14 and M15 and by the bias currents, so M11 and M14 cannot be enlarged alone).
 
 3. Levers
 ---------
 
-The levers below were priced on the ``dc`` points above, ``zout`` at tt and ``lte_loop`` at
+The levers below were priced, with the first-cut amplifier, on the ``dc`` points above, ``zout`` at tt and ``lte_loop`` at
 ss_cold with no load. The figures come from copies of the testbench decks with the cell edited,
 rerun with ngspice in the run folder, and each row adds to the one above.
 
@@ -144,7 +212,8 @@ its first ratio of 12.8 the margin at ff_hot was 3.8 uA.
 5. Whole regulator
 ------------------
 
-The rows that the window sets were rerun on the kept circuit, schematic, mean devices
+The rows that the window sets were first rerun on the kept buffer with the first-cut amplifier,
+schematic, mean devices
 (``signoff sim signoff/citron_rail.toml load_step --corner CORNER --at esr=0`` and ``iq --corner
 tt --at iload=0.05``). The figures are listed below.
 
@@ -171,3 +240,10 @@ The false-state row holds every one of 30 samples at ff_hot (least 4.86 uA) and 
 2.06 uA) at 1.62 and 1.98 V
 (``signoff sim signoff/citron_rail.toml false_state --corner CORNER --at vdd=1.62,1.98 --samples 30``).
 The other corners were run with mean devices only.
+
+With the present amplifier joined, every corner and both ESR values give an undershoot of at
+most 38.2 mV (ff_hot, ESR 0) and a settled error of at most 16.8 mV (ss_cold), and the outer
+loop keeps at least 47.6 deg (ss_hot, 50 mA, ESR 0), from ``signoff sim
+signoff/citron_rail.toml load_step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at esr=0,0.01``
+and the same for ``loop`` at 1, 10 and 50 mA. The false-state row holds every one of 30 samples
+at every corner and both supplies, least 2.06 uA at ss_cold and 1.98 V.

@@ -48,3 +48,14 @@ at its ceiling cannot turn M13 back on. No amplifier change can leave that state
 would have to fall below the gate. The false-state inequality of the gate window (M12's current
 above M15's at every gate voltage up to VIN - 0.1 V, for every sample) is not met by this draw
 of the buffer's mirrors, which are not part of the amplifier.
+
+Fix
+---
+
+M15 went to a ratio of 9.6 (W 14.4, from 12.8), which keeps M12's current above M15's up to
+0.1 V under VIN with M13 off. The ``false_state`` testbench and its project row
+``false_state_margin`` hold that inequality for every one of 30 samples at every corner and
+both supplies, with a least margin of 2.06 uA (ss_cold, 1.98 V, sample 28). On the joined
+circuit no sample of ``dc`` starts at VIN, and ``vout_high`` reads at most 1.2329 V (ff_hot,
+1.98 V) over every corner in the whole sign-off run (``signoff run signoff/citron_rail.toml``,
+schematic).

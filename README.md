@@ -47,37 +47,39 @@ between them.
 
 The table below gives the worst figure over the corners that each row names. Every figure
 comes from the schematic with estimated wire loads, in the sign-off run `signoff run
-signoff/citron_rail.toml` that `make test` made on the present circuit. No block is drawn yet, so no
-figure comes from an extracted layout, and the model does not exist yet. Rows that miss are
-listed in `signoff/pending` with their attempts.
+signoff/citron_rail.toml` that `make test` made under `.ci/run` on a fresh clone of the present
+circuit. No block is drawn yet, so no figure comes from an extracted layout, and the model does
+not exist yet. Rows that miss are listed in `signoff/pending` with their attempts.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `regulation_typical`, settled error in the load step | at most 36 mV | 13.9 mV | tt | met |
-| `regulation`, settled error, both ESR values | at most 36 mV | 293 mV | ff_hot, no load | missed (8.8 to 30.5 mV elsewhere) |
-| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 304 mV | ff_hot | missed (38.3 mV at ss_hot, 33.7 mV at tt) |
-| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 34.6 mV | ff_hot | met |
-| `phase_margin`, every load and ESR | at least 45 deg | 53.2 deg | ff_hot, 50 mA, ESR 0 | met |
-| `startup_time` | at most 100 us | 44.1 us | ff_hot | met |
-| `startup_peak` | at most 1.26 V | 1.283 V | ff_hot | missed (1.254 V at ff_cold) |
-| `quiescent_current`, every load | at most 90 uA | 70.1 uA | tt, 50 mA | met |
-| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1075 V | ss_cold, 1.62 V | missed (1.1653 V at ss_cold, 1.98 V) |
-| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.801 V | ff_hot, 1.98 V | missed (1.245 V at ss_hot, 1.239 V at tt) |
-| `psr` at 10 kHz, 50 mA | at least 35 dB | 5.9 dB | ss_cold | missed (58.5 dB and more elsewhere) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.249 | tt | met |
+| `regulation_typical`, settled error in the load step | at most 36 mV | 8.3 mV | tt | met |
+| `regulation`, settled error, both ESR values | at most 36 mV | 16.8 mV | ss_cold, ESR 0 | met |
+| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 38.2 mV | ff_hot, ESR 0 | met |
+| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 16.9 mV | ff_hot, ESR 0 | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 47.6 deg | ss_hot, 50 mA, ESR 0 | met |
+| `startup_time` | at most 100 us | 62.4 us | ss_cold | met |
+| `startup_peak`, both initial states | at most 1.26 V | 1.205 V | ff_hot | met |
+| `quiescent_current`, every load | at most 90 uA | 75.7 uA | tt, 50 mA | met |
+| `vout_low`, mean less 3 sigma | at least 1.164 V | 0.215 V | ss_cold, 1.62 V | missed (1.1699 V and more elsewhere) |
+| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2329 V | ff_hot, 1.98 V | met |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 25.5 dB | ss_cold | missed (55.6 dB and more elsewhere) |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.246 | tt | met |
 | `model_undershoot_error` | at most 20 % | none | | not built |
-| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 42.4 uVrms | tt, 50 mA | met |
-| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 36.3 deg | ss_cold, no load | missed (43.4 to 44.8 deg at tt and ss_hot, light load) |
+| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 60.2 uVrms | tt, 50 mA | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 58.5 deg | ss_cold, no load | met |
+| `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 2.06 uA | ss_cold, 1.98 V, sample 28 | met |
 
-Two limits of the circuit cause most of the misses. At ss_cold and 1.62 V the pass gate sits
-at the bottom of its window, so the amplifier has little gain left (`psr`) and mismatch pushes
-some samples out of regulation (`vout_low`). At ff_hot with no load the gate cannot rise far
-enough to turn the pass device off, and the output rises to about 1.49 V (`regulation`,
-`undershoot`, `vout_high`). The phase margin of 144 deg at ff_hot with no load is read in that
-unregulated state. The 3 sigma output spread of about 25 mV is twice its budget (`vout_high`
-at tt and ss_hot). The soft start for `startup_peak` is not built yet. The LTE buffer's own loop
-misses at light load because the amplifier's output follows the gate through M13 near the
-loop's crossover.
+Both misses sit at the low end of the pass gate window, at ss_cold and 1.62 V. There the mean
+circuit leaves the amplifier output at 0.126 V at 50 mA, 34 mV under the floor at which its
+output device still has its full output resistance, so the supply rejection falls to 25.5 dB.
+M13's current has a sigma near 18 %, and the one sample that carries 18.0 uA drives the
+amplifier to 0 V and lets the output collapse, which sets `vout_low`. The high end of the window
+now holds at every corner (M13's n-well on `ea`, a 45 mm pass device at L 0.22, the divider at
+about 13 uA), and the larger input pair and fold mirror bring the 3 sigma output spread at tt
+to about 17 mV. The soft start removes the start-up overshoot, and the outer margin and the
+undershoot trade directly through the amplifier's transconductance into `ea`, so both are
+thin.
 
 ## 3. Use
 
@@ -99,8 +101,8 @@ Two longer runs stay outside CI, and each writes its figures into a document.
 
 | Target | Run | Document |
 |---|---|---|
-| `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | `doc/mismatch.rst` |
-| `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | `doc/crossings.rst` |
+| `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
+| `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
 
 ## 4. Tools
 
@@ -117,8 +119,8 @@ on a fresh clone took 12 min 28 s.
 
 ## 5. Documents
 
-The review of the plan, with the test or run that covers each finding, is in
-`doc/design_review.rst`. The pass gate window at both ends is analysed in
-`doc/gate_window.rst`, the output spread of each mismatch group in `doc/mismatch.rst`, and the
-crossings run in `doc/crossings.rst`. Each design failure met so far has a short note in
-`doc/failures/` with its cause and fix.
+The documents are kept in `doc/`. The review of the plan, with the test or run that covers each
+finding, is in *citron-rail design review*. Both ends of the pass gate window are analysed in
+*Pass gate window*, the output spread of each mismatch group is in *Output spread by mismatch
+group*, and the crossings run is in *Crossings run*. Each design failure met so far has a short
+note in `doc/failures/` with its cause and fix.
