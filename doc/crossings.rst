@@ -109,16 +109,16 @@ The figures of ``error_amp`` at each crossing are listed below.
 
 .. table:: Error amplifier (error_amp)
 
-   ================ ======= ========== ========= ========== =============== ======= ====== ===
-   Corner           gain_db f2_hz      out_low_v out_high_v tail_headroom_v iamp_ua Rows   Run
-   ================ ======= ========== ========= ========== =============== ======= ====== ===
-   ss_cold_high_vin 36.965  1.3685e+05 0.025253  1.9622     0.54804         33.384  no row ran
-   ff_hot_low_vin   33.116  1.8655e+05 0.07701   1.581      0.50081         33.921  no row ran
-   ss_cold_low_rc   36.93   1.7937e+05 0.023228  1.6024     0.18725         33.077  no row ran
-   ss_hot_low_rc    36.322  1.5244e+05 0.05147   1.5871     0.35672         33.797  no row ran
-   ff_cold_high_rc  36.62   1.3866e+05 0.02635   1.9607     0.69622         33.525  no row ran
-   ff_hot_high_rc   33.138  1.4168e+05 0.080541  1.941      0.86318         33.707  no row ran
-   ================ ======= ========== ========= ========== =============== ======= ====== ===
+   ================ ======= ====================== ========= ========== =============== ======= ====== ===
+   Corner           gain_db f2_hz                  out_low_v out_high_v tail_headroom_v iamp_ua Rows   Run
+   ================ ======= ====================== ========= ========== =============== ======= ====== ===
+   ss_cold_high_vin 36.033  1.205e+05              0.01112   1.9686     0.54575         34.155  no row ran
+   ff_hot_low_vin   33.554  1.5655e+05             0.02331   1.5981     0.50405         34.627  no row ran
+   ss_cold_low_rc   35.93   1.5432e+05             0.010111  1.6088     0.18497         33.455  no row ran
+   ss_hot_low_rc    35.908  1.2642e+05             0.021225  1.5998     0.3587          34.35   no row ran
+   ff_cold_high_rc  36.032  1.1913e+05..1.1914e+05 0.01191   1.9676     0.69188         34.504  no row ran
+   ff_hot_high_rc   33.563  1.2265e+05             0.025585  1.9579     0.86655         34.677  no row ran
+   ================ ======= ====================== ========= ========== =============== ======= ====== ===
 
 The figures of ``bias_mirrors`` at each crossing are listed below.
 
@@ -139,16 +139,16 @@ The figures of ``lte_loop`` at each crossing are listed below.
 
 .. table:: LTE buffer, own loop at no load (lte_loop)
 
-   ================ ====== ========== ========= ====== ======= ======= ====================== ===============
-   Corner           pm_deg pm_fu_hz   crossings gate_v ea_v    n2_v    Rows                   Run
-   ================ ====== ========== ========= ====== ======= ======= ====================== ===============
-   ss_cold_high_vin 34.493 7.3487e+06 2         1.3893 1.0035  0.13536 lte_loop_margin missed ran, row missed
-   ff_hot_low_vin   86.632 4.8827e+06 2         1.4872 1.5966  0.10231 lte_loop_margin met    ran
-   ss_cold_low_rc   47.538 6.8861e+06 2         1.0157 0.61473 0.11198 lte_loop_margin met    ran
-   ss_hot_low_rc    59.703 4.598e+06  2         1.3696 1.2622  0.10485 lte_loop_margin met    ran
-   ff_cold_high_rc  34.567 7.0855e+06 2         1.505  1.3301  0.14795 lte_loop_margin missed ran, row missed
-   ff_hot_high_rc   75.823 6.2352e+06 2         1.8412 1.9613  0.13225 lte_loop_margin met    ran
-   ================ ====== ========== ========= ====== ======= ======= ====================== ===============
+   ================ ====== ========== ========= ====== ======= ======= =================== ===
+   Corner           pm_deg pm_fu_hz   crossings gate_v ea_v    n2_v    Rows                Run
+   ================ ====== ========== ========= ====== ======= ======= =================== ===
+   ss_cold_high_vin 56.555 6.541e+06  2         1.3108 0.97092 0.29558 lte_loop_margin met ran
+   ff_hot_low_vin   62.166 5.045e+06  2         1.3501 1.3958  0.23864 lte_loop_margin met ran
+   ss_cold_low_rc   60.313 6.0265e+06 2         0.9419 0.59016 0.23101 lte_loop_margin met ran
+   ss_hot_low_rc    62.435 4.4886e+06 2         1.2757 1.1488  0.2324  lte_loop_margin met ran
+   ff_cold_high_rc  56.78  6.5181e+06 2         1.3769 1.2015  0.30893 lte_loop_margin met ran
+   ff_hot_high_rc   54.302 5.7788e+06 2         1.7187 1.7744  0.31003 lte_loop_margin met ran
+   ================ ====== ========== ========= ====== ======= ======= =================== ===
 
 The figures of ``zout`` at each crossing are listed below.
 
@@ -157,12 +157,12 @@ The figures of ``zout`` at each crossing are listed below.
    ================ ========== ============ =========== ======== ======= ======================== ===============
    Corner           zout_ratio zout_lte_ohm zout_sf_ohm i_lte_ua i_sf_ua Rows                     Run
    ================ ========== ============ =========== ======== ======= ======================== ===============
-   ss_cold_high_vin 0.19661    410.62       2088.5      24.223   24.318  buffer_zout_ratio met    ran
-   ff_hot_low_vin   0.31174    810.81       2600.9      22.972   23.127  buffer_zout_ratio missed ran, row missed
-   ss_cold_low_rc   0.26471    497.94       1881.1      25.186   24.813  buffer_zout_ratio missed ran, row missed
-   ss_hot_low_rc    0.32856    846.33       2575.9      23.899   23.922  buffer_zout_ratio missed ran, row missed
-   ff_cold_high_rc  0.18714    408.09       2180.6      23.041   23.35   buffer_zout_ratio met    ran
-   ff_hot_high_rc   0.2492     636.86       2555.6      22.82    23.035  buffer_zout_ratio met    ran
+   ss_cold_high_vin 0.19942    323.67       1623.1      25.326   25.163  buffer_zout_ratio met    ran
+   ff_hot_low_vin   0.29437    577.81       1962.9      24.633   24.496  buffer_zout_ratio missed ran, row missed
+   ss_cold_low_rc   0.26112    410.81       1573.3      25.348   25.159  buffer_zout_ratio missed ran, row missed
+   ss_hot_low_rc    0.3026     589.32       1947.5      25.231   25.038  buffer_zout_ratio missed ran, row missed
+   ff_cold_high_rc  0.19324    328.52       1700.1      24.486   24.431  buffer_zout_ratio met    ran
+   ff_hot_high_rc   0.23622    466.49       1974.8      24.581   24.474  buffer_zout_ratio met    ran
    ================ ========== ============ =========== ======== ======= ======================== ===============
 
 The figures of ``dc`` at each crossing are listed below.
@@ -172,12 +172,12 @@ The figures of ``dc`` at each crossing are listed below.
    ================ ========== ========== ======= ======= ========== ====== ===
    Corner           vout_min_v vout_max_v gate_v  ea_v    tail_vsd_v Rows   Run
    ================ ========== ========== ======= ======= ========== ====== ===
-   ss_cold_high_vin 1.1916     1.2047     0.93547 0.51403 0.69583    no row ran
-   ff_hot_low_vin   1.2009     1.3687     0.89958 0.95155 0.72573    no row ran
-   ss_cold_low_rc   1.1721     1.2034     0.56349 0.11822 0.34129    no row ran
-   ss_hot_low_rc    1.1989     1.2178     0.80522 0.64602 0.56113    no row ran
-   ff_cold_high_rc  1.1954     1.2092     1.0448  0.83483 0.86359    no row ran
-   ff_hot_high_rc   1.2024     1.5438     1.2882  1.3593  1.0861     no row ran
+   ss_cold_high_vin 1.1873     1.2008     0.89465 0.52767 0.69469    no row ran
+   ff_hot_low_vin   1.195      1.2146     0.8301  0.83697 0.73032    no row ran
+   ss_cold_low_rc   1.1841     1.1996     0.52665 0.13811 0.33577    no row ran
+   ss_hot_low_rc    1.194      1.2101     0.77056 0.60686 0.56434    no row ran
+   ff_cold_high_rc  1.1894     1.203      0.95328 0.74898 0.86084    no row ran
+   ff_hot_high_rc   1.1958     1.2174     1.2004  1.2229  1.0908     no row ran
    ================ ========== ========== ======= ======= ========== ====== ===
 
 The figures of ``startup`` at each crossing are listed below.
@@ -187,12 +187,12 @@ The figures of ``startup`` at each crossing are listed below.
    ================ ====== ========= ================================== ===
    Corner           peak_v settle_us Rows                               Run
    ================ ====== ========= ================================== ===
-   ss_cold_high_vin 1.1967 61.149    startup_time met; startup_peak met ran
-   ff_hot_low_vin   1.2139 34.661    startup_time met; startup_peak met ran
-   ss_cold_low_rc   1.1962 33.289    startup_time met; startup_peak met ran
-   ss_hot_low_rc    1.2079 32.202    startup_time met; startup_peak met ran
-   ff_cold_high_rc  1.2004 63.666    startup_time met; startup_peak met ran
-   ff_hot_high_rc   1.2148 63.303    startup_time met; startup_peak met ran
+   ss_cold_high_vin 1.1934 62.956    startup_time met; startup_peak met ran
+   ff_hot_low_vin   1.2043 36.41     startup_time met; startup_peak met ran
+   ss_cold_low_rc   1.1927 34.102    startup_time met; startup_peak met ran
+   ss_hot_low_rc    1.2029 33.371    startup_time met; startup_peak met ran
+   ff_cold_high_rc  1.1952 66.661    startup_time met; startup_peak met ran
+   ff_hot_high_rc   1.204  66.727    startup_time met; startup_peak met ran
    ================ ====== ========= ================================== ===
 
 .. crossings tables end
@@ -200,8 +200,10 @@ The figures of ``startup`` at each crossing are listed below.
 4. Findings
 -----------
 
-Every one of the 36 runs completed and printed its figures. The blocks that miss a row at a
-crossing are listed below with their case.
+The tables above come from one ``make crossings`` on the present circuit, the joined regulator
+with M13's n-well on ea, the 45 mm pass device at L 0.22 and the amplifier with the larger
+pair and fold mirror. Every one of the 36 runs completed and printed its figures. The cases that miss a row, or fall outside a budget, are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -209,49 +211,27 @@ crossing are listed below with their case.
    * - Block and row
      - Case
      - Figure
-     - At the nearest sign-off corner
-   * - LTE buffer, ``lte_loop_margin`` (at least 45 deg)
-     - ``ss_cold_high_vin``, no load
-     - 34.5 deg
-     - 36.3 deg at ss_cold, 1.62 V
-   * - LTE buffer, ``lte_loop_margin``
-     - ``ff_cold_high_rc``, no load
-     - 34.6 deg
-     - 46.7 deg at ff_cold
+     - At the sign-off corners
    * - LTE buffer, ``buffer_zout_ratio`` (at most 0.25, set at tt)
-     - ``ff_hot_low_vin``, ``ss_cold_low_rc``, ``ss_hot_low_rc``
-     - 0.312, 0.265, 0.329
-     - 0.249 at tt, 0.322 at ff_hot
-   * - Regulator, mean output above 1.236 V with no load
+     - ``ss_cold_low_rc``, ``ff_hot_low_vin``, ``ss_hot_low_rc``
+     - 0.261, 0.294, 0.303
+     - 0.246 at tt
+   * - Error amplifier, gain (35 to 40 dB in its budget, not a row)
      - ``ff_hot_low_vin``, ``ff_hot_high_rc``
-     - 1.369 V, 1.544 V
-     - 1.369 V and 1.493 V at ff_hot, 1.62 and 1.98 V
+     - 33.6 dB
+     -
 
-The buffer's own loop loses its margin at the cold end with the high resistor and capacitor
-corners, at either supply. The high corner of R3, Rc1, Rc2 and the MIM couplings costs about
-11 deg at ss, where the loop keeps 47.5 deg at ``ss_cold_low_rc``, and 12 deg at ff. The
-figures at the sign-off corners in the table above come from ``signoff sim
-signoff/citron_rail.toml lte_loop --corner ss_cold --at iload=0`` (36.3 deg) and the same
-command at ff_cold (46.7 deg), schematic.
+The zout ratio follows the resistor corner and not the supply. A low R3 lowers K, the loop gain
+of the buffer's current-shunt feedback, so the ratio rises wherever the resistors are at their
+low corner and falls where they are high (0.199 at ``ss_cold_high_vin``). The row is set at the
+typical corner alone, so these figures show the technique's spread and gate nothing.
 
-The zout ratio follows the resistor corner and not the supply. A run at the sign-off corner
-ff_hot (low resistors, 1.98 V) gives 0.322 (``signoff sim signoff/citron_rail.toml zout
---corner ff_hot``, schematic), against 0.249 at ``ff_hot_high_rc``, and tt gives 0.249 by the
-same command. A low R3 lowers K, the
-loop gain of the buffer's current-shunt feedback, and the ratio rises with it. The row is set
-at the typical corner alone, so these figures judge the technique's spread and not a
-sign-off row.
-
-The high output at ff_hot with no load is the pass leakage described in the analysis of the
-pass gate window. The high resistor corner makes it worse, because the divider then draws
-less current to absorb the leakage. The ``dc`` figures here are those of the mean circuit.
-The output rows need 30 mismatch samples and were not run at the crossings, and at
-``ss_cold_high_vin`` the ``dc`` run repeats the sign-off corner ss_cold at 1.98 V.
-
-The error amplifier, the bias mirrors and the soft start work at every crossing. The
-amplifier's gain falls to 33.1 dB at both hot ff crossings, against 35 to 40 dB in its
-budget, and its tail has 0.187 V of headroom at ``ss_cold_low_rc``. The bias currents move by
-at most 0.28% over the supply. Start-up meets both rows at every crossing, with the highest
-peak 1.2148 V at ``ff_hot_high_rc`` and the longest start-up time 63.7 us at
-``ff_cold_high_rc``, where the high resistor and capacitor corners lengthen the soft start's
-time constant.
+The buffer's own loop keeps at least 54.3 deg at every crossing (``ff_hot_high_rc``), against
+34.5 deg at ``ss_cold_high_vin`` on the circuit before the present buffer and amplifier. The
+regulator's mean output stays within 1.1841 to 1.2174 V over 0 to 50 mA at every crossing, and
+at ``ss_cold_low_rc`` the amplifier output sits at 0.138 V at 50 mA, under its 0.16 V floor as
+at ss_cold. Start-up meets both rows everywhere, with the highest peak 1.2043 V
+(``ff_hot_low_vin``) and the longest start-up time 66.7 us (``ff_hot_high_rc``), where the high
+resistor and capacitor corners lengthen the soft start's time constant. The bias currents move
+by at most 0.28 % over the supply. The amplifier's gain falls to 33.6 dB at both fast hot
+crossings, and its tail keeps 0.185 V of headroom at ``ss_cold_low_rc``.
