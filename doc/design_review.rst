@@ -31,15 +31,15 @@ single ``signoff sim`` run is named.
      - Window budgeted from the ss_cold end. Amplifier floor near 0.1 V, wide short lvt
        follower M13 (W 250, L 0.35), 36 mm pass device at L 0.18 whose gate is carried in
        the loop budget.
-     - ``dc`` at ss_cold, 1.62 V, 50 mA prints gate 0.564 V, ea 0.113 V, tail 0.343 V and a
-       lowest output of 1.1695 V for the mean circuit. Mismatch samples and the ff_hot end
-       still miss (rows vout_low, vout_high, listed), analysed in Pass gate window
+     - ``dc`` at ss_cold, 1.62 V, 50 mA prints gate 0.527 V, ea 0.126 V, tail 0.337 V and a
+       lowest output of 1.1831 V for the mean circuit. One mismatch sample there still
+       collapses (row vout_low, listed), analysed in Pass gate window
    * - 2
      - Loop at ff_cold, 50 mA, ESR 0. Crossover can reach 5 MHz, and above the ESL resonance
        the loop gain can cross 0 dB again between 10 and 50 MHz.
      - risks phase margin
      - Loop budgeted at ff_cold, 50 mA, ESR 0. Every 0 dB crossing is judged.
-     - ``loop`` at every corner, load and ESR (ff_cold 50 mA: 1.45 MHz, 53.7 deg);
+     - ``loop`` at every corner, load and ESR (least 47.6 deg at ss_hot, 50 mA, ESR 0);
        ``citron.loop`` tests with three crossings above a resonance
    * - 3
      - A phase wrapped to +-180 deg misreads a crossing above resonance as a failure, or passes
@@ -54,7 +54,8 @@ single ``signoff sim`` run is named.
      - blocks buffer_zout_ratio
      - 1 + K of at least 15, Cc of at least 0.5 pF with Rc near 3 MOhm, gate pole sized
        against the real gate.
-     - ``zout`` on the real pass gate prints both impedances and the ratio (0.249 at tt, both cells driven by the error amplifier)
+     - ``zout`` on the real pass gate prints both impedances and the ratio (0.246 at tt, both
+       cells driven by the error amplifier)
    * - 5
      - The load error of the mirror OTA runs one way. A divider of exactly 2 cannot centre it,
        and the error sum reaches 42 mV against 36 mV.
@@ -62,15 +63,16 @@ single ``signoff sim`` run is named.
      - Divider of 61 over 60 units of one resistor; offset and line rejection budgeted as own
        lines.
      - ``dc`` prints ``load_reg_mv``; rows vout_low and vout_high at every corner with 30
-       samples. The 3 sigma spread is near 25 mV, twice its budget, so both rows are listed
+       samples. vout_high is met (1.2329 V at ff_hot), and vout_low misses at ss_cold,
+       1.62 V through one sample (listed)
    * - 6
      - The supply rejection estimate omitted the buffer's loss and the pass device's output
        resistance.
      - risks psr at the worst corner
      - Rejection budgeted with both terms. Amplifier output follows VIN through a long NMOS
        and short PMOS output pair.
-     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures (58 to 67 dB, except
-       5.9 dB at ss_cold, listed)
+     - ``psr`` at every corner, with 10 kHz, 100 kHz and 1 MHz figures (55.6 to 73.6 dB,
+       except 25.5 dB at ss_cold, listed)
    * - 7
      - The comparison follower had no bias port, so its current could not be equal by
        construction.
@@ -96,8 +98,7 @@ single ``signoff sim`` run is named.
      - risks startup_peak
      - Start-up runs from every node at 0 V, and from an operating point with the reference
        already up. An RC soft start on the reference is the planned fix if the peak misses.
-     - ``startup`` at every corner. The peak misses at ff_hot (1.283 V), and the soft start
-       is listed as not built
+     - ``startup`` at every corner. The soft start holds the peak to 1.205 V (ff_hot)
    * - 11
      - Behind 0.1 Ohm the VIN pin never reaches 1.62 V at the slow corners, and a failed
        measure keeps its old value.
@@ -111,7 +112,7 @@ single ``signoff sim`` run is named.
      - risks quiescent_current and regulation
      - The no-load level is read before the first step, quiescent current from the ground
        return, and every bench fails unless the output drifts under 0.5 uV/us.
-     - ``iq`` at every load (67.9 to 70.1 uA at tt); ``load_step`` at every corner, whose
+     - ``iq`` at every load (74.1 to 75.7 uA at tt); ``load_step`` at every corner, whose
        50 mA level is read at 680 to 699.9 us because ss_cold settles slowly
 
 2. Review of the revision after the first cut
@@ -205,8 +206,7 @@ A second reading of the plan raised the cases below. Both held for the plan.
        and corner with the real pass gate and the real amplifier on ea. M13 was narrowed,
        R3 lowered to 22 kOhm and the mirrors shortened.
      - ``lte_loop`` with the real error amplifier driving ea, row lte_loop_margin of the
-       project's own configuration. It misses at light load (36.3 deg at ss_cold, no load)
-       and is listed
+       project's own configuration, least 58.5 deg (ss_cold, no load)
    * - 19
      - A soft start on the reference does nothing when the reference is up before VIN, and a
        bench starting every node at 0 V hides it.
@@ -214,5 +214,5 @@ A second reading of the plan raised the cases below. Both held for the plan.
      - The start-up bench also starts from an operating point with VIN at 0 V and the
        reference settled at 0.6 V, and reports the worse peak. Any soft start must reset
        while VIN is low.
-     - ``startup``, both initial states. The soft start is not built and is listed with
-       this rule
+     - ``startup``, both initial states, every corner. The soft start's switch holds the
+       filter at 9.8 mV at ss_cold when the reference is up before VIN
