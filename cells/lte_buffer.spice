@@ -26,7 +26,7 @@ XRc1  ibp  gp   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
 XCc1  n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
 * ----------------------------------------------------------------------------
-* Shunt mirror, 1 uA to 13 uA
+* Shunt mirror, 1 uA to 9.6 uA
 * ----------------------------------------------------------------------------
 * L 0.75 keeps the gate load on N2 near half that of L 1. At L 0.5 the
 * shunt current rose enough with its drain voltage to match M12 with M13
