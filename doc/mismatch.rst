@@ -87,78 +87,79 @@ Sigma is given in mV.
    * - Input pair M1, M2
      - 2
      - 3.26
-     - 3.25
      - 3.26
-     - 3.25
+     - 3.26
+     - 3.26
    * - Fold mirror M8, M9
      - 2
-     - 1.73
-     - 1.74
-     - 1.73
-     - 1.74
+     - 2.85
+     - 2.87
+     - 2.86
+     - 2.87
    * - NMOS mirrors M3, M4, M6, M7
-     - 18
-     - 0.90
-     - 0.90
-     - 0.90
-     - 0.90
+     - 16
+     - 0.85
+     - 0.85
+     - 0.85
+     - 0.85
    * - Tail M5
      - 6
      - 0.03
-     - 0.01
+     - 0.02
      - 0.03
      - 0.01
    * - Bias mirrors
      - 15
-     - 0.15
-     - 0.12
      - 0.14
-     - 0.12
+     - 0.09
+     - 0.13
+     - 0.08
    * - LTE buffer M11 to M15
      - 5
-     - 0.57
-     - 74.32
-     - 0.59
-     - 140.10
+     - 0.33
+     - 0.29
+     - 0.27
+     - 0.27
    * - Divider resistors
      - 121
-     - 1.24
-     - 1.25
-     - 1.24
-     - 1.25
+     - 2.01
+     - 2.04
+     - 2.02
+     - 2.04
    * - Other devices
-     - 67
+     - 92
      - 0.00
      - 0.00
      - 0.00
      - 0.00
    * - All devices
-     - 236
-     - 4.23
-     - 73.16
-     - 4.23
-     - 139.95
+     - 259
+     - 5.68
+     - 5.68
+     - 5.66
+     - 5.69
    * - Root sum of squares
      - 
-     - 4.03
-     - 74.43
-     - 4.04
-     - 140.16
+     - 4.86
+     - 4.88
+     - 4.86
+     - 4.88
    * - Sign-off configuration
      - 
-     - 4.23
-     - 73.16
-     - 4.23
-     - 139.95
+     - 5.68
+     - 5.68
+     - 5.66
+     - 5.69
 
 .. mismatch table ends
 
-The output sigma is 4.23 mV at both supplies, a 3 sigma spread of 12.7 mV against the budget
-of 18.6 mV. The pair (86 um2 each, 1.6 mV input-referred) is now the largest term and the fold
-mirror (134 um2 each) the second. The root sum of squares of the groups is 5% under the whole.
-The sigma of ``vout_max_v`` in the LTE buffer group, the copies with every device drawn and the
-sign-off run comes from sample 7 alone (section 5). Without it the sign-off run gives 4.34 mV
-at 1.62 V and 4.37 mV at 1.98 V, and a mean plus 3 sigma of 1.2239 and 1.2252 V.
+The output sigma is 5.7 mV at both supplies, a 3 sigma spread of 17.0 mV against the budget
+of 18.6 mV. The pair (86 um2 each, 1.6 mV input-referred) is the largest term, the fold mirror
+(134 um2 each) the second and the divider the third. The divider's units were halved in length
+to double its current for the high end of the gate window, which raised its term from 1.24 to
+2.02 mV. The root sum of squares of the groups is 14 % under the whole, about the uncertainty of
+a sigma from 30 samples (13 %). With the amplifier's output ratio at 5/3 the fold mirror's term
+is 2.86 mV, against 1.73 mV with the ratio of 2 on the first-cut buffer.
 
 4. First cut
 ------------
@@ -228,9 +229,7 @@ the pair (1.9 mV) made up 95% of the variance, which is why both were enlarged.
 --------
 
 Adding devices to a cell moves every later draw, so a sample number names a different circuit
-after such a change. With the present amplifier, sample 7 of the ``dc`` testbench at tt and
-1.98 V starts the load sweep at VIN (1.978 V) through a false state of the LTE buffer, and it
-does so at 1.62 V as well. The draw of M11 to M15 alone is enough, so the sample inflates the
-sigma of ``vout_max_v`` in the LTE buffer group, in the copies with every device drawn and in the
-sign-off run. The state and the run that located it are described in the note on the regulator held
-at VIN by one mismatch sample.
+after such a change. With the ratio of 2, sample 7 of the ``dc`` testbench at tt started the
+load sweep at VIN through a false state of the LTE buffer (the note on the regulator held at VIN
+by one mismatch sample). M15's ratio of 9.6 removed that state, and no sample of the present
+circuit leaves regulation at tt.
