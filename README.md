@@ -113,9 +113,10 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-The whole sign-off run takes about 12 minutes of wall time on the 8-core machine that the
-project is built on. The last run spent 742 s in its `spec` check, and the whole of `.ci/run`
-on a fresh clone took 12 min 28 s.
+The whole sign-off run takes about 18 minutes of wall time on the 8-core machine that the
+project is built on. The last run spent 1007 s in its `spec` check and 86 s in its `faults`
+check, and the whole of `.ci/run` on a fresh clone took 18 min 17 s. The crossings and
+mismatch targets take about 15 minutes each and stay outside CI.
 
 ## 5. Documents
 
