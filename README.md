@@ -116,7 +116,7 @@ pending list. `.ci/run` installs the Python packages and calls `make test`, and 
 The whole sign-off run takes about 18 minutes of wall time on the 8-core machine that the
 project is built on. The last run spent 1007 s in its `spec` check and 86 s in its `faults`
 check, and the whole of `.ci/run` on a fresh clone took 18 min 17 s. The crossings and
-mismatch targets take about 15 minutes each and stay outside CI.
+mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
 
 ## 5. Documents
 
