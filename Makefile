@@ -11,7 +11,21 @@ CROSSINGS        := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ss_hot_low_rc
                     ff_cold_high_rc ff_hot_high_rc
 CROSSING_BENCHES := error_amp bias_mirrors lte_loop zout dc startup
 
-.PHONY: netlist sim test crossings clean
+.PHONY: netlist layout sim test crossings clean
+
+# drawn blocks: GDS from their Magic scripts
+DRAWN    := bias_mirrors
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# Magic reads the script from its command line and stdin from /dev/null, so an
+# error in the script ends the run, and the GDS must be new to count.
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	test -s $@
 
 # top level from xschem, leaf cells appended
 netlist: build/citron_ldo.spice
@@ -35,7 +49,7 @@ mismatch: netlist
 	$(PYTHON) scripts/mismatch_groups.py --normal --doc doc/mismatch.rst
 
 # unit tests, then the whole sign-off of every configuration
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -38,12 +38,4 @@ XMP7A px7a  vbp   vin  vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2
 XMP7B px7   vbp   px7a vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPC7 ibn   pcasc px7 vin sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-CW1 ngate vss 5f
-CW2 ibias vss 5f
-CW3 vbp   vss 5f
-CW4 pcasc vss 5f
-
 .ends bias_mirrors
