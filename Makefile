@@ -27,6 +27,14 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	test -s $@
 
+# layout pictures for the documents, committed
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
 # top level from xschem, leaf cells appended
 netlist: build/citron_ldo.spice
 

@@ -29,12 +29,17 @@ Vwout    vout_w 0 1.2
 Xwdiv    top_w fb_w vss divider
 Vwdiv    top_w 0 1.2
 
+* M13's current, read as the current of a copy of R3 held at each N2
+* voltage. Device probes do not reach into an extracted buffer.
+E13      r13   0 xreg.n2 0 1
+XR13     r13   0 0 sky130_fd_pr__res_high_po w=1.41 l=120
+E13w     r13_w 0 n2_w 0 1
+XR13w    r13_w 0 0 sky130_fd_pr__res_high_po w=1.41 l=120
+
 .control
 set num_threads=1
 save v(vout) v(vin) v(xreg.gate) v(xreg.ea) v(xreg.n2) v(xreg.xamp.tail)
-+ @m.xreg.xbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
-+ gate_w ea_c n2_w vwout#branch vwdiv#branch
-+ @m.xwbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
++ gate_w ea_c n2_w vwout#branch vwdiv#branch e13#branch e13w#branch
 let points = 0
 dc Iload 0 50m 1m
 let points = length(v(vout))
@@ -52,7 +57,7 @@ echo "vout_max_v = $&vout_max"
 echo "load_reg_mv = $&load_reg"
 
 * low end, 50 mA
-let i13 = 1e6 * @m.xreg.xbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+let i13 = -1e6 * i(E13)
 let gate = v(xreg.gate)[50]
 let ea = v(xreg.ea)[50]
 let n2 = v(xreg.n2)[50]
@@ -77,7 +82,7 @@ echo "i13_noload_ua = $&i13_none"
 echo "ea_headroom_noload_v = $&headroom"
 
 * high end, gate ceiling
-let i13_w = 1e6 * @m.xwbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+let i13_w = -1e6 * i(E13w)
 let gate = v(gate_w)[0]
 let i13_top = i13_w[0]
 let leak = 1e6 * i(Vwout)[0]

@@ -15,9 +15,14 @@ Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 Xlte     vin 0 vin gate ibp ibn n2 n2 lte_buffer
 Vgate    gate   0      0
 
+* M13's current, read as the current of a copy of R3 held at the N2
+* voltage. Device probes do not reach into an extracted buffer.
+E13      r13    0      n2 0 1
+XR13     r13    0      0 sky130_fd_pr__res_high_po w=1.41 l=120
+
 .control
 set num_threads=1
-save supply vin gate vgate#branch @m.xlte.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+save supply vin gate n2 vgate#branch e13#branch
 op
 
 * M12 less M15 up to 0.1 V under VIN
@@ -32,7 +37,7 @@ end
 * The lvt M13 still passes a few uA at ff_hot with its gate 0.1 V above
 * its source. That current is the way back into regulation, so it is added
 * back to leave M12 less M15 alone.
-let net = 1e6 * (i(Vgate) + @m.xlte.xm13.msky130_fd_pr__pfet_01v8_lvt[id])
+let net = 1e6 * (i(Vgate) - i(E13))
 let margin = vecmin(net)
 echo "false_state_margin_ua = $&margin"
 .endc
