@@ -26,7 +26,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=640)
     args = parser.parse_args()
 
     view = lay.LayoutView()
