@@ -35,6 +35,15 @@ XLTE  vin 0 out gate ibp ibn n2 n2 lte_buffer
 XPASS vin gate vhold pass_device
 VHOLD vhold 0 1.2
 
+* ----------------------------------------------------------------------------
+* Tail replica
+* ----------------------------------------------------------------------------
+* One tail unit outside the amplifier, on its vbp with its drain held at the
+* tail node, gives the tail's saturation voltage. Devices inside a drawn cell
+* are renumbered by the extraction and cannot be probed.
+ETAIL trep 0 xdut.tail 0 1
+XTREP trep vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .control
 set num_threads=1
 
@@ -100,15 +109,10 @@ op
 let out_bal_v    = v(out)
 let iamp_ua      = i(vidd)*1e6
 let tail_vsd     = v(vin) - v(xdut.tail)
-let tail_vdsat   = @m.xdut.xm5a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tail_vdsat   = @m.xtrep.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let tail_headroom_v = tail_vsd - tail_vdsat
 let pair_vsg     = v(xdut.tail) - v(inp)
 let pair_vsd     = v(xdut.tail) - v(xdut.n1)
-let gm1_us       = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
-let ro_n         = 1/(5*@m.xdut.xm6a.msky130_fd_pr__nfet_01v8[gds])
-let ro_p         = 1/@m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[gds]
-let ro_ratio     = ro_n/ro_p
-let ro_p_kohm    = ro_p/1000
 set out_bal_v = $&out_bal_v
 set iamp_ua = $&iamp_ua
 set tail_headroom_v = $&tail_headroom_v
@@ -116,9 +120,6 @@ set tail_vsd = $&tail_vsd
 set tail_vdsat = $&tail_vdsat
 set pair_vsg = $&pair_vsg
 set pair_vsd = $&pair_vsd
-set gm1_us = $&gm1_us
-set ro_p_kohm = $&ro_p_kohm
-set ro_ratio = $&ro_ratio
 
 * ----------------------------------------------------------------------------
 * Open-loop AC at balance
@@ -172,8 +173,5 @@ echo "pair_vsd_v = $pair_vsd"
 echo "offset_mv = $offset_mv"
 echo "offset_mid_mv = $offset_mid_mv"
 echo "iamp_ua = $iamp_ua"
-echo "gm1_us = $gm1_us"
-echo "ro_p_kohm = $ro_p_kohm"
-echo "ro_ratio = $ro_ratio"
 .endc
 .end

@@ -21,8 +21,16 @@ XM5F tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 p
 * 86 um2 each (1.5 mV of threshold sigma). W/L stays at 60, because a wider
 * pair drops Vsg so far at ff_hot that it leaves saturation, and the input
 * pole with the divider's 75 kOhm falls near 19 MHz.
-XM1 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=1.2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
-XM2 n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=72 l=1.2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+* Each finger is drawn as a unit of its own for the common-centroid row, so
+* the pair is four W 18 units a side (W 72 each, as before).
+XM1A n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM1B n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM1C n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM1D n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM2A n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM2B n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM2C n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM2D n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * ----------------------------------------------------------------------------
 * NMOS mirrors, 3 units to 5
@@ -57,17 +65,16 @@ XM7E n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.5
 * 134 um2 each (1.2 mV), the largest mismatch term of the first cut. W/L 69
 * holds the output device in weak inversion at 12 uA, so ea reaches within
 * about 0.1 V of VIN at ff_hot. L 1.4 sets ro_p and the gain near 36 dB.
-XM8 n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=1.4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-XM9 out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=1.4 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-CW1 tail vss 5f
-CW2 n1   vss 5f
-CW3 n2   vss 5f
-CW4 n3   vss 5f
-CW5 out  vss 5f
+* Drawn as four W 24 units a side (two fingers of 12, W 96 each, as before),
+* interdigitated in one row.
+XM8A n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM8B n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM8C n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM8D n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM9A out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM9B out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM9C out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XM9D out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * ----------------------------------------------------------------------------
 * Output damper
@@ -79,6 +86,12 @@ CW5 out  vss 5f
 * output resistance of the present mirrors. 2.5 pF splits outer margin and
 * undershoot at ff_hot: 2 pF left 45.9 deg, 3 pF 39.1 mV.
 XRD  out nd vss sky130_fd_pr__res_high_po w=0.35 l=256
-XCD  nd vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* The kit's MIM generator stops at 30 um, so the 31.6 um capacitor is drawn as
+* four units. They are 15.7 um rather than 15.8, because the doubled perimeter
+* of four 15.8 um units adds 1.2 %, and four of 15.7 come within 0.1 %.
+XCDA nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCDB nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCDC nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCDD nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCD2 nd vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends error_amp

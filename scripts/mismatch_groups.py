@@ -28,8 +28,8 @@ FIGURES = ["vout_min_v", "vout_max_v"]
 
 # drawn groups: title, then cell and instance-name pattern
 GROUPS = {
-    "pair":    ("Input pair M1, M2",             {"error_amp": r"XM[12]$"}),
-    "fold":    ("Fold mirror M8, M9",            {"error_amp": r"XM[89]$"}),
+    "pair":    ("Input pair M1, M2",             {"error_amp": r"XM[12][A-Z]?$"}),
+    "fold":    ("Fold mirror M8, M9",            {"error_amp": r"XM[89][A-Z]?$"}),
     "nmos":    ("NMOS mirrors M3, M4, M6, M7",   {"error_amp": r"XM[3467][A-Z]$"}),
     "tail":    ("Tail M5",                       {"error_amp": r"XM5[A-Z]$"}),
     "bias":    ("Bias mirrors",                  {"bias_mirrors": r"X.*"}),
