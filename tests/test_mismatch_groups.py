@@ -45,7 +45,8 @@ def test_groups_cover_every_device_once():
         assert not drawn & seen
         seen |= drawn
     assert seen == every
-    assert mm.drawn_set(cells, "pair") == {("error_amp", "XM1"), ("error_amp", "XM2")}
+    assert mm.drawn_set(cells, "pair") == {("error_amp", f"XM{side}{unit}")
+                                           for side in "12" for unit in "ABCD"}
 
 
 def test_sigma_is_the_sample_deviation():
