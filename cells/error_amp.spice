@@ -85,7 +85,27 @@ XM9D out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 
 * there. 240 kOhm keeps the buffer's zout ratio under 0.25 with the lower
 * output resistance of the present mirrors. 2.5 pF splits outer margin and
 * undershoot at ff_hot: 2 pF left 45.9 deg, 3 pF 39.1 mV.
-XRD  out nd vss sky130_fd_pr__res_high_po w=0.35 l=256
+* RD is drawn as sixteen strips of the kit's fixed-width 0.35 um device, which
+* the extraction reports. Its model gives 1112 Ohm/um and 590 Ohm a strip,
+* against 973 Ohm/um for the scalable res_high_po of that width, so 256 um would
+* read 18 % high. Strips of 13.52 um keep the value that l=256 gave on the
+* scalable model (250 kOhm at tt).
+XRD1  out  nd1  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD2  nd1  nd2  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD3  nd2  nd3  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD4  nd3  nd4  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD5  nd4  nd5  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD6  nd5  nd6  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD7  nd6  nd7  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD8  nd7  nd8  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD9  nd8  nd9  vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD10 nd9  nd10 vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD11 nd10 nd11 vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD12 nd11 nd12 vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD13 nd12 nd13 vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD14 nd13 nd14 vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD15 nd14 nd15 vss sky130_fd_pr__res_high_po_0p35 l=13.52
+XRD16 nd15 nd   vss sky130_fd_pr__res_high_po_0p35 l=13.52
 * The kit's MIM generator stops at 30 um, so the 31.6 um capacitor is drawn as
 * four units. They are 15.7 um rather than 15.8, because the doubled perimeter
 * of four 15.8 um units adds 1.2 %, and four of 15.7 come within 0.1 %.

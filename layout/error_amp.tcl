@@ -231,18 +231,20 @@ via via1 29.5 46.3
 # ----------------------------------------------------------------------------
 # Output damper
 # ----------------------------------------------------------------------------
-# RD is 256 um of 0.35 um high-resistance poly, as sixteen 16 um strips in
-# series, with both ends at the bottom: out on the left, nd on the right.
-set xres 82.5
-set yres 31.5
-device XRD sky130_fd_pr__res_high_po_0p35 $xres $yres l 16 nx 16 guard 0
+# RD is sixteen 13.52 um strips of 0.35 um high-resistance poly in series,
+# with both ends at the bottom: out on the left, nd on the right.
+set xres  82.5
+set lres  13.52
+set yres  [expr {21.45 + $lres / 2 + 2.05}]
+set end   [expr {$lres / 2 + 1.5}]
+device XRD sky130_fd_pr__res_high_po_0p35 $xres $yres l $lres nx 16 guard 0
 for {set k 0} {$k < 15} {incr k} {
     set left [expr {$xres + ($k - 7.5) * 0.83 - 0.125}]
     set right [expr {$left + 1.08}]
     if {$k % 2 == 0} {
-        rect m1 $left [expr {$yres + 9.5}] $right [expr {$yres + 10.05}]
+        rect m1 $left [expr {$yres + $end}] $right [expr {$yres + $end + 0.55}]
     } else {
-        rect m1 $left [expr {$yres - 10.05}] $right [expr {$yres - 9.5}]
+        rect m1 $left [expr {$yres - $end - 0.55}] $right [expr {$yres - $end}]
     }
 }
 set xout [expr {$xres - 7.5 * 0.83}]
