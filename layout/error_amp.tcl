@@ -9,7 +9,8 @@ set nmos sky130_fd_pr__nfet_01v8
 set pmos sky130_fd_pr__pfet_01v8_lvt
 
 # The via helper gives metal 3 only 0.04 um past a via2 cut on its short
-# side, so a 0.33 um pad is painted under each one for the 0.065 um rule.
+# side, so a 0.37 um square of metal 3 is painted under each one for the
+# 0.065 um rule.
 proc via2 {x y {along v}} {
     rect m3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     via via2 $x $y $along
@@ -232,7 +233,9 @@ via via1 29.5 46.3
 # Output damper
 # ----------------------------------------------------------------------------
 # RD is sixteen 13.52 um strips of 0.35 um high-resistance poly in series,
-# with both ends at the bottom: out on the left, nd on the right.
+# with both ends at the bottom: out on the left, nd on the right. The length
+# holds 250 kOhm on the fixed-width model that the extraction reports, which
+# reads 18 % above the scalable one for the same strips.
 set xres  82.5
 set lres  13.52
 set yres  [expr {21.45 + $lres / 2 + 2.05}]
