@@ -32,7 +32,9 @@ The circuit as it stood before the block was drawn gives the same 33.6 dB at ff_
 
 At ff_hot the balance point of the output sits at 1.66 V, 0.32 V under VIN, so M9 runs at
 a low source-drain voltage. Its output resistance falls from 481 kOhm at tt to 372 kOhm,
-and the pair's transconductance falls from 100 to 92 uS (schematic, from the device
-operating points). The NMOS side is not the limit there, with ro_n near five times ro_p.
+and the pair's transconductance falls from 100 to 92 uS. These are schematic figures from
+the device probes (gm and gds) that the block testbench read before its move to the drawn
+cell, run with ``--schematic`` at tt and ff_hot. The NMOS side is not the limit there, with
+ro_n near five times ro_p.
 
 Not mended: the schematic design is closed, and the row is on the pending list.
