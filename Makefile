@@ -14,7 +14,7 @@ CROSSING_BENCHES := error_amp bias_mirrors lte_loop zout dc startup
 .PHONY: netlist layout sim test crossings clean
 
 # drawn blocks: GDS from their Magic scripts
-DRAWN    := bias_mirrors
+DRAWN    := bias_mirrors lte_buffer
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/gds/%.gds)

@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt lte_buffer vin vss ea out ibp ibn n2 n2c
+* n2 and n2c are one net in citron_ldo. They stay two ports so that the
+* lte_loop testbench can break the local loop between them.
 
 * ----------------------------------------------------------------------------
 * Follower
@@ -23,7 +25,12 @@ XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.
 XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=46.2 l=0.35  nf=22 ad=6.699 as=7.308 pd=52.58 ps=57.36
 * 1.5 MOhm with 2 pF puts the coupling corner at 53 kHz
 XRc1  ibp  gp   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
-XCc1  n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
+* Four 15.7 um units in place of one 31.6 um plate, because the kit's MIM
+* generator stops at 30 um. Their doubled perimeter keeps 2.02 pF at tt.
+XCc1a n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
+XCc1b n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
+XCc1c n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
+XCc1d n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 
 * ----------------------------------------------------------------------------
 * Shunt mirror, 1 uA to 9.6 uA
@@ -36,19 +43,9 @@ XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.
 * and keeps M13 near 9 uA at the ff_hot gate ceiling.
 XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=14.4 l=0.75  nf=9  ad=1.856 as=2.32  pd=15.12 ps=18.9
 XRc2  ibn  gn   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
-XCc2  n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* n2 and n2c are one net in citron_ldo. They stay two ports so that the
-* lte_loop testbench can break the local loop between them.
-* gp and gn carry the MIM bottom plates (about 1000 um2 of metal 3 each).
-CW1   n2   vss  5f
-CW2   gp   vss  40f
-CW3   gn   vss  40f
-CW4   out  vss  20f
-* n-well of M13 on ea, about 200 um2
-CW5   ea   vss  30f
+XCc2a n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
+XCc2b n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
+XCc2c n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
+XCc2d n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 
 .ends lte_buffer

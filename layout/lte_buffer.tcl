@@ -1,0 +1,299 @@
+# ----------------------------------------------------------------------------
+# lte_buffer.tcl  layout of the LTE buffer
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] common.tcl]
+load lte_buffer
+
+set nmos sky130_fd_pr__nfet_01v8
+set pmos sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set mim  sky130_fd_pr__cap_mim_m3_1
+
+# Source/drain strip i and finger i of a device centred at x
+proc strip {x nf l i} {
+    expr {$x - ($nf * $l + ($nf + 1) * 0.29) / 2.0 + 0.145 + $i * ($l + 0.29)}
+}
+proc finger {x nf l i} {
+    expr {[strip $x $nf $l $i] + ($l + 0.29) / 2.0}
+}
+
+# m1 across the gate bars of fingers first..last
+proc gatestrap {x nf l y1 y2} {
+    set half [expr {$l / 2.0 - 0.02}]
+    rect m1 [expr {[finger $x $nf $l 0] - $half}] $y1 \
+        [expr {[finger $x $nf $l [expr {$nf - 1}]] + $half}] $y2
+}
+
+# Gate levels, one bridge per mirror
+set ygp 59.5
+set ygn 20.0
+set yp  [expr {$ygp - 2.05}]
+set yn  [expr {$ygn + 1.75}]
+set y13 [expr {($yp + $yn) / 2.0}]
+set xout 35.0
+
+# ----------------------------------------------------------------------------
+# Source mirror, XM11 inside the two halves of XM12
+# ----------------------------------------------------------------------------
+# Row order: dummy, XM12a (11), XM11 (2), XM12b (11), dummy, fingers of
+# W 2.1, gate contacts on top. The XM12 halves have their drains next to
+# XM11 and their sources at the outer ends.
+set rowp {XMPD1 36.465 1 XM12A 41.195 11 XM11 46.245 2 XM12B 51.295 11 XMPD2 56.025 1}
+foreach {name x nf} $rowp {
+    device $name $pmos $x $yp w 2.1 l 0.35 nf $nf guard 0 botc 0
+}
+
+# sources down to the vin ring, drains to the out bus on metal 2
+proc psource {x i} {
+    global yp
+    rect m1 [expr {$x - 0.115}] [expr {$yp - 1.8}] [expr {$x + 0.115}] [expr {$yp - 1.0}]
+}
+proc pdrain {x} {
+    global yp
+    via via1 $x $yp
+}
+for {set i 0} {$i <= 11} {incr i} {
+    set xa [strip 41.195 11 0.35 $i]
+    set xb [strip 51.295 11 0.35 $i]
+    if {$i % 2 == 0} {
+        psource $xa $i
+        pdrain $xb
+    } else {
+        pdrain $xa
+        psource $xb $i
+    }
+}
+foreach i {0 2} {
+    psource [strip 46.245 2 0.35 $i] $i
+}
+rect m2 [expr {$xout - 0.13}] [expr {$yp - 0.2}] [expr {[strip 51.295 11 0.35 10] + 0.13}] [expr {$yp + 0.2}]
+
+# gp across both halves of XM12, bridged over XM11
+set ybar1 [expr {$yp + 1.255}]
+set ybar2 [expr {$yp + 1.485}]
+gatestrap 41.195 11 0.35 $ybar1 [expr {$ygp + 0.15}]
+gatestrap 51.295 11 0.35 $ybar1 [expr {$ygp + 0.15}]
+rect m1 37.84 [expr {$ygp - 0.15}] 54.655 [expr {$ygp + 0.15}]
+
+# XM11 is a diode: middle strip up to its own gate bars, then ibp on metal 2
+gatestrap 46.245 2 0.35 $ybar1 $ybar2
+rect m1 [expr {46.245 - 0.115}] [expr {$yp + 1.0}] [expr {46.245 + 0.115}] [expr {$yp + 1.3}]
+via via1 46.245 [expr {$yp + 1.37}] h
+
+# dummies, every terminal on vin
+foreach {x side} {36.465 0 56.025 1} {
+    psource [strip $x 1 0.35 0] 0
+    psource [strip $x 1 0.35 1] 1
+    set xs [strip $x 1 0.35 $side]
+    rect m1 [expr {$xs - 0.115}] [expr {$yp + 0.9}] [expr {$xs + 0.115}] $ybar2
+    rect m1 [expr {min($xs - 0.115, $x - 0.155)}] $ybar1 [expr {max($xs + 0.115, $x + 0.155)}] $ybar2
+}
+
+rect nwell 34.1 [expr {$yp - 2.65}] 58.4 [expr {$yp + 3.8}]
+ring ntap nsc 34.6 [expr {$yp - 2.15}] 57.9 [expr {$yp + 3.3}]
+
+# ----------------------------------------------------------------------------
+# Follower M13 in its own n-well on ea
+# ----------------------------------------------------------------------------
+# Sources (even strips) to out on metal 2 in the upper half, drains (odd)
+# to n2 in the lower half. The gate strap runs into the well ring, which
+# ties the n-well to ea.
+set x13 48.4
+device XM13 $plvt $x13 $y13 w 5 l 0.35 nf 40 guard 0 botc 0
+for {set i 0} {$i <= 40} {incr i} {
+    set x [strip $x13 40 0.35 $i]
+    if {$i % 2 == 0} {
+        via via1 $x [expr {$y13 + 1.25}]
+    } else {
+        via via1 $x [expr {$y13 - 1.25}]
+    }
+}
+gatestrap $x13 40 0.35 [expr {$y13 + 2.705}] [expr {$y13 + 3.5}]
+rect m2 [expr {$xout - 0.13}] [expr {$y13 + 0.95}] [expr {[strip $x13 40 0.35 40] + 0.13}] [expr {$y13 + 1.55}]
+rect m2 [expr {[strip $x13 40 0.35 1] - 0.13}] [expr {$y13 - 1.55}] 63.93 [expr {$y13 - 0.95}]
+
+rect nwell 33.55 [expr {$y13 - 4.4}] 63.25 [expr {$y13 + 4.4}]
+ring ntap nsc 34.05 [expr {$y13 - 3.9}] 62.75 [expr {$y13 + 3.9}]
+
+# out from the XM12 drains down past M13 to the XM15 drains
+rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {$xout + 0.13}] [expr {$yp + 0.2}]
+
+# ----------------------------------------------------------------------------
+# Shunt mirror, XM14 between the two parts of XM15
+# ----------------------------------------------------------------------------
+# Row order: dummy, XM15a (4), XM14 (1), XM15b (5), dummy, gate contacts
+# below. Sources (even strips) go up to the p-tap ring.
+set rown {XMND1 36.665 1 1.6 XM15A 40.155 4 1.6 XM14 43.645 1 1.5 XM15B 47.655 5 1.6 XMND2 51.665 1 1.6}
+foreach {name x nf w} $rown {
+    device $name $nmos $x $yn w $w l 0.75 nf $nf guard 0 topc 0
+}
+proc nsource {x} {
+    global yn
+    rect m1 [expr {$x - 0.115}] [expr {$yn + 0.7}] [expr {$x + 0.115}] [expr {$yn + 1.5}]
+}
+foreach {x nf} {40.155 4 47.655 5} {
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [strip $x $nf 0.75 $i]
+        if {$i % 2 == 0} {
+            nsource $xs
+        } else {
+            via via1 $xs $yn
+        }
+    }
+}
+rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {[strip 47.655 5 0.75 5] + 0.13}] [expr {$yn + 0.2}]
+
+# gn across both parts of XM15
+set ybar1 [expr {$yn - 1.19}]
+set ybar2 [expr {$yn - 0.96}]
+gatestrap 40.155 4 0.75 [expr {$ygn - 0.15}] $ybar2
+gatestrap 47.655 5 0.75 [expr {$ygn - 0.15}] $ybar2
+rect m1 [expr {[finger 40.155 4 0.75 0] - 0.355}] [expr {$ygn - 0.15}] \
+    [expr {[finger 47.655 5 0.75 4] + 0.355}] [expr {$ygn + 0.15}]
+
+# XM14 is a diode: drain strip down to its gate bar, then ibn on metal 2
+nsource [strip 43.645 1 0.75 0]
+set xd [strip 43.645 1 0.75 1]
+gatestrap 43.645 1 0.75 [expr {$yn - 1.14}] [expr {$yn - 0.91}]
+rect m1 [expr {$xd - 0.6}] [expr {$yn - 1.14}] [expr {$xd + 0.115}] [expr {$yn - 0.65}]
+via via1 43.645 [expr {$yn - 1.025}] h
+
+# dummies, every terminal on vss
+foreach {x side} {36.665 0 51.665 1} {
+    nsource [strip $x 1 0.75 0]
+    nsource [strip $x 1 0.75 1]
+    set xs [strip $x 1 0.75 $side]
+    rect m1 [expr {$xs - 0.115}] $ybar1 [expr {$xs + 0.115}] [expr {$yn - 0.7}]
+    rect m1 [expr {min($xs - 0.115, $x - 0.355)}] $ybar1 [expr {max($xs + 0.115, $x + 0.355)}] $ybar2
+}
+
+ring ptap psc 34.6 [expr {$yn - 3.1}] 53.7 [expr {$yn + 1.95}]
+rect m1 34.7 -1.4 35.1 [expr {$yn - 3.0}]
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+# Rc1 and Rc2 are 1505 um of 0.35 um poly, as 35 strips of 43 um. Strips
+# are joined alternately at the ends, starting at the end given by first.
+proc strips {name type x y l nx pitch pad first} {
+    device $name $type $x $y l $l nx $nx guard 0
+    set y1 [expr {$l / 2.0 + 1.5}]
+    set y2 [expr {$l / 2.0 + 2.05}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set left [expr {$x + ($k - ($nx - 1) / 2.0) * $pitch - $pad}]
+        set right [expr {$left + $pitch + 2 * $pad}]
+        if {($k % 2 == 0) == ($first eq "top")} {
+            rect m1 $left [expr {$y + $y1}] $right [expr {$y + $y2}]
+        } else {
+            rect m1 $left [expr {$y - $y2}] $right [expr {$y - $y1}]
+        }
+    }
+}
+set hp sky130_fd_pr__res_high_po
+strips XRC1 ${hp}_0p35 16.8 74.9 43 35 0.83 0.125 bottom
+strips XRC2 ${hp}_0p35 16.8 25.8 43 35 0.83 0.125 top
+
+# R3, 120 um of 1.41 um poly as four 30 um strips, both ends at the bottom
+set yr [expr {($ygp + $ygn) / 2.0}]
+strips XR3 ${hp}_1p41 68.5 $yr 30 4 1.89 0.655 top
+
+# ends: ibp top left of Rc1, gp bottom right; ibn bottom left of Rc2, gn top right
+set xfirst [expr {16.8 - 17 * 0.83}]
+set xlast  [expr {16.8 + 17 * 0.83}]
+via via1 $xfirst 97.9
+rect m2 [expr {$xfirst - 0.13}] 97.74 [expr {$xfirst + 0.13}] 99.5
+rect m2 [expr {$xfirst - 0.13}] 99.2 46.375 99.5
+rect m2 46.115 [expr {$yp + 1.24}] 46.375 99.5
+
+via via1 $xlast 52.4
+rect m2 [expr {$xlast - 0.13}] 52.27 32.63 52.53
+rect m2 32.37 52.27 32.63 [expr {$ygp + 0.13}]
+rect m2 32.37 [expr {$ygp - 0.13}] 38.26 [expr {$ygp + 0.13}]
+via via1 38.1 $ygp h
+
+via via1 $xfirst 2.8
+rect m2 [expr {$xfirst - 0.13}] 0.8 [expr {$xfirst + 0.13}] 2.96
+rect m2 [expr {$xfirst - 0.13}] 0.8 43.775 1.1
+rect m2 43.515 0.8 43.775 [expr {$yn - 0.9}]
+
+via via1 $xlast 48.3
+rect m2 [expr {$xlast - 0.13}] 48.17 32.63 48.43
+rect m2 32.37 [expr {$ygn - 0.13}] 32.63 48.43
+set xgn [expr {[finger 40.155 4 0.75 0] - 0.1}]
+rect m2 32.37 [expr {$ygn - 0.13}] [expr {$xgn + 0.16}] [expr {$ygn + 0.13}]
+via via1 $xgn $ygn h
+
+# R3: n2 on the left strip, vss on the right strip down to the outer ring
+set xr0 [expr {68.5 - 1.5 * 1.89}]
+set xr3 [expr {68.5 + 1.5 * 1.89}]
+set ypad [expr {$yr - 16.0}]
+rect m2 63.67 [expr {$ypad - 0.13}] 63.93 [expr {$y13 - 0.95}]
+rect m2 63.67 [expr {$ypad - 0.13}] [expr {$xr0 + 0.13}] [expr {$ypad + 0.13}]
+via via1 $xr0 $ypad h
+rect m1 [expr {$xr3 - 0.45}] -1.4 [expr {$xr3 + 0.45}] [expr {$ypad + 0.3}]
+
+# ----------------------------------------------------------------------------
+# Coupling capacitors
+# ----------------------------------------------------------------------------
+# Each coupling is four 15.7 um units in two rows. The bottom plates (c1,
+# metal 3) join a bus between the rows, which gp or gn reaches on metal 2.
+# Their stubs leave at the right edge, where the plate runs 1.66 um past
+# the MIM, because other metal 3 must stay 1.34 um from it (capm.11). The
+# top plates (c0, metal 4) go out to n2c buses above and below the rows,
+# which meet on a spine at the right edge.
+set cx0 83.3
+set cx1 102.9
+proc coupling {ygate units} {
+    global mim cx0 cx1
+    set row 0
+    foreach {name column} $units {
+        set cx [expr {$column ? $cx1 : $cx0}]
+        set up [expr {$row >= 2}]
+        set cy [expr {$up ? $ygate + 9.65 : $ygate - 9.65}]
+        device $name $mim $cx $cy w 15.7 l 15.7
+        if {$up} {
+            rect m3 [expr {$cx + 8.48}] [expr {$ygate + 0.3}] [expr {$cx + 8.78}] [expr {$ygate + 1.7}]
+            rect m4 [expr {$cx - 6}] [expr {$cy + 7.0}] [expr {$cx + 5}] [expr {$ygate + 19.2}]
+        } else {
+            rect m3 [expr {$cx + 8.48}] [expr {$ygate - 1.7}] [expr {$cx + 8.78}] [expr {$ygate - 0.3}]
+            rect m4 [expr {$cx - 6}] [expr {$ygate - 19.2}] [expr {$cx + 5}] [expr {$cy - 7.0}]
+        }
+        incr row
+    }
+    rect m3 73.0 [expr {$ygate - 0.4}] [expr {$cx1 + 8.78}] [expr {$ygate + 0.4}]
+    rect m2 [expr {$ygate < 40 ? 49.7 : 54.27}] [expr {$ygate - 0.13}] 73.6 [expr {$ygate + 0.13}]
+    via via2 73.3 $ygate h
+    rect m4 74.9 [expr {$ygate + 18.2}] 113.5 [expr {$ygate + 19.2}]
+    rect m4 74.9 [expr {$ygate - 19.2}] 113.5 [expr {$ygate - 18.2}]
+    rect m4 112.5 [expr {$ygate - 19.2}] 113.5 [expr {$ygate + 19.2}]
+}
+coupling $ygp {XCC1A 0 XCC1B 1 XCC1C 0 XCC1D 1}
+coupling $ygn {XCC2A 0 XCC2B 1 XCC2C 0 XCC2D 1}
+via via1 54.4 $ygp h
+via via1 [expr {[finger 47.655 5 0.75 4] + 0.1}] $ygn h
+
+# n2c link between the two couplings' spines
+rect m4 112.5 [expr {$ygn + 19.2}] 113.5 [expr {$ygp - 19.2}]
+
+# ----------------------------------------------------------------------------
+# Substrate ring and ports
+# ----------------------------------------------------------------------------
+ring ptap psc -0.5 -1.5 115.1 100.6
+
+pin vss  m1 0.0 -1.4 30.0 -1.0
+pin vin  m1 36.0 [expr {$yp + 2.8}] 56.5 [expr {$yp + 3.2}]
+pin ea   m1 36.0 [expr {$y13 - 3.8}] 60.0 [expr {$y13 - 3.4}]
+pin out  m2 [expr {$xout - 0.13}] 30.0 [expr {$xout + 0.13}] 31.0
+pin n2   m2 63.67 28.0 63.93 29.0
+pin n2c  m4 112.5 10.0 113.5 11.0
+pin ibp  m2 [expr {$xfirst - 0.13}] 99.2 [expr {$xfirst + 0.87}] 99.5
+pin ibn  m2 10.0 0.8 11.0 1.1
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+select top cell
+file mkdir build/gds
+gds write build/gds/lte_buffer.gds
+quit -noprompt
