@@ -29,12 +29,16 @@ Vwout    vout_w 0 1.2
 Xwdiv    top_w fb_w vss divider
 Vwdiv    top_w 0 1.2
 
+* R3 replica. I13 is read as N2 over R3, because device probes do not reach
+* a drawn buffer. The drawn R3's four strips add about 3 % of contact
+* resistance, so I13 reads that much high on the extracted buffer.
+Ir3      0 r3 10u
+XR3      r3 vss vss sky130_fd_pr__res_high_po w=1.41 l=120
+
 .control
 set num_threads=1
 save v(vout) v(vin) v(xreg.gate) v(xreg.ea) v(xreg.n2) v(xreg.xamp.tail)
-+ @m.xreg.xbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
-+ gate_w ea_c n2_w vwout#branch vwdiv#branch
-+ @m.xwbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
++ gate_w ea_c n2_w vwout#branch vwdiv#branch r3
 let points = 0
 dc Iload 0 50m 1m
 let points = length(v(vout))
@@ -52,7 +56,8 @@ echo "vout_max_v = $&vout_max"
 echo "load_reg_mv = $&load_reg"
 
 * low end, 50 mA
-let i13 = 1e6 * @m.xreg.xbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+let r3 = v(r3)[0] / 10u
+let i13 = 1e6 * v(xreg.n2) / r3
 let gate = v(xreg.gate)[50]
 let ea = v(xreg.ea)[50]
 let n2 = v(xreg.n2)[50]
@@ -77,7 +82,7 @@ echo "i13_noload_ua = $&i13_none"
 echo "ea_headroom_noload_v = $&headroom"
 
 * high end, gate ceiling
-let i13_w = 1e6 * @m.xwbuf.xm13.msky130_fd_pr__pfet_01v8_lvt[id]
+let i13_w = 1e6 * v(n2_w) / r3
 let gate = v(gate_w)[0]
 let i13_top = i13_w[0]
 let leak = 1e6 * i(Vwout)[0]
