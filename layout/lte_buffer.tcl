@@ -18,7 +18,7 @@ proc finger {x nf l i} {
     expr {[strip $x $nf $l $i] + ($l + 0.29) / 2.0}
 }
 
-# m1 across the gate bars of fingers first..last
+# m1 across every gate bar of a device
 proc gatestrap {x nf l y1 y2} {
     set half [expr {$l / 2.0 - 0.02}]
     rect m1 [expr {[finger $x $nf $l 0] - $half}] $y1 \
@@ -45,7 +45,7 @@ foreach {name x nf} $rowp {
 }
 
 # sources down to the vin ring, drains to the out bus on metal 2
-proc psource {x i} {
+proc psource {x} {
     global yp
     rect m1 [expr {$x - 0.115}] [expr {$yp - 1.8}] [expr {$x + 0.115}] [expr {$yp - 1.0}]
 }
@@ -57,15 +57,15 @@ for {set i 0} {$i <= 11} {incr i} {
     set xa [strip 41.195 11 0.35 $i]
     set xb [strip 51.295 11 0.35 $i]
     if {$i % 2 == 0} {
-        psource $xa $i
+        psource $xa
         pdrain $xb
     } else {
         pdrain $xa
-        psource $xb $i
+        psource $xb
     }
 }
 foreach i {0 2} {
-    psource [strip 46.245 2 0.35 $i] $i
+    psource [strip 46.245 2 0.35 $i]
 }
 rect m2 [expr {$xout - 0.13}] [expr {$yp - 0.2}] [expr {[strip 51.295 11 0.35 10] + 0.13}] [expr {$yp + 0.2}]
 
@@ -83,8 +83,8 @@ via via1 46.245 [expr {$yp + 1.37}] h
 
 # dummies, every terminal on vin
 foreach {x side} {36.465 0 56.025 1} {
-    psource [strip $x 1 0.35 0] 0
-    psource [strip $x 1 0.35 1] 1
+    psource [strip $x 1 0.35 0]
+    psource [strip $x 1 0.35 1]
     set xs [strip $x 1 0.35 $side]
     rect m1 [expr {$xs - 0.115}] [expr {$yp + 0.9}] [expr {$xs + 0.115}] $ybar2
     rect m1 [expr {min($xs - 0.115, $x - 0.155)}] $ybar1 [expr {max($xs + 0.115, $x + 0.155)}] $ybar2
@@ -169,6 +169,8 @@ foreach {x side} {36.665 0 51.665 1} {
 }
 
 ring ptap psc 34.6 [expr {$yn - 3.1}] 53.7 [expr {$yn + 1.95}]
+
+# shunt ring down to the substrate ring
 rect m1 34.7 -1.4 35.1 [expr {$yn - 3.0}]
 
 # ----------------------------------------------------------------------------
@@ -194,11 +196,13 @@ set hp sky130_fd_pr__res_high_po
 strips XRC1 ${hp}_0p35 16.8 74.9 43 35 0.83 0.125 bottom
 strips XRC2 ${hp}_0p35 16.8 25.8 43 35 0.83 0.125 top
 
-# R3, 120 um of 1.41 um poly as four 30 um strips, both ends at the bottom
+# R3, 120 um of 1.41 um poly as four 30 um strips, both ends at the bottom.
+# The three extra strip ends add about 3 % to R3 against the schematic's
+# one-piece device.
 set yr [expr {($ygp + $ygn) / 2.0}]
 strips XR3 ${hp}_1p41 68.5 $yr 30 4 1.89 0.655 top
 
-# ends: ibp top left of Rc1, gp bottom right; ibn bottom left of Rc2, gn top right
+# Rc1 top left to XM11, ibp
 set xfirst [expr {16.8 - 17 * 0.83}]
 set xlast  [expr {16.8 + 17 * 0.83}]
 via via1 $xfirst 97.9
@@ -206,17 +210,20 @@ rect m2 [expr {$xfirst - 0.13}] 97.74 [expr {$xfirst + 0.13}] 99.5
 rect m2 [expr {$xfirst - 0.13}] 99.2 46.375 99.5
 rect m2 46.115 [expr {$yp + 1.24}] 46.375 99.5
 
+# Rc1 bottom right to the XM12 gates, gp
 via via1 $xlast 52.4
 rect m2 [expr {$xlast - 0.13}] 52.27 32.63 52.53
 rect m2 32.37 52.27 32.63 [expr {$ygp + 0.13}]
 rect m2 32.37 [expr {$ygp - 0.13}] 38.26 [expr {$ygp + 0.13}]
 via via1 38.1 $ygp h
 
+# Rc2 bottom left to XM14, ibn
 via via1 $xfirst 2.8
 rect m2 [expr {$xfirst - 0.13}] 0.8 [expr {$xfirst + 0.13}] 2.96
 rect m2 [expr {$xfirst - 0.13}] 0.8 43.775 1.1
 rect m2 43.515 0.8 43.775 [expr {$yn - 0.9}]
 
+# Rc2 top right to the XM15 gates, gn
 via via1 $xlast 48.3
 rect m2 [expr {$xlast - 0.13}] 48.17 32.63 48.43
 rect m2 32.37 [expr {$ygn - 0.13}] 32.63 48.43
