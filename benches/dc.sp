@@ -29,12 +29,18 @@ Vwout    vout_w 0 1.2
 Xwdiv    top_w fb_w vss divider
 Vwdiv    top_w 0 1.2
 
-* M13's current, read as the current of a copy of R3 held at each N2
-* voltage. Device probes do not reach into an extracted buffer.
+* M13's current, read as the current of a copy of R3's four strips held at
+* each N2 voltage. Device probes do not reach into an extracted buffer.
 E13      r13   0 xreg.n2 0 1
-XR13     r13   0 0 sky130_fd_pr__res_high_po w=1.41 l=120
+XR13A    r13   r13b 0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13B    r13b  r13c 0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13C    r13c  r13d 0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13D    r13d  0    0 sky130_fd_pr__res_high_po_1p41 l=28.5
 E13w     r13_w 0 n2_w 0 1
-XR13w    r13_w 0 0 sky130_fd_pr__res_high_po w=1.41 l=120
+XR13wA   r13_w r13wb 0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13wB   r13wb r13wc 0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13wC   r13wc r13wd 0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13wD   r13wd 0     0 sky130_fd_pr__res_high_po_1p41 l=28.5
 
 .control
 set num_threads=1

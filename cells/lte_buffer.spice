@@ -13,9 +13,13 @@
 * about 80 mV more gate window at ss_cold and lets W drop to 200, which
 * cuts the Cgs and well capacitance through which ea follows the gate.
 XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35  nf=40 ad=29    as=30.45 pd=211.6 ps=222.18
-* R3 27.5 kOhm for the zout ratio. Higher, N2 leaves M13 too little
-* source-drain voltage at the ss_cold gate window.
-XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=120
+* R3 27.3 kOhm for the zout ratio. Higher, N2 leaves M13 too little
+* source-drain voltage at the ss_cold gate window. Four strips of the
+* fixed-width 1.41 um device as drawn.
+XR3A  n2   r31  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
+XR3B  r31  r32  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
+XR3C  r32  r33  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
+XR3D  r33  vss  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
 
 * ----------------------------------------------------------------------------
 * Source mirror, 2 uA to 22 uA
@@ -23,8 +27,43 @@ XR3   n2   vss  vss       sky130_fd_pr__res_high_po   w=1.41 l=120
 XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
 * short and wide for gm/Id near 16 with a small gate load on N2
 XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=46.2 l=0.35  nf=22 ad=6.699 as=7.308 pd=52.58 ps=57.36
-* 1.5 MOhm with 2 pF puts the coupling corner at 53 kHz
-XRc1  ibp  gp   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
+* 1.46 MOhm with 2 pF puts the coupling corner at 54 kHz. Rc1 and Rc2 are
+* 35 strips each of the fixed-width 0.35 um device as drawn.
+XRc1_01 ibp  rp1  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_02 rp1  rp2  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_03 rp2  rp3  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_04 rp3  rp4  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_05 rp4  rp5  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_06 rp5  rp6  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_07 rp6  rp7  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_08 rp7  rp8  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_09 rp8  rp9  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_10 rp9  rp10 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_11 rp10 rp11 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_12 rp11 rp12 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_13 rp12 rp13 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_14 rp13 rp14 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_15 rp14 rp15 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_16 rp15 rp16 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_17 rp16 rp17 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_18 rp17 rp18 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_19 rp18 rp19 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_20 rp19 rp20 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_21 rp20 rp21 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_22 rp21 rp22 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_23 rp22 rp23 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_24 rp23 rp24 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_25 rp24 rp25 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_26 rp25 rp26 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_27 rp26 rp27 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_28 rp27 rp28 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_29 rp28 rp29 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_30 rp29 rp30 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_31 rp30 rp31 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_32 rp31 rp32 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_33 rp32 rp33 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_34 rp33 rp34 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc1_35 rp34 gp   vss  sky130_fd_pr__res_high_po_0p35 l=37
 * Four 15.7 um units in place of one 31.6 um plate, because the kit's MIM
 * generator stops at 30 um. Their doubled perimeter keeps 2.02 pF at tt.
 XCc1a n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
@@ -42,7 +81,41 @@ XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.
 * Ratio 9.6 leaves M12 ahead of M15 up to 0.1 V under VIN with M13 off,
 * and keeps M13 near 9 uA at the ff_hot gate ceiling.
 XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=14.4 l=0.75  nf=9  ad=1.856 as=2.32  pd=15.12 ps=18.9
-XRc2  ibn  gn   vss       sky130_fd_pr__res_high_po   w=0.35 l=1505
+XRc2_01 ibn  rn1  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_02 rn1  rn2  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_03 rn2  rn3  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_04 rn3  rn4  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_05 rn4  rn5  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_06 rn5  rn6  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_07 rn6  rn7  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_08 rn7  rn8  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_09 rn8  rn9  vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_10 rn9  rn10 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_11 rn10 rn11 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_12 rn11 rn12 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_13 rn12 rn13 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_14 rn13 rn14 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_15 rn14 rn15 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_16 rn15 rn16 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_17 rn16 rn17 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_18 rn17 rn18 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_19 rn18 rn19 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_20 rn19 rn20 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_21 rn20 rn21 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_22 rn21 rn22 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_23 rn22 rn23 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_24 rn23 rn24 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_25 rn24 rn25 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_26 rn25 rn26 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_27 rn26 rn27 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_28 rn27 rn28 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_29 rn28 rn29 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_30 rn29 rn30 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_31 rn30 rn31 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_32 rn31 rn32 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_33 rn32 rn33 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_34 rn33 rn34 vss  sky130_fd_pr__res_high_po_0p35 l=37
+XRc2_35 rn34 gn   vss  sky130_fd_pr__res_high_po_0p35 l=37
 XCc2a n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 XCc2b n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 XCc2c n2c  gn         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7

@@ -130,17 +130,21 @@ pin ibn m2 25.87 -6 26.13 -5.5
 # ----------------------------------------------------------------------------
 # Resistors, nine series strips each
 # ----------------------------------------------------------------------------
-# RN (ibias to ngate) and RP (vbp to pcasc), 90 um of 0.35 um high-resistance
-# poly, as nine 10 um strips joined alternately at top and bottom.
+# RN (ibias to ngate) and RP (vbp to pcasc), each nine 8.2 um strips of the
+# kit's fixed-width 0.35 um device, joined alternately at top and bottom.
+# The strips keep the 88 kOhm that 90 um of the scalable model gave.
+set lr  8.2
+set end [expr {$lr / 2 + 1.5}]
 proc strips {name x y} {
-    device $name sky130_fd_pr__res_high_po_0p35 $x $y l 10 nx 9 guard 0
+    global lr end
+    device $name sky130_fd_pr__res_high_po_0p35 $x $y l $lr nx 9 guard 0
     for {set k 0} {$k < 8} {incr k} {
         set left [expr {$x + ($k - 4) * 0.83 - 0.125}]
         set right [expr {$left + 1.08}]
         if {$k % 2 == 0} {
-            rect m1 $left [expr {$y + 6.5}] $right [expr {$y + 7.05}]
+            rect m1 $left [expr {$y + $end}] $right [expr {$y + $end + 0.55}]
         } else {
-            rect m1 $left [expr {$y - 7.05}] $right [expr {$y - 6.5}]
+            rect m1 $left [expr {$y - $end - 0.55}] $right [expr {$y - $end}]
         }
     }
 }
@@ -150,22 +154,24 @@ strips XRP -7 [expr {$yp1 - 3}]
 # RN bottom end to ngate over metal 2, top end to ibias
 set xa [expr {-7 - 4 * 0.83}]
 set xb [expr {-7 + 4 * 0.83}]
-via via1 $xa -2.5
-rect m2 [expr {$xa - 0.13}] -2.63 4.13 -2.37
-rect m2 3.87 -2.63 4.13 2.405
+set y  [expr {4 - $end}]
+via via1 $xa $y
+rect m2 [expr {$xa - 0.13}] [expr {$y - 0.13}] 4.13 [expr {$y + 0.13}]
+rect m2 3.87 [expr {$y - 0.13}] 4.13 2.405
 via via1 4.0 2.275 h
-rect m1 [expr {$xb - 0.125}] 10.5 -2.3 11.0
-rect m1 -2.8 8.66 -2.3 11.0
+set y [expr {4 + $end}]
+rect m1 [expr {$xb - 0.125}] [expr {$y}] -2.3 [expr {$y + 0.5}]
+rect m1 -2.8 8.66 -2.3 [expr {$y + 0.5}]
 
 # RP bottom end to pcasc, top end to vbp
 set y [expr {$yp1 - 3}]
-via via1 $xa [expr {$y - 6.5}]
-rect m2 [expr {$xa - 0.13}] [expr {$y - 6.63}] 15.63 [expr {$y - 6.37}]
-rect m2 15.37 [expr {$ypc - 4.45}] 15.63 [expr {$y - 6.37}]
+via via1 $xa [expr {$y - $end}]
+rect m2 [expr {$xa - 0.13}] [expr {$y - $end - 0.13}] 15.63 [expr {$y - $end + 0.13}]
+rect m2 15.37 [expr {$ypc - 4.45}] 15.63 [expr {$y - $end + 0.13}]
 via via1 15.5 [expr {$ypc - 4.32}] h
-via via1 $xb [expr {$y + 6.5}]
-rect m2 [expr {$xb - 0.13}] [expr {$y + 6.37}] 9.63 [expr {$y + 6.63}]
-rect m2 9.37 [expr {$yp1 - 4.45}] 9.63 [expr {$y + 6.63}]
+via via1 $xb [expr {$y + $end}]
+rect m2 [expr {$xb - 0.13}] [expr {$y + $end - 0.13}] 9.63 [expr {$y + $end + 0.13}]
+rect m2 9.37 [expr {$yp1 - 4.45}] 9.63 [expr {$y + $end + 0.13}]
 via via1 9.5 [expr {$yp1 - 4.32}] h
 
 # ----------------------------------------------------------------------------
@@ -179,7 +185,7 @@ rect m1 -11 -7.9 -10.5 -3.6
 
 pin vin   m1 2.1  [expr {$yp1 + 6.9}] 31.9 [expr {$yp1 + 7.4}]
 pin vss   m1 -12.4 -7.9 34.9 -7.5
-box -2.8um 10um -2.3um 10.5um
+box -2.8um 9.0um -2.3um 9.5um
 label ibias center m1
 port make
 box 12um [expr {$yp1 - 4.435}]um 13um [expr {$yp1 - 4.205}]um

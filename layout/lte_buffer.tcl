@@ -176,8 +176,9 @@ rect m1 34.7 -1.4 35.1 [expr {$yn - 3.0}]
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
-# Rc1 and Rc2 are 1505 um of 0.35 um poly, as 35 strips of 43 um. Strips
-# are joined alternately at the ends, starting at the end given by first.
+# Rc1 and Rc2 are each 35 strips of 37 um of the kit's fixed-width 0.35 um
+# device, 1.46 MOhm at tt as 1505 um of the scalable model gave. Strips are
+# joined alternately at the ends, starting at the end given by first.
 proc strips {name type x y l nx pitch pad first} {
     device $name $type $x $y l $l nx $nx guard 0
     set y1 [expr {$l / 2.0 + 1.5}]
@@ -193,40 +194,39 @@ proc strips {name type x y l nx pitch pad first} {
     }
 }
 set hp sky130_fd_pr__res_high_po
-strips XRC1 ${hp}_0p35 16.8 74.9 43 35 0.83 0.125 bottom
-strips XRC2 ${hp}_0p35 16.8 25.8 43 35 0.83 0.125 top
+strips XRC1 ${hp}_0p35 16.8 74.9 37 35 0.83 0.125 bottom
+strips XRC2 ${hp}_0p35 16.8 25.8 37 35 0.83 0.125 top
 
-# R3, 120 um of 1.41 um poly as four 30 um strips, both ends at the bottom.
-# The three extra strip ends add about 3 % to R3 against the schematic's
-# one-piece device.
+# R3 is four 28.5 um strips of the fixed-width 1.41 um device, both ends at
+# the bottom, 27.3 kOhm at tt.
 set yr [expr {($ygp + $ygn) / 2.0}]
-strips XR3 ${hp}_1p41 68.5 $yr 30 4 1.89 0.655 top
+strips XR3 ${hp}_1p41 68.5 $yr 28.5 4 1.89 0.655 top
 
 # Rc1 top left to XM11, ibp
 set xfirst [expr {16.8 - 17 * 0.83}]
 set xlast  [expr {16.8 + 17 * 0.83}]
-via via1 $xfirst 97.9
-rect m2 [expr {$xfirst - 0.13}] 97.74 [expr {$xfirst + 0.13}] 99.5
+via via1 $xfirst 94.8
+rect m2 [expr {$xfirst - 0.13}] 94.64 [expr {$xfirst + 0.13}] 99.5
 rect m2 [expr {$xfirst - 0.13}] 99.2 46.375 99.5
 rect m2 46.115 [expr {$yp + 1.24}] 46.375 99.5
 
 # Rc1 bottom right to the XM12 gates, gp
-via via1 $xlast 52.4
-rect m2 [expr {$xlast - 0.13}] 52.27 32.63 52.53
-rect m2 32.37 52.27 32.63 [expr {$ygp + 0.13}]
+via via1 $xlast 55.4
+rect m2 [expr {$xlast - 0.13}] 55.27 32.63 55.53
+rect m2 32.37 55.27 32.63 [expr {$ygp + 0.13}]
 rect m2 32.37 [expr {$ygp - 0.13}] 38.26 [expr {$ygp + 0.13}]
 via via1 38.1 $ygp h
 
 # Rc2 bottom left to XM14, ibn
-via via1 $xfirst 2.8
-rect m2 [expr {$xfirst - 0.13}] 0.8 [expr {$xfirst + 0.13}] 2.96
+via via1 $xfirst 6.3
+rect m2 [expr {$xfirst - 0.13}] 0.8 [expr {$xfirst + 0.13}] 6.46
 rect m2 [expr {$xfirst - 0.13}] 0.8 43.775 1.1
 rect m2 43.515 0.8 43.775 [expr {$yn - 0.9}]
 
 # Rc2 top right to the XM15 gates, gn
-via via1 $xlast 48.3
-rect m2 [expr {$xlast - 0.13}] 48.17 32.63 48.43
-rect m2 32.37 [expr {$ygn - 0.13}] 32.63 48.43
+via via1 $xlast 45.3
+rect m2 [expr {$xlast - 0.13}] 45.17 32.63 45.43
+rect m2 32.37 [expr {$ygn - 0.13}] 32.63 45.43
 set xgn [expr {[finger 40.155 4 0.75 0] - 0.1}]
 rect m2 32.37 [expr {$ygn - 0.13}] [expr {$xgn + 0.16}] [expr {$ygn + 0.13}]
 via via1 $xgn $ygn h
@@ -234,7 +234,7 @@ via via1 $xgn $ygn h
 # R3: n2 on the left strip, vss on the right strip down to the outer ring
 set xr0 [expr {68.5 - 1.5 * 1.89}]
 set xr3 [expr {68.5 + 1.5 * 1.89}]
-set ypad [expr {$yr - 16.0}]
+set ypad [expr {$yr - 15.25}]
 rect m2 63.67 [expr {$ypad - 0.13}] 63.93 [expr {$y13 - 0.95}]
 rect m2 63.67 [expr {$ypad - 0.13}] [expr {$xr0 + 0.13}] [expr {$ypad + 0.13}]
 via via1 $xr0 $ypad h
