@@ -39,6 +39,13 @@ proc via {layer x y {along v}} {
         set dy $short
     }
     rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+
+    # The contact leaves the metal above a via2 or via3 cut short of its
+    # 0.065 um enclosure, so a square pad of that metal goes on top.
+    set upper [dict get {mcon "" via1 "" via2 m3 via3 m4} $layer]
+    if {$upper ne ""} {
+        rect $upper [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    }
 }
 
 proc pin {name layer x1 y1 x2 y2} {

@@ -8,14 +8,6 @@ load error_amp
 set nmos sky130_fd_pr__nfet_01v8
 set pmos sky130_fd_pr__pfet_01v8_lvt
 
-# The via helper gives metal 3 only 0.04 um past a via2 cut on its short
-# side, so a 0.37 um square of metal 3 is painted under each one for the
-# 0.065 um rule.
-proc via2 {x y {along v}} {
-    rect m3 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    via via2 $x $y $along
-}
-
 # ----------------------------------------------------------------------------
 # NMOS mirrors, two rows
 # ----------------------------------------------------------------------------
@@ -118,7 +110,7 @@ foreach unit {XDP1 XM1A XM2A XM2B XM1B XM2C XM1C XM1D XM2D XDP2} {
     set xd [expr {$x + 0.745}]
     via via1 $xd 22.8
     rect m2 [expr {$xd - 0.13}] [expr {$track - 0.185}] [expr {$xd + 0.13}] 22.96
-    via2 $xd $track
+    via via2 $xd $track
     rect m1 [expr {$x - 0.15}] 40.2 [expr {$x + 0.15}] [expr {$gate + 0.15}]
     via via1 $x $gate h
 }
@@ -130,10 +122,10 @@ rect m2 -8.5 41.8 17.05 42.1
 # n1 leaves at the left end and n2 at the right end, each down to its NMOS track
 rect m3 -4.7  19.05 15.21 19.45
 rect m3 -4.7  4.15  -4.3  19.45
-via2 -4.5 4.35 h
+via via2 -4.5 4.35 h
 rect m3 1.88  18.35 20.2  18.75
 rect m3 19.8  6.45  20.2  18.75
-via2 20.0 6.65 h
+via via2 20.0 6.65 h
 
 rect nwell -7.1 19.6 22.7 44.1
 ring ntap nsc -6.6 20.1 22.2 43.6
@@ -211,15 +203,15 @@ rect m1 31.675 34.005 65.525 34.235
 
 # n3 from the NMOS track up to the fold's track
 rect m2 28.615 35.0 64.13 35.3
-via2 28.8 35.15 h
+via via2 28.8 35.15 h
 rect m3 28.6 15.15 29.0 35.35
-via2 28.8 15.35 h
+via via2 28.8 15.35 h
 
 # out from the fold's track down to the NMOS track
 rect m2 37.47 18.9 84.2 19.2
-via2 84.0 19.05 h
+via via2 84.0 19.05 h
 rect m3 83.8 -4.65 84.2 19.25
-via2 84.0 -4.45 h
+via via2 84.0 -4.45 h
 
 rect nwell 24.5 19.6 72.7 37.3
 ring ntap nsc 25.0 20.1 72.2 36.8
@@ -258,7 +250,7 @@ rect m2 [expr {$xout - 0.13}] 18.9 [expr {$xout + 0.13}] 22.66
 # nd over metal 2, 3 and 4 to the capacitors' top plates
 via via1 $xnd 22.5
 rect m2 [expr {$xnd - 0.13}] 22.37 92.185 22.63
-via2 92.0 22.5 h
+via via2 92.0 22.5 h
 rect m3 91.815 22.3 93.69 22.7
 via via3 93.5 22.5 h
 rect m4 93.31 22.3 96.5 22.7
@@ -285,7 +277,7 @@ rect m3 71.3 43.5 95.4 45.0
 
 via via1 92.6 1.0
 rect m2 92.47 0.84 93.99 1.16
-via2 93.8 1.0
+via via2 93.8 1.0
 rect m3 93.6 0.8 95.4 1.2
 
 # ----------------------------------------------------------------------------
