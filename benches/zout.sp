@@ -33,7 +33,9 @@ Vmeter_sf    vin_b    vin_sf   0
 Xsf          vin_sf 0 ea_sf gate_sf ibf source_follower
 Xpass_sf     vin_b gate_sf vout_sf pass_device
 Vout_sf      vout_sf 0 1.2
-Vfb_sf       fb_sf    0        0.6
+* The follower's input sits Voffset above the LTE half's, so one sweep of
+* Vfb_lte finds the set current of both halves.
+Voffset      fb_sf    fb_lte   0
 Rfb_sf       fb_sf    inp_sf   75k
 Xamp_sf      vin_b 0 inp_sf inn ea_sf vbp error_amp
 Iac_sf       0 gate_sf DC 0 AC 0
@@ -45,36 +47,39 @@ save vout_lte vout_sf gate_lte gate_sf ea_lte ea_sf vout_lte#branch vout_sf#bran
 * ----------------------------------------------------------------------------
 * Pass current 1 mA
 * ----------------------------------------------------------------------------
-dc Vfb_lte 0.45 0.75 0.001
-let fb_lte_1 = 1e9
-meas dc fb_lte_1 when i(Vout_lte)=1m
-if fb_lte_1 >= 1e9
-  echo "error: no feedback input gives 1m in the lte half"
+alter Voffset dc = 0
+dc Vfb_lte 0.45 0.75 2m
+let x_lte = 1e9
+let x_sf = 1e9
+meas dc x_lte when i(Vout_lte)=1m
+meas dc x_sf when i(Vout_sf)=1m
+if x_lte >= 1e9 or x_sf >= 1e9
+  echo "error: no feedback input gives 1m in one half"
   quit 1
 end
-let fb_low = fb_lte_1 - 0.001
-let fb_high = fb_lte_1 + 0.001
+let offset = x_sf - x_lte
+let fb_low = x_lte - 2m
+let fb_high = x_lte + 2m
+set offset = $&offset
 set fb_low = $&fb_low
 set fb_high = $&fb_high
-dc Vfb_lte $fb_low $fb_high 2e-6
-meas dc fb_lte_1 when i(Vout_lte)=1m
-set fb_lte_1 = $&fb_lte_1
+alter Voffset dc = $offset
+dc Vfb_lte $fb_low $fb_high 20u
+let x_lte = 1e9
+let x_sf = 1e9
+meas dc x_lte when i(Vout_lte)=1m
+meas dc x_sf when i(Vout_sf)=1m
+if x_lte >= 1e9 or x_sf >= 1e9
+  echo "error: fine sweep lost 1m in one half"
+  quit 1
+end
+let offset = x_sf - x_lte + $offset
+let x_sf = x_sf + $offset
+set fb_lte_1 = $&x_lte
+set fb_sf_1 = $&x_sf
+set offset = $&offset
 alter Vfb_lte dc = $fb_lte_1
-dc Vfb_sf 0.45 0.75 0.001
-let fb_sf_1 = 1e9
-meas dc fb_sf_1 when i(Vout_sf)=1m
-if fb_sf_1 >= 1e9
-  echo "error: no feedback input gives 1m in the sf half"
-  quit 1
-end
-let fb_low = fb_sf_1 - 0.001
-let fb_high = fb_sf_1 + 0.001
-set fb_low = $&fb_low
-set fb_high = $&fb_high
-dc Vfb_sf $fb_low $fb_high 2e-6
-meas dc fb_sf_1 when i(Vout_sf)=1m
-set fb_sf_1 = $&fb_sf_1
-alter Vfb_sf dc = $fb_sf_1
+alter Voffset dc = $offset
 op
 let i_lte = 1e6 * (i(Vmeter_lte) + i(Vmeter_ibn))
 set i_lte_1 = $&i_lte
@@ -101,36 +106,39 @@ set z_sf_1 = $&z_sf
 * ----------------------------------------------------------------------------
 * Pass current 50 mA
 * ----------------------------------------------------------------------------
-dc Vfb_lte 0.45 0.75 0.001
-let fb_lte_50 = 1e9
-meas dc fb_lte_50 when i(Vout_lte)=50m
-if fb_lte_50 >= 1e9
-  echo "error: no feedback input gives 50m in the lte half"
+alter Voffset dc = 0
+dc Vfb_lte 0.45 0.75 2m
+let x_lte = 1e9
+let x_sf = 1e9
+meas dc x_lte when i(Vout_lte)=50m
+meas dc x_sf when i(Vout_sf)=50m
+if x_lte >= 1e9 or x_sf >= 1e9
+  echo "error: no feedback input gives 50m in one half"
   quit 1
 end
-let fb_low = fb_lte_50 - 0.001
-let fb_high = fb_lte_50 + 0.001
+let offset = x_sf - x_lte
+let fb_low = x_lte - 2m
+let fb_high = x_lte + 2m
+set offset = $&offset
 set fb_low = $&fb_low
 set fb_high = $&fb_high
-dc Vfb_lte $fb_low $fb_high 2e-6
-meas dc fb_lte_50 when i(Vout_lte)=50m
-set fb_lte_50 = $&fb_lte_50
+alter Voffset dc = $offset
+dc Vfb_lte $fb_low $fb_high 20u
+let x_lte = 1e9
+let x_sf = 1e9
+meas dc x_lte when i(Vout_lte)=50m
+meas dc x_sf when i(Vout_sf)=50m
+if x_lte >= 1e9 or x_sf >= 1e9
+  echo "error: fine sweep lost 50m in one half"
+  quit 1
+end
+let offset = x_sf - x_lte + $offset
+let x_sf = x_sf + $offset
+set fb_lte_50 = $&x_lte
+set fb_sf_50 = $&x_sf
+set offset = $&offset
 alter Vfb_lte dc = $fb_lte_50
-dc Vfb_sf 0.45 0.75 0.001
-let fb_sf_50 = 1e9
-meas dc fb_sf_50 when i(Vout_sf)=50m
-if fb_sf_50 >= 1e9
-  echo "error: no feedback input gives 50m in the sf half"
-  quit 1
-end
-let fb_low = fb_sf_50 - 0.001
-let fb_high = fb_sf_50 + 0.001
-set fb_low = $&fb_low
-set fb_high = $&fb_high
-dc Vfb_sf $fb_low $fb_high 2e-6
-meas dc fb_sf_50 when i(Vout_sf)=50m
-set fb_sf_50 = $&fb_sf_50
-alter Vfb_sf dc = $fb_sf_50
+alter Voffset dc = $offset
 op
 let i_lte = 1e6 * (i(Vmeter_lte) + i(Vmeter_ibn))
 set i_lte_50 = $&i_lte
