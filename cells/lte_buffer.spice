@@ -22,11 +22,13 @@ XR3C  r32  r33  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
 XR3D  r33  vss  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
 
 * ----------------------------------------------------------------------------
-* Source mirror, 2 uA to 22 uA
+* Source mirror, 2 uA to 24 uA
 * ----------------------------------------------------------------------------
 XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
-* short and wide for gm/Id near 16 with a small gate load on N2
-XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=46.2 l=0.35  nf=22 ad=6.699 as=7.308 pd=52.58 ps=57.36
+* short and wide for gm/Id near 16 with a small gate load on N2. Ratio 12
+* (24 fingers) lifts I13 to about 14 uA, which the extracted M13's gate
+* couplings ask of the zout ratio, the outer margin and the undershoot.
+XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=50.4 l=0.35  nf=24 ad=7.308 as=7.917 pd=57.36 ps=62.14
 * 1.46 MOhm with 2 pF puts the coupling corner at 54 kHz. Rc1 and Rc2 are
 * 35 strips each of the fixed-width 0.35 um device as drawn.
 XRc1_01 ibp  rp1  vss  sky130_fd_pr__res_high_po_0p35 l=37

@@ -36,10 +36,9 @@ set xout 35.0
 # ----------------------------------------------------------------------------
 # Source mirror, XM11 inside the two halves of XM12
 # ----------------------------------------------------------------------------
-# Row order: dummy, XM12a (11), XM11 (2), XM12b (11), dummy, fingers of
-# W 2.1, gate contacts on top. The XM12 halves have their drains next to
-# XM11 and their sources at the outer ends.
-set rowp {XMPD1 36.465 1 XM12A 41.195 11 XM11 46.245 2 XM12B 51.295 11 XMPD2 56.025 1}
+# Row order: dummy, XM12a (12), XM11 (2), XM12b (12), dummy, fingers of
+# W 2.1, gate contacts on top. Each XM12 half has sources at both ends.
+set rowp {XMPD1 35.825 1 XM12A 40.875 12 XM11 46.245 2 XM12B 51.615 12 XMPD2 56.665 1}
 foreach {name x nf} $rowp {
     device $name $pmos $x $yp w 2.1 l 0.35 nf $nf guard 0 botc 0
 }
@@ -53,28 +52,26 @@ proc pdrain {x} {
     global yp
     via via1 $x $yp
 }
-for {set i 0} {$i <= 11} {incr i} {
-    set xa [strip 41.195 11 0.35 $i]
-    set xb [strip 51.295 11 0.35 $i]
-    if {$i % 2 == 0} {
-        psource $xa
-        pdrain $xb
-    } else {
-        pdrain $xa
-        psource $xb
+for {set i 0} {$i <= 12} {incr i} {
+    foreach x {40.875 51.615} {
+        if {$i % 2 == 0} {
+            psource [strip $x 12 0.35 $i]
+        } else {
+            pdrain [strip $x 12 0.35 $i]
+        }
     }
 }
 foreach i {0 2} {
     psource [strip 46.245 2 0.35 $i]
 }
-rect m2 [expr {$xout - 0.13}] [expr {$yp - 0.2}] [expr {[strip 51.295 11 0.35 10] + 0.13}] [expr {$yp + 0.2}]
+rect m2 [expr {$xout - 0.13}] [expr {$yp - 0.2}] [expr {[strip 51.615 12 0.35 11] + 0.13}] [expr {$yp + 0.2}]
 
 # gp across both halves of XM12, bridged over XM11
 set ybar1 [expr {$yp + 1.255}]
 set ybar2 [expr {$yp + 1.485}]
-gatestrap 41.195 11 0.35 $ybar1 [expr {$ygp + 0.15}]
-gatestrap 51.295 11 0.35 $ybar1 [expr {$ygp + 0.15}]
-rect m1 37.84 [expr {$ygp - 0.15}] 54.655 [expr {$ygp + 0.15}]
+gatestrap 40.875 12 0.35 $ybar1 [expr {$ygp + 0.15}]
+gatestrap 51.615 12 0.35 $ybar1 [expr {$ygp + 0.15}]
+rect m1 37.2 [expr {$ygp - 0.15}] 55.29 [expr {$ygp + 0.15}]
 
 # XM11 is a diode: middle strip up to its own gate bars, then ibp on metal 2
 gatestrap 46.245 2 0.35 $ybar1 $ybar2
@@ -82,7 +79,7 @@ rect m1 [expr {46.245 - 0.115}] [expr {$yp + 1.0}] [expr {46.245 + 0.115}] [expr
 via via1 46.245 [expr {$yp + 1.37}] h
 
 # dummies, every terminal on vin
-foreach {x side} {36.465 0 56.025 1} {
+foreach {x side} {35.825 0 56.665 1} {
     psource [strip $x 1 0.35 0]
     psource [strip $x 1 0.35 1]
     set xs [strip $x 1 0.35 $side]
@@ -90,8 +87,8 @@ foreach {x side} {36.465 0 56.025 1} {
     rect m1 [expr {min($xs - 0.115, $x - 0.155)}] $ybar1 [expr {max($xs + 0.115, $x + 0.155)}] $ybar2
 }
 
-rect nwell 34.1 [expr {$yp - 2.65}] 58.4 [expr {$yp + 3.8}]
-ring ntap nsc 34.6 [expr {$yp - 2.15}] 57.9 [expr {$yp + 3.3}]
+rect nwell 33.46 [expr {$yp - 2.65}] 59.04 [expr {$yp + 3.8}]
+ring ntap nsc 33.96 [expr {$yp - 2.15}] 58.54 [expr {$yp + 3.3}]
 
 # ----------------------------------------------------------------------------
 # Follower M13 in its own n-well on ea
