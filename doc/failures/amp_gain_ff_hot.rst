@@ -37,4 +37,9 @@ the device probes (gm and gds) that the block testbench read before its move to 
 cell, run with ``--schematic`` at tt and ff_hot. The NMOS side is not the limit there, with
 ro_n near five times ro_p.
 
-Not mended: the schematic design is closed, and the row is on the pending list.
+Three changes of the fold mirror were tried on the schematic block testbench at ff_hot
+(``signoff sim signoff/error_amp.toml error_amp --corner ff_hot --schematic``). L 1.8 at the
+same W/L gives 35.5 dB, but the longer mirror costs 4.2 deg of outer margin at ss_hot,
+50 mA and ESR 0 on the schematic (51.7 to 47.5 deg), more than the extracted blocks leave
+(46.8 deg at worst). L 1.6 gives 34.6 dB, and a W/L 1.5 times larger at L 1.4 gives 32.5
+dB. The row stays on the pending list.

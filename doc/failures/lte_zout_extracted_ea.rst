@@ -2,8 +2,8 @@
 .. lte_zout_extracted_ea.rst  zout ratio on the extracted LTE buffer
 .. ----------------------------------------------------------------------------
 
-Zout ratio on the extracted LTE buffer
-======================================
+Zout ratio and outer loop on the extracted blocks
+=================================================
 
 With the drawn LTE buffer in the regulator, the zout ratio at tt is 0.2522 against its
 limit of 0.25, where the schematic without wire loads gives 0.2397 (``signoff sim
@@ -19,5 +19,17 @@ out (same command with ``--schematic``). An extraction of M13 alone without its 
 buses gives 0.42 fF from the gate to each of its 41 source and drain strips, so about 18 fF
 of the 20 fF belongs to the finger structure and no routing change can remove it.
 
-No fix has been made. The remedy is more attenuation 1 + K in the buffer's schematic, which
-the buffer's budget already asks for (a ratio of 0.2).
+The same couplings, with the amplifier's extracted output node, also cost the outer loop.
+With all three blocks extracted and XM12 at ratio 11, the undershoot at ff_hot with ESR 0
+was 40.02 mV against 40 mV and the least phase margin 45.6 deg at ff_cold, 50 mA, ESR 0,
+where the schematic without wire loads gave 38.47 mV and 51.2 deg. Moving the amplifier's
+output track to metal 3 and trimming it to the M6 units left the output node at 36.7 fF,
+because the gate-to-drain fringe of M6 and M9 is most of it, so the layout held no lever.
+
+XM12 was then given 24 fingers in place of 22 (ratio 12, about 14 uA through M13). On the
+extracted blocks the zout ratio at tt is 0.2311, the undershoot at ff_hot 39.42 mV and the
+least phase margin 46.8 deg (``signoff sim signoff/citron_rail.toml zout --corner tt``,
+``load_step --corner ff_hot --at esr=0`` and ``loop --corner ff_cold,ss_hot,tt --at
+iload=0.05 --at esr=0``). The cost is at the low end of the gate window, where the supply
+rejection at ss_cold falls from 25.8 to 20.4 dB on the schematic, a row that was already
+missed there.
