@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. lte_zout_extracted_ea.rst  zout ratio on the extracted LTE buffer
+.. lte_zout_extracted_ea.rst  zout ratio and outer loop, extracted
 .. ----------------------------------------------------------------------------
 
 Zout ratio and outer loop on the extracted blocks
