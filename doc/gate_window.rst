@@ -21,16 +21,17 @@ of the window is held as one inequality.
 
 The present circuit has M13 (W 200, L 0.35) with its n-well on ea, the pass device at 45 mm and
 L 0.22, the divider at about twice its first current (unit length 2.1 um, counts 61 over 60),
-M15 at a ratio of 9.6 and R3 at 27.5 kOhm. The ``dc`` testbench prints both ends, with the
-gate ceiling taken from a second buffer and pass device whose ea is held at VIN - 0.12 V and
-whose output is held at 1.2 V.
+M12 at a ratio of 12, M15 at a ratio of 9.6 and R3 at 27.3 kOhm. The ``dc`` testbench prints
+the low end, and the ``ceiling`` testbench the high end, from a buffer and pass device whose ea
+is held at VIN - 0.12 V and whose output is held at 1.2 V.
 
 2. Results
 ----------
 
 The table below gives both inequalities at every corner and supply for the joined regulator,
-from the schematic with mean devices (``signoff sim signoff/citron_rail.toml dc --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 0``). The low end is ea at
+with the error amplifier, LTE buffer and bias mirrors extracted and mean devices (``signoff
+sim signoff/citron_rail.toml dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+vdd=1.62,1.98 --samples 0`` and the same corners of ``ceiling``). The low end is ea at
 50 mA against the 0.16 V floor, and the high end is the pass leakage at the gate ceiling over
 the divider current, against a third.
 
@@ -46,93 +47,94 @@ the divider current, against a third.
      - High end
      - Output over 0 to 50 mA (V)
    * - tt, 1.62 V
-     - 0.498
+     - 0.488
      - met
-     - 12.5
-     - 1.573
+     - 14.5
+     - 1.578
      - under 0.001
      - met
-     - 1.1909 to 1.2067
+     - 1.1906 to 1.2064
    * - tt, 1.98 V
-     - 0.891
+     - 0.883
      - met
-     - 12.1
-     - 1.930
+     - 14.1
+     - 1.935
      - under 0.001
      - met
-     - 1.1923 to 1.2074
+     - 1.1921 to 1.2072
    * - ss_cold, 1.62 V
-     - 0.126
-     - missed by 34 mV
-     - 12.6
-     - 1.583
+     - 0.106
+     - missed by 54 mV
+     - 14.8
+     - 1.590
      - under 0.001
      - met
-     - 1.1831 to 1.1998
+     - 1.1811 to 1.1994
    * - ss_cold, 1.98 V
-     - 0.528
+     - 0.516
      - met
-     - 12.0
-     - 1.941
+     - 14.3
+     - 1.948
      - under 0.001
      - met
-     - 1.1873 to 1.2008
+     - 1.1870 to 1.2005
    * - ss_hot, 1.62 V
-     - 0.600
+     - 0.585
      - met
-     - 12.3
-     - 1.565
+     - 14.4
+     - 1.572
      - 0.001 (0.01 of 11.3 uA)
      - met
-     - 1.1937 to 1.2104
+     - 1.1933 to 1.2100
    * - ss_hot, 1.98 V
-     - 0.992
+     - 0.979
      - met
-     - 11.8
-     - 1.921
-     - 0.002 (0.02 of 11.3 uA)
+     - 14.0
+     - 1.928
+     - 0.001 (0.01 of 11.3 uA)
      - met
-     - 1.1950 to 1.2111
+     - 1.1947 to 1.2107
    * - ff_cold, 1.62 V
-     - 0.359
+     - 0.352
      - met
-     - 12.9
-     - 1.585
+     - 14.7
+     - 1.586
      - under 0.001
      - met
-     - 1.1880 to 1.2018
+     - 1.1878 to 1.2017
    * - ff_cold, 1.98 V
-     - 0.754
+     - 0.749
      - met
-     - 12.4
-     - 1.942
+     - 14.2
+     - 1.944
      - under 0.001
      - met
-     - 1.1897 to 1.2027
+     - 1.1896 to 1.2026
    * - ff_hot, 1.62 V
-     - 0.837
+     - 0.830
      - met
-     - 12.5
-     - 1.447
-     - 0.095 (1.40 of 14.7 uA)
+     - 14.3
+     - 1.452
+     - 0.085 (1.25 of 14.7 uA)
      - met
-     - 1.1950 to 1.2146
+     - 1.1948 to 1.2143
    * - ff_hot, 1.98 V
-     - 1.228
+     - 1.222
      - met
-     - 12.2
-     - 1.797
-     - 0.147 (2.17 of 14.7 uA)
+     - 13.9
+     - 1.801
+     - 0.132 (1.95 of 14.7 uA)
      - met
-     - 1.1961 to 1.2165
+     - 1.1960 to 1.2161
 
 The first cut gave ea 0.113 V at the low end, and at ff_hot and 1.98 V a gate of 1.837 V with
 a no-load output of 1.493 V. The high end now holds at every corner and supply, and the low end
-misses only at ss_cold and 1.62 V, by 34 mV for the mean circuit.
+misses only at ss_cold and 1.62 V, by 54 mV for the mean circuit. It was 34 mV before the
+layout, with XM12 at ratio 11 (Zout ratio and outer loop on the extracted blocks).
 
-The 30 mismatch samples of the same points (``signoff sim signoff/citron_rail.toml dc --corner
-CORNER --at vdd=1.62,1.98 --samples 30``) give a sigma of I13 near 2.3 uA (18 %) at every
-corner. At the high end the output stays within the band for every sample, with vout_high at
+On the schematic before the layout, the 30 mismatch samples of the same points (``signoff sim
+signoff/citron_rail.toml dc --corner CORNER --at vdd=1.62,1.98 --samples 30``) gave a sigma of I13 near 2.3 uA (18 %) at every
+corner. At the high end the output stayed within the band for every sample, with vout_high at
 1.2329 V at ff_hot and 1.98 V. At the low end, sample 5 at ss_cold and 1.62 V carries I13 of
 18.0 uA, its ea reaches 0 V at 50 mA and the output collapses, so vout_low reads 0.215 V there.
 The other 29 samples give 1.153 V at mean less 3 sigma. The low-end inequality therefore fails
