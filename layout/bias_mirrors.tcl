@@ -135,21 +135,8 @@ pin ibn m2 25.87 -6 26.13 -5.5
 # The strips keep the 88 kOhm that 90 um of the scalable model gave.
 set lr  8.2
 set end [expr {$lr / 2 + 1.5}]
-proc strips {name x y} {
-    global lr end
-    device $name sky130_fd_pr__res_high_po_0p35 $x $y l $lr nx 9 guard 0
-    for {set k 0} {$k < 8} {incr k} {
-        set left [expr {$x + ($k - 4) * 0.83 - 0.125}]
-        set right [expr {$left + 1.08}]
-        if {$k % 2 == 0} {
-            rect m1 $left [expr {$y + $end}] $right [expr {$y + $end + 0.55}]
-        } else {
-            rect m1 $left [expr {$y - $end - 0.55}] $right [expr {$y - $end}]
-        }
-    }
-}
-strips XRN -7 4
-strips XRP -7 [expr {$yp1 - 3}]
+strips XRN sky130_fd_pr__res_high_po_0p35 -7 4 $lr 9 0.83 0.125 top
+strips XRP sky130_fd_pr__res_high_po_0p35 -7 [expr {$yp1 - 3}] $lr 9 0.83 0.125 top
 
 # RN bottom end to ngate over metal 2, top end to ibias
 set xa [expr {-7 - 4 * 0.83}]

@@ -70,3 +70,20 @@ proc ring {tap contact x1 y1 x2 y2} {
     tapbar $tap $contact $x1 $y1 [expr {$x1 + 0.6}] $y2
     tapbar $tap $contact [expr {$x2 - 0.6}] $y1 $x2 $y2
 }
+
+# Resistor of nx strips from the generator, joined in series by metal-1
+# jumpers alternately at the ends, starting at the end given by first.
+proc strips {name type x y l nx pitch pad first} {
+    device $name $type $x $y l $l nx $nx guard 0
+    set y1 [expr {$l / 2.0 + 1.5}]
+    set y2 [expr {$l / 2.0 + 2.05}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set left [expr {$x + ($k - ($nx - 1) / 2.0) * $pitch - $pad}]
+        set right [expr {$left + $pitch + 2 * $pad}]
+        if {($k % 2 == 0) == ($first eq "top")} {
+            rect m1 $left [expr {$y + $y1}] $right [expr {$y + $y2}]
+        } else {
+            rect m1 $left [expr {$y - $y2}] $right [expr {$y - $y1}]
+        }
+    }
+}

@@ -232,16 +232,7 @@ set xres  82.5
 set lres  13.52
 set yres  [expr {21.45 + $lres / 2 + 2.05}]
 set end   [expr {$lres / 2 + 1.5}]
-device XRD sky130_fd_pr__res_high_po_0p35 $xres $yres l $lres nx 16 guard 0
-for {set k 0} {$k < 15} {incr k} {
-    set left [expr {$xres + ($k - 7.5) * 0.83 - 0.125}]
-    set right [expr {$left + 1.08}]
-    if {$k % 2 == 0} {
-        rect m1 $left [expr {$yres + $end}] $right [expr {$yres + $end + 0.55}]
-    } else {
-        rect m1 $left [expr {$yres - $end - 0.55}] $right [expr {$yres - $end}]
-    }
-}
+strips XRD sky130_fd_pr__res_high_po_0p35 $xres $yres $lres 16 0.83 0.125 top
 set xout [expr {$xres - 7.5 * 0.83}]
 set xnd  [expr {$xres + 7.5 * 0.83}]
 via via1 $xout 22.5

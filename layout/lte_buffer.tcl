@@ -174,22 +174,7 @@ rect m1 34.7 -1.4 35.1 [expr {$yn - 3.0}]
 # Resistors
 # ----------------------------------------------------------------------------
 # Rc1 and Rc2 are each 35 strips of 37 um of the kit's fixed-width 0.35 um
-# device, 1.46 MOhm at tt as 1505 um of the scalable model gave. Strips are
-# joined alternately at the ends, starting at the end given by first.
-proc strips {name type x y l nx pitch pad first} {
-    device $name $type $x $y l $l nx $nx guard 0
-    set y1 [expr {$l / 2.0 + 1.5}]
-    set y2 [expr {$l / 2.0 + 2.05}]
-    for {set k 0} {$k < $nx - 1} {incr k} {
-        set left [expr {$x + ($k - ($nx - 1) / 2.0) * $pitch - $pad}]
-        set right [expr {$left + $pitch + 2 * $pad}]
-        if {($k % 2 == 0) == ($first eq "top")} {
-            rect m1 $left [expr {$y + $y1}] $right [expr {$y + $y2}]
-        } else {
-            rect m1 $left [expr {$y - $y2}] $right [expr {$y - $y1}]
-        }
-    }
-}
+# device, 1.46 MOhm at tt as 1505 um of the scalable model gave.
 set hp sky130_fd_pr__res_high_po
 strips XRC1 ${hp}_0p35 16.8 74.9 37 35 0.83 0.125 bottom
 strips XRC2 ${hp}_0p35 16.8 25.8 37 35 0.83 0.125 top
