@@ -83,8 +83,9 @@ XM9D out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 
 * near 4 MHz, which peaked the gain of this node by 4 dB and left 23 deg of
 * loop margin at 50 mA. The damper holds the node's conductance positive
 * there. 240 kOhm keeps the buffer's zout ratio under 0.25 with the lower
-* output resistance of the present mirrors. 2.5 pF splits outer margin and
-* undershoot at ff_hot: 2 pF left 45.9 deg, 3 pF 39.1 mV.
+* output resistance of the present mirrors. 2.5 pF split outer margin and
+* undershoot at ff_hot on the schematic (2 pF left 45.9 deg, 3 pF 39.1 mV).
+* With the blocks extracted, 2.25 pF holds both.
 * RD is drawn as sixteen strips of the kit's fixed-width 0.35 um device, which
 * the extraction reports. Its model gives 1112 Ohm/um and 590 Ohm a strip,
 * against 973 Ohm/um for the scalable res_high_po of that width, so 256 um would
@@ -113,5 +114,5 @@ XCDA nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDB nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDC nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDD nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCD2 nd vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCD2 nd vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 .ends error_amp

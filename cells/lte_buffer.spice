@@ -82,7 +82,7 @@ XCc1d n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
 * Ratio 9.6 leaves M12 ahead of M15 up to 0.1 V under VIN with M13 off,
 * and keeps M13 near 9 uA at the ff_hot gate ceiling.
-XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=14.4 l=0.75  nf=9  ad=1.856 as=2.32  pd=15.12 ps=18.9
+XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=11 ad=2.32  as=2.784 pd=18.9  ps=22.68
 XRc2_01 ibn  rn1  vss  sky130_fd_pr__res_high_po_0p35 l=37
 XRc2_02 rn1  rn2  vss  sky130_fd_pr__res_high_po_0p35 l=37
 XRc2_03 rn2  rn3  vss  sky130_fd_pr__res_high_po_0p35 l=37

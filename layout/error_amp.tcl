@@ -246,13 +246,13 @@ rect m3 91.815 22.3 93.69 22.7
 via via3 93.5 22.5 h
 rect m4 93.31 22.3 96.5 22.7
 
-# CD as four 15.7 um units and CD2 of 15.8 um: three in a column right of the
+# CD as four 15.7 um units and CD2 of 11.2 um: three in a column right of the
 # NMOS and two over the fold mirror. Top plates (metal 4) are joined down the
 # column and along a strip under the upper pair, clear of each unit's own
 # bottom-plate strip. Bottom plates (metal 3) are joined across the gaps and
 # go to the vss ring.
 foreach {unit size x y} {XCDA 15.7 104 1  XCDC 15.7 104 19  XCDD 15.7 104 37
-                         XCDB 15.7 43.4 48  XCD2 15.8 62.6 48} {
+                         XCDB 15.7 43.4 48  XCD2 11.2 60.3 45.7} {
     device $unit sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $size
 }
 rect m4 100 8.0 106 12.0
@@ -264,7 +264,7 @@ rect m4 58.0 39.1 64.0 40.8
 rect m3 96.0 8.9 100.0 11.1
 rect m3 96.0 26.9 100.0 29.1
 rect m3 52.0 44.0 54.0 52.0
-rect m3 71.3 43.5 95.4 45.0
+rect m3 66.7 43.5 95.4 45.0
 
 via via1 92.6 1.0
 rect m2 92.47 0.84 93.99 1.16

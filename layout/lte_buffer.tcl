@@ -119,9 +119,9 @@ rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {$xout + 0.13}] [expr {$y
 # ----------------------------------------------------------------------------
 # Shunt mirror, XM14 between the two parts of XM15
 # ----------------------------------------------------------------------------
-# Row order: dummy, XM15a (4), XM14 (1), XM15b (5), dummy, gate contacts
+# Row order: dummy, XM15a (5), XM14 (1), XM15b (6), dummy, gate contacts
 # below. Sources (even strips) go up to the p-tap ring.
-set rown {XMND1 36.665 1 1.6 XM15A 40.155 4 1.6 XM14 43.645 1 1.5 XM15B 47.655 5 1.6 XMND2 51.665 1 1.6}
+set rown {XMND1 35.625 1 1.6 XM15A 39.635 5 1.6 XM14 43.645 1 1.5 XM15B 48.175 6 1.6 XMND2 52.705 1 1.6}
 foreach {name x nf w} $rown {
     device $name $nmos $x $yn w $w l 0.75 nf $nf guard 0 topc 0
 }
@@ -129,7 +129,7 @@ proc nsource {x} {
     global yn
     rect m1 [expr {$x - 0.115}] [expr {$yn + 0.7}] [expr {$x + 0.115}] [expr {$yn + 1.5}]
 }
-foreach {x nf} {40.155 4 47.655 5} {
+foreach {x nf} {39.635 5 48.175 6} {
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [strip $x $nf 0.75 $i]
         if {$i % 2 == 0} {
@@ -139,15 +139,15 @@ foreach {x nf} {40.155 4 47.655 5} {
         }
     }
 }
-rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {[strip 47.655 5 0.75 5] + 0.13}] [expr {$yn + 0.2}]
+rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {[strip 48.175 6 0.75 5] + 0.13}] [expr {$yn + 0.2}]
 
 # gn across both parts of XM15
 set ybar1 [expr {$yn - 1.19}]
 set ybar2 [expr {$yn - 0.96}]
-gatestrap 40.155 4 0.75 [expr {$ygn - 0.15}] $ybar2
-gatestrap 47.655 5 0.75 [expr {$ygn - 0.15}] $ybar2
-rect m1 [expr {[finger 40.155 4 0.75 0] - 0.355}] [expr {$ygn - 0.15}] \
-    [expr {[finger 47.655 5 0.75 4] + 0.355}] [expr {$ygn + 0.15}]
+gatestrap 39.635 5 0.75 [expr {$ygn - 0.15}] $ybar2
+gatestrap 48.175 6 0.75 [expr {$ygn - 0.15}] $ybar2
+rect m1 [expr {[finger 39.635 5 0.75 0] - 0.355}] [expr {$ygn - 0.15}] \
+    [expr {[finger 48.175 6 0.75 5] + 0.355}] [expr {$ygn + 0.15}]
 
 # XM14 is a diode: drain strip down to its gate bar, then ibn on metal 2
 nsource [strip 43.645 1 0.75 0]
@@ -157,7 +157,7 @@ rect m1 [expr {$xd - 0.6}] [expr {$yn - 1.14}] [expr {$xd + 0.115}] [expr {$yn -
 via via1 43.645 [expr {$yn - 1.025}] h
 
 # dummies, every terminal on vss
-foreach {x side} {36.665 0 51.665 1} {
+foreach {x side} {35.625 0 52.705 1} {
     nsource [strip $x 1 0.75 0]
     nsource [strip $x 1 0.75 1]
     set xs [strip $x 1 0.75 $side]
@@ -165,10 +165,10 @@ foreach {x side} {36.665 0 51.665 1} {
     rect m1 [expr {min($xs - 0.115, $x - 0.355)}] $ybar1 [expr {max($xs + 0.115, $x + 0.355)}] $ybar2
 }
 
-ring ptap psc 34.6 [expr {$yn - 3.1}] 53.7 [expr {$yn + 1.95}]
+ring ptap psc 33.9 [expr {$yn - 3.1}] 54.4 [expr {$yn + 1.95}]
 
 # shunt ring down to the substrate ring
-rect m1 34.7 -1.4 35.1 [expr {$yn - 3.0}]
+rect m1 34.0 -1.4 34.4 [expr {$yn - 3.0}]
 
 # ----------------------------------------------------------------------------
 # Resistors
@@ -209,7 +209,7 @@ rect m2 43.515 0.8 43.775 [expr {$yn - 0.9}]
 via via1 $xlast 45.3
 rect m2 [expr {$xlast - 0.13}] 45.17 32.63 45.43
 rect m2 32.37 [expr {$ygn - 0.13}] 32.63 45.43
-set xgn [expr {[finger 40.155 4 0.75 0] - 0.1}]
+set xgn [expr {[finger 39.635 5 0.75 0] - 0.1}]
 rect m2 32.37 [expr {$ygn - 0.13}] [expr {$xgn + 0.16}] [expr {$ygn + 0.13}]
 via via1 $xgn $ygn h
 
@@ -260,7 +260,7 @@ proc coupling {ygate units} {
 coupling $ygp {XCC1A 0 XCC1B 1 XCC1C 0 XCC1D 1}
 coupling $ygn {XCC2A 0 XCC2B 1 XCC2C 0 XCC2D 1}
 via via1 54.4 $ygp h
-via via1 [expr {[finger 47.655 5 0.75 4] + 0.1}] $ygn h
+via via1 [expr {[finger 48.175 6 0.75 5] + 0.1}] $ygn h
 
 # n2c link between the two couplings' spines
 rect m4 112.5 [expr {$ygn + 19.2}] 113.5 [expr {$ygp - 19.2}]
