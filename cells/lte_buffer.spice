@@ -26,8 +26,8 @@ XR3D  r33  vss  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
 * ----------------------------------------------------------------------------
 XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
 * short and wide for gm/Id near 16 with a small gate load on N2. Ratio 12
-* (24 fingers) lifts I13 to about 14 uA, which the extracted M13's gate
-* couplings ask of the zout ratio, the outer margin and the undershoot.
+* (24 fingers) with M15 at 11.7 raises the coupling gain that the extracted
+* M13's gate couplings take from the zout ratio and the outer margin.
 XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=50.4 l=0.35  nf=24 ad=7.308 as=7.917 pd=57.36 ps=62.14
 * 1.46 MOhm with 2 pF puts the coupling corner at 54 kHz. Rc1 and Rc2 are
 * 35 strips each of the fixed-width 0.35 um device as drawn.
@@ -74,14 +74,15 @@ XCc1c n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 XCc1d n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 
 * ----------------------------------------------------------------------------
-* Shunt mirror, 1 uA to 9.6 uA
+* Shunt mirror, 1 uA to 11.7 uA
 * ----------------------------------------------------------------------------
 * L 0.75 keeps the gate load on N2 near half that of L 1. At L 0.5 the
 * shunt current rose enough with its drain voltage to match M12 with M13
 * off, which held the gate low and the output near VIN at no load.
 XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
-* Ratio 9.6 leaves M12 ahead of M15 up to 0.1 V under VIN with M13 off,
-* and keeps M13 near 9 uA at the ff_hot gate ceiling.
+* Ratio 11.7 (11 fingers) moves with M12's ratio 12, so I13 stays near
+* 12 uA for the low end of the gate window while both couplings gain gm.
+* M12 still leads M15 up to 0.1 V under VIN with M13 off.
 XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=11 ad=2.32  as=2.784 pd=18.9  ps=22.68
 XRc2_01 ibn  rn1  vss  sky130_fd_pr__res_high_po_0p35 l=37
 XRc2_02 rn1  rn2  vss  sky130_fd_pr__res_high_po_0p35 l=37
