@@ -142,10 +142,10 @@ each testbench at every corner that its row names.
        M13's n-well on ea, pass length and width chosen together, the divider current and
        the M12 to M15 ratio weighed at both ends.
      - ``dc`` at every corner and supply prints ea, the gate, N2 and I13 at 50 mA and at no load,
-       and the gate ceiling with its leakage over the divider current. The high end holds
-       (0.147 of the divider current at ff_hot, 1.98 V). The low end misses at ss_cold,
-       1.62 V (ea 0.126 V, psr 25.5 dB, listed). Both inequalities are tabled in Pass gate
-       window
+       and ``ceiling`` the gate ceiling with its leakage over the divider current. Both
+       inequalities are tabled in Pass gate window, with the three blocks extracted. The high
+       end holds at every corner. The low end misses at ss_cold, 1.62 V, where psr reads
+       24.9 dB (listed)
    * - 14
      - The buffer's own loop cannot be bought back by moving current into M13, because the
        zout ratio and the local crossover both follow gm13 K. At a ratio of 0.2 the first
@@ -173,8 +173,9 @@ each testbench at every corner that its row names.
        ``c1``, alike in the cell, the testbenches and the fault patch.
      - ``lte_buffer`` ports ``n2`` and ``n2c``, joined in ``citron_ldo``, with the Tian probe
        in the ``lte_loop`` testbench. The planted fault ``fault_cc1_plate`` moves Cc1's
-       ``c0`` to ``vss`` and fails buffer_zout_ratio (0.511 against 0.25 at tt). LVS comes
-       with the drawn buffer
+       ``c0`` to ``vss`` in the schematic and the layout alike and fails buffer_zout_ratio.
+       LVS of the drawn buffer refuses ``fault_mim_swapped``, one Cc1 unit drawn with its
+       plates exchanged (``signoff run signoff/lte_buffer.toml``)
    * - 17
      - A soft start on the amplifier's bias cannot lower the start-up peak. The gate stays
        low until VOUT reaches 1.2 V, and the peak is what VIN adds while M12 lifts the gate.

@@ -21,7 +21,7 @@ of the window is held as one inequality.
 
 The present circuit has M13 (W 200, L 0.35) with its n-well on ea, the pass device at 45 mm and
 L 0.22, the divider at about twice its first current (unit length 2.1 um, counts 61 over 60),
-M12 at a ratio of 12, M15 at a ratio of 9.6 and R3 at 27.3 kOhm. The ``dc`` testbench prints
+M12 at a ratio of 12, M15 at a ratio of 11.7 and R3 at 27.3 kOhm. The ``dc`` testbench prints
 the low end, and the ``ceiling`` testbench the high end, from a buffer and pass device whose ea
 is held at VIN - 0.12 V and whose output is held at 1.2 V.
 
@@ -47,90 +47,93 @@ the divider current, against a third.
      - High end
      - Output over 0 to 50 mA (V)
    * - tt, 1.62 V
-     - 0.488
+     - 0.500
      - met
-     - 14.5
-     - 1.578
+     - 12.4
+     - 1.568
      - under 0.001
      - met
-     - 1.1906 to 1.2064
+     - 1.1910 to 1.2067
    * - tt, 1.98 V
-     - 0.883
+     - 0.893
      - met
-     - 14.1
-     - 1.935
+     - 11.9
+     - 1.925
      - under 0.001
      - met
-     - 1.1921 to 1.2072
+     - 1.1924 to 1.2075
    * - ss_cold, 1.62 V
-     - 0.106
-     - missed by 54 mV
-     - 14.8
-     - 1.590
+     - 0.124
+     - missed by 36 mV
+     - 12.8
+     - 1.579
      - under 0.001
      - met
-     - 1.1811 to 1.1994
+     - 1.1830 to 1.1998
    * - ss_cold, 1.98 V
-     - 0.516
+     - 0.526
      - met
-     - 14.3
-     - 1.948
+     - 12.1
+     - 1.936
      - under 0.001
      - met
-     - 1.1870 to 1.2005
+     - 1.1873 to 1.2008
    * - ss_hot, 1.62 V
-     - 0.585
+     - 0.598
      - met
-     - 14.4
-     - 1.572
+     - 12.3
+     - 1.562
      - 0.001 (0.01 of 11.3 uA)
      - met
-     - 1.1933 to 1.2100
+     - 1.1937 to 1.2104
    * - ss_hot, 1.98 V
-     - 0.979
+     - 0.991
      - met
-     - 14.0
-     - 1.928
-     - 0.001 (0.01 of 11.3 uA)
+     - 11.8
+     - 1.918
+     - 0.002 (0.02 of 11.3 uA)
      - met
-     - 1.1947 to 1.2107
+     - 1.1950 to 1.2111
    * - ff_cold, 1.62 V
-     - 0.352
+     - 0.363
      - met
-     - 14.7
-     - 1.586
+     - 12.6
+     - 1.576
      - under 0.001
      - met
-     - 1.1878 to 1.2017
+     - 1.1882 to 1.2020
    * - ff_cold, 1.98 V
-     - 0.749
+     - 0.759
      - met
-     - 14.2
-     - 1.944
+     - 12.0
+     - 1.933
      - under 0.001
      - met
-     - 1.1896 to 1.2026
+     - 1.1898 to 1.2029
    * - ff_hot, 1.62 V
-     - 0.830
+     - 0.842
      - met
-     - 14.3
-     - 1.452
-     - 0.085 (1.25 of 14.7 uA)
+     - 12.2
+     - 1.440
+     - 0.112 (1.64 of 14.7 uA)
      - met
-     - 1.1948 to 1.2143
+     - 1.1951 to 1.2151
    * - ff_hot, 1.98 V
-     - 1.222
+     - 1.232
      - met
-     - 13.9
-     - 1.801
-     - 0.132 (1.95 of 14.7 uA)
+     - 11.7
+     - 1.790
+     - 0.174 (2.56 of 14.7 uA)
      - met
-     - 1.1960 to 1.2161
+     - 1.1963 to 1.2172
 
 The first cut gave ea 0.113 V at the low end, and at ff_hot and 1.98 V a gate of 1.837 V with
 a no-load output of 1.493 V. The high end now holds at every corner and supply, and the low end
-misses only at ss_cold and 1.62 V, by 54 mV for the mean circuit. It was 34 mV before the
-layout, with XM12 at ratio 11 (Zout ratio and outer loop on the extracted blocks).
+misses only at ss_cold and 1.62 V, by 36 mV for the mean circuit. It was 34 mV on the
+schematic before the layout, with the mirrors at ratios 11 and 9.6 (Zout ratio and outer loop
+on the extracted blocks). With the blocks extracted, the 30 mismatch samples of ss_cold and
+1.62 V keep the output at 1.1658 V at mean less 3 sigma, so vout_low is met there, and I13
+has a sigma of 2.4 uA about a mean of 12.6 uA.
 
 On the schematic before the layout, the 30 mismatch samples of the same points (``signoff sim
 signoff/citron_rail.toml dc --corner CORNER --at vdd=1.62,1.98 --samples 30``) gave a sigma of I13 near 2.3 uA (18 %) at every

@@ -31,12 +31,13 @@ The blocks are listed in the table below. Each is one hand-written SPICE subcirc
 scripts in `scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias vss`) is an
 xschem schematic in `xschem/`, also typed out by a script. It joins the buffer's `n2` and
 `n2c`, which stay two ports so that the `lte_loop` testbench can break the buffer's own loop
-between them.
+between them. The error amplifier, the LTE buffer and the bias mirrors are drawn (section 3),
+and every row simulates their extracted netlists.
 
 | Cell | Ports | Content |
 |---|---|---|
 | `error_amp` | `vin vss inp inn out vbp` | current-mirror OTA, pfet_01v8_lvt pair, output damper |
-| `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower with its n-well on `ea`, M11/M12 and M14/M15 mirrors, Cc1 Rc1 Cc2 Rc2 R3 |
+| `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower with its n-well on `ea`, M11/M12 (ratio 12) and M14/M15 (ratio 11.7) mirrors, Cc1 Rc1 Cc2 Rc2 R3 |
 | `pass_device` | `vin gate vout` | pfet_01v8, 75 segments of 600 um, L 0.22 (45 mm) |
 | `divider` | `top fb vss` | res_high_po units, 61 over 60 |
 | `bias_mirrors` | `vin vss ibias vbp ibp ibn ibf` | cascode mirrors from the 2 uA bench current |
@@ -81,7 +82,42 @@ to about 17 mV. The soft start removes the start-up overshoot, and the outer mar
 undershoot trade directly through the amplifier's transconductance into `ea`, so both are
 thin.
 
-## 3. Use
+## 3. Layout
+
+Each drawn block is placed and wired by one Magic script in `layout/`, with the PDK's device
+generators and a few shared helpers in `layout/common.tcl`. `make layout` writes the GDS into
+`build/gds/`, and CI builds it from the scripts, so no GDS or extraction output is committed.
+Each block has its own sign-off configuration of kind analog, which runs DRC in the PDK's
+KLayout deck and in Magic's full rules, LVS (Magic extraction, netgen) and one row on the
+extracted block alone. The table below gives the status from the last run of `.ci/run`.
+
+| Block | Area (um2) | DRC | LVS | Own row | Verdict |
+|---|---|---|---|---|---|
+| `bias_mirrors` | AREA_BM | clean | matched | `ibp_current`, 2.00 uA at tt (1.8 to 2.2 uA) | PASS |
+| `error_amp` | AREA_EA | clean | matched | `amp_gain`, 33.6 dB at ff_hot against 35 dB, listed | OPEN |
+| `lte_buffer` | AREA_LTE | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, at most 0.25 | PASS |
+
+The matching in each block is as follows. The amplifier's input pair is eight W 18 units in a
+common centroid (A B B A B A A B) with end dummies, in its own n-well on `tail`. Its NMOS
+mirror units sit in two rows of one pattern, the fold mirror in the order 8 9 9 8 8 9 9 8 and
+the tail units in one row, each with end dummies. In the LTE buffer, XM11 sits between the
+two halves of XM12 and XM14 between the two parts of XM15, M13 has its own n-well tied to
+`ea`, and the couplings and their 1.46 MOhm resistors sit beside the gates they serve. The
+bias mirrors' units stand in one row under their cascodes. Every block has guard rings on
+`vss` and on its wells, and every port is labelled on metal in the top cell.
+
+The drawn resistors are strips of the PDK's fixed-width high-resistance poly devices, and the
+schematics list the same strips, because the extraction reports them by that model (Drawn
+resistors read high on their own model). The planted fault `fault_mim_swapped` draws one of
+Cc1's MIM units with its plates exchanged, and LVS of the LTE buffer refuses it.
+
+| Error amplifier | LTE buffer | Bias mirrors |
+|---|---|---|
+| ![error_amp](doc/layout_error_amp.png) | ![lte_buffer](doc/layout_lte_buffer.png) | ![bias_mirrors](doc/layout_bias_mirrors.png) |
+
+The pictures are made by `make layout-png` (`scripts/layout_png.py` on the built GDS).
+
+## 4. Use
 
 The two main commands are below. `make sim` runs the load step at the typical corner and
 prints its figures. `make test` runs the unit tests of the measurement scripts, then `signoff
@@ -93,7 +129,7 @@ make test
 ```
 
 `make netlist` writes `build/citron_ldo.spice` from the schematic (xschem in batch) and the
-cells. The benches in `benches/` are plain ngspice decks that include it, and each one can be
+cells, and `make layout` the GDS of the drawn blocks. The benches in `benches/` are plain ngspice decks that include it, and each one can be
 run at one corner while designing, for example `signoff sim signoff/citron_rail.toml loop
 --corner tt --at iload=0.05 --at esr=0`.
 
@@ -104,10 +140,11 @@ Two longer runs stay outside CI, and each writes its figures into a document.
 | `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
 | `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
 
-## 4. Tools
+## 5. Tools
 
-The project needs ngspice 45, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy,
-scipy, control, matplotlib and pytest, and `signoff`, the sign-off command, which judges the
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest (and the klayout module
+for the layout pictures), and `signoff`, the sign-off command, which judges the
 benches' figures against the specification's limits at every corner. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
@@ -118,7 +155,7 @@ project is built on. The last run spent 1007 s in its `spec` check and 86 s in i
 check, and the whole of `.ci/run` on a fresh clone took 18 min 17 s. The crossings and
 mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
 
-## 5. Documents
+## 6. Documents
 
 The documents are kept in `doc/`. The review of the plan, with the test or run that covers each
 finding, is in *citron-rail design review*. Both ends of the pass gate window are analysed in
