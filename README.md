@@ -46,41 +46,45 @@ and every row simulates their extracted netlists.
 
 ## 2. Results
 
-The table below gives the worst figure over the corners that each row names. Every figure
-comes from the schematic with estimated wire loads, in the sign-off run `signoff run
-signoff/citron_rail.toml` that `make test` made under `.ci/run` on a fresh clone of the present
-circuit. No block is drawn yet, so no figure comes from an extracted layout, and the model does
-not exist yet. Rows that miss are listed in `signoff/pending` with their attempts.
+The table below gives the worst figure over the corners that each row names, from the sign-off
+run `signoff run signoff/citron_rail.toml` that `make test` made under `.ci/run` on a fresh
+clone of the present circuit. Every figure is extracted: the error amplifier, the LTE buffer and
+the bias mirrors are simulated from their extracted layouts (capacitance only), and the pass
+device, divider, soft start and top level from their schematics. The model does not exist yet.
+Rows that miss are listed in `signoff/pending` with their attempts.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `regulation_typical`, settled error in the load step | at most 36 mV | 8.3 mV | tt | met |
-| `regulation`, settled error, both ESR values | at most 36 mV | 16.8 mV | ss_cold, ESR 0 | met |
-| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 38.2 mV | ff_hot, ESR 0 | met |
-| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 16.9 mV | ff_hot, ESR 0 | met |
-| `phase_margin`, every load and ESR | at least 45 deg | 47.6 deg | ss_hot, 50 mA, ESR 0 | met |
-| `startup_time` | at most 100 us | 62.4 us | ss_cold | met |
+| `regulation_typical`, settled error in the load step | at most 36 mV | 8.2 mV | tt | met |
+| `regulation`, settled error, both ESR values | at most 36 mV | 17.2 mV | ff_hot, ESR 0 | met |
+| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 39.5 mV | ff_hot, ESR 0 | met |
+| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 17.0 mV | ff_hot, ESR 0 | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 45.9 deg | ff_cold, 50 mA, ESR 0 | met |
+| `startup_time` | at most 100 us | 62.5 us | ss_cold | met |
 | `startup_peak`, both initial states | at most 1.26 V | 1.205 V | ff_hot | met |
-| `quiescent_current`, every load | at most 90 uA | 75.7 uA | tt, 50 mA | met |
-| `vout_low`, mean less 3 sigma | at least 1.164 V | 0.215 V | ss_cold, 1.62 V | missed (1.1699 V and more elsewhere) |
-| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2329 V | ff_hot, 1.98 V | met |
-| `psr` at 10 kHz, 50 mA | at least 35 dB | 25.5 dB | ss_cold | missed (55.6 dB and more elsewhere) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.246 | tt | met |
+| `quiescent_current`, every load | at most 90 uA | 77.9 uA | tt, 50 mA | met |
+| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1658 V | ss_cold, 1.62 V | met |
+| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2296 V | ff_hot, 1.98 V | met |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 24.9 dB | ss_cold | missed (68.2 dB at best) |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.228 | tt | met |
 | `model_undershoot_error` | at most 20 % | none | | not built |
 | `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 60.2 uVrms | tt, 50 mA | met |
-| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 58.5 deg | ss_cold, no load | met |
-| `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 2.06 uA | ss_cold, 1.98 V, sample 28 | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 61.8 deg | ff_cold, 50 mA | met |
+| `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 1.03 uA | ff_cold, 1.98 V, sample 19 | met |
 
-Both misses sit at the low end of the pass gate window, at ss_cold and 1.62 V. There the mean
-circuit leaves the amplifier output at 0.126 V at 50 mA, 34 mV under the floor at which its
-output device still has its full output resistance, so the supply rejection falls to 25.5 dB.
-M13's current has a sigma near 18 %, and the one sample that carries 18.0 uA drives the
-amplifier to 0 V and lets the output collapse, which sets `vout_low`. The high end of the window
-now holds at every corner (M13's n-well on `ea`, a 45 mm pass device at L 0.22, the divider at
-about 13 uA), and the larger input pair and fold mirror bring the 3 sigma output spread at tt
-to about 17 mV. The soft start removes the start-up overshoot, and the outer margin and the
-undershoot trade directly through the amplifier's transconductance into `ea`, so both are
-thin.
+The one miss sits at the low end of the pass gate window, at ss_cold and 1.62 V. There the
+mean circuit leaves the amplifier output at 0.124 V at 50 mA, 36 mV under the floor at which
+its output device still has its full output resistance, so the supply rejection falls to
+24.9 dB. The same corner sets `vout_low`, which is met with 1.7 mV to spare. The extracted
+layouts added about 20 fF of gate-to-source and gate-to-drain fringe around M13 and 36 fF on
+the amplifier's output, which cost the outer loop about 5 deg and pushed the zout ratio over
+its limit. The LTE mirrors now run at ratios 12 and 11.7, which keeps I13 near 12 uA and raises
+the couplings' gain, and the damper is 2.25 pF (Zout ratio and outer loop on the extracted
+blocks). The outer margin and the undershoot are both left with little room.
+
+The planted faults are caught. `fault_cc1_plate` (Cc1's top plates on vss in the schematic and
+the layout) takes the zout ratio to 0.563 at tt, and `fault_mim_swapped` fails LVS of the LTE
+buffer.
 
 ## 3. Layout
 
@@ -93,9 +97,9 @@ extracted block alone. The table below gives the status from the last run of `.c
 
 | Block | Area (um2) | DRC | LVS | Own row | Verdict |
 |---|---|---|---|---|---|
-| `bias_mirrors` | AREA_BM | clean | matched | `ibp_current`, 2.00 uA at tt (1.8 to 2.2 uA) | PASS |
-| `error_amp` | AREA_EA | clean | matched | `amp_gain`, 33.6 dB at ff_hot against 35 dB, listed | OPEN |
-| `lte_buffer` | AREA_LTE | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, at most 0.25 | PASS |
+| `bias_mirrors` | 2,099 | clean | matched | `ibp_current`, 2.001 to 2.007 uA (1.8 to 2.2 uA) | PASS |
+| `error_amp` | 8,524 | clean | matched | `amp_gain`, 33.6 dB at ff_hot against at least 35 dB (35.8 dB at tt), listed | OPEN |
+| `lte_buffer` | 11,857 | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, 0.124 at worst (at most 0.25) | PASS |
 
 The matching in each block is as follows. The amplifier's input pair is eight W 18 units in a
 common centroid (A B B A B A A B) with end dummies, in its own n-well on `tail`. Its NMOS
@@ -133,7 +137,9 @@ cells, and `make layout` the GDS of the drawn blocks. The benches in `benches/` 
 run at one corner while designing, for example `signoff sim signoff/citron_rail.toml loop
 --corner tt --at iload=0.05 --at esr=0`.
 
-Two longer runs stay outside CI, and each writes its figures into a document.
+`make layout-png` redraws the layout pictures in `doc/` from the built GDS. Two longer runs
+stay outside CI, and each writes its figures into a document. Both were last run on the
+schematic before the blocks were drawn.
 
 | Target | Run | Document |
 |---|---|---|
@@ -150,9 +156,9 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-The whole sign-off run takes about 18 minutes of wall time on the 8-core machine that the
-project is built on. The last run spent 1007 s in its `spec` check and 86 s in its `faults`
-check, and the whole of `.ci/run` on a fresh clone took 18 min 17 s. The crossings and
+The whole of `.ci/run` on a fresh clone took 21 min 8 s of wall time on the 8-core machine that
+the project is built on. The regulator's run spent 1095 s in its `spec` check and 105 s in its
+`faults` check, and the three block configurations about one minute each. The crossings and
 mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
 
 ## 6. Documents
