@@ -4,6 +4,7 @@ ceiling testbench: pass leakage at the gate ceiling against the divider
 * ----------------------------------------------------------------------------
 
 .include $ROOT/build/citron_ldo.spice
+.include $ROOT/benches/r3_copy.spice
 
 * supply and bias
 Vsrc     vsrc  0     {vdd}
@@ -23,13 +24,9 @@ Vout     vout  0 1.2
 Xdiv     top fb vss divider
 Vdiv     top   0 1.2
 
-* M13's current, read as the current of a copy of R3's four strips held at
-* the N2 voltage. Device probes do not reach into an extracted buffer.
+* M13's current, through a copy of R3 held at the N2 voltage
 E13      r13   0 n2 0 1
-XR13A    r13   r13b 0 sky130_fd_pr__res_high_po_1p41 l=28.5
-XR13B    r13b  r13c 0 sky130_fd_pr__res_high_po_1p41 l=28.5
-XR13C    r13c  r13d 0 sky130_fd_pr__res_high_po_1p41 l=28.5
-XR13D    r13d  0    0 sky130_fd_pr__res_high_po_1p41 l=28.5
+XR13     r13   r3_copy
 
 .control
 set num_threads=1

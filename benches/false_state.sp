@@ -4,6 +4,7 @@ false_state: LTE buffer gate node with its follower held off
 * ----------------------------------------------------------------------------
 
 .include $ROOT/build/citron_ldo.spice
+.include $ROOT/benches/r3_copy.spice
 
 * supply and bias
 Vsupply  supply 0      {vdd}
@@ -15,13 +16,9 @@ Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 Xlte     vin 0 vin gate ibp ibn n2 n2 lte_buffer
 Vgate    gate   0      0
 
-* M13's current, read as the current of a copy of R3's four strips held at
-* the N2 voltage. Device probes do not reach into an extracted buffer.
-E13      r13    0      n2 0 1
-XR13A    r13    r13b   0 sky130_fd_pr__res_high_po_1p41 l=28.5
-XR13B    r13b   r13c   0 sky130_fd_pr__res_high_po_1p41 l=28.5
-XR13C    r13c   r13d   0 sky130_fd_pr__res_high_po_1p41 l=28.5
-XR13D    r13d   0      0 sky130_fd_pr__res_high_po_1p41 l=28.5
+* M13's current, through a copy of R3 held at the N2 voltage
+E13      r13   0 n2 0 1
+XR13     r13   r3_copy
 
 .control
 set num_threads=1
