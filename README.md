@@ -156,8 +156,8 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-The whole of `.ci/run` on a fresh clone took 21 min 8 s of wall time on the 8-core machine that
-the project is built on. The regulator's run spent 1095 s in its `spec` check and 105 s in its
+The whole of `.ci/run` on a fresh clone took 20 min 1 s of wall time on the 8-core machine that
+the project is built on. The regulator's run spent 1036 s in its `spec` check and 100 s in its
 `faults` check, and the three block configurations about one minute each. The crossings and
 mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
 
