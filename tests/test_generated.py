@@ -21,13 +21,3 @@ def test_cell_matches_generator(tmp_path, script, outputs):
     subprocess.run([sys.executable, str(ROOT / script), str(target)], check=True)
     assert target.read_text() == (ROOT / outputs[0]).read_text()
 
-
-def test_schematic_matches_generator(tmp_path):
-    subprocess.run([sys.executable, str(ROOT / "scripts/gen_xschem.py"), str(tmp_path)],
-                   check=True)
-    made = sorted(path.name for path in tmp_path.iterdir())
-    committed = sorted(path.name for path in (ROOT / "xschem").iterdir())
-    assert made == committed
-    for name in made:
-        assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text()
-

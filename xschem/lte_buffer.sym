@@ -1,4 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2}
+G {}
 K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
@@ -6,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -80 80 -80 {}
-L 4 -80 40 80 40 {}
-L 4 -80 -80 -80 40 {}
-L 4 80 -80 80 40 {}
-L 4 -100 -60 -80 -60 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=vin dir=inout}
-T {vin} -76 -66 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=inout}
-T {vss} -76 -46 0 0 0.2 0.2 {}
-L 4 -100 -20 -80 -20 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=ea dir=inout}
-T {ea} -76 -26 0 0 0.2 0.2 {}
-L 4 100 -60 80 -60 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=out dir=inout}
-T {out} 76 -66 0 1 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 80 0 100 {}
 L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=ibp dir=inout}
-T {ibp} -76 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=ibn dir=inout}
-T {ibn} -76 14 0 0 0.2 0.2 {}
-L 4 100 -40 80 -40 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=n2 dir=inout}
-T {n2} 76 -46 0 1 0.2 0.2 {}
-L 4 100 -20 80 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=n2c dir=inout}
-T {n2c} 76 -26 0 1 0.2 0.2 {}
-T {@symname} -60 -100 0 0 0.25 0.25 {}
-T {@name} -60 45 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 40 -80 40 {}
+L 4 80 40 100 40 {}
+L 4 80 60 100 60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vin dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ea dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=ibp dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=ibn dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=n2 dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=n2c dir=inout}
+T {vin} 0 -56 0 0 0.2 0.2 {hcenter=true}
+T {vss} 0 62 0 0 0.2 0.2 {hcenter=true}
+T {ibp} -76 -47 0 0 0.2 0.2 {}
+T {ea} -76 -7 0 0 0.2 0.2 {}
+T {ibn} -76 33 0 0 0.2 0.2 {}
+T {out} 76 -7 0 1 0.2 0.2 {}
+T {n2} 76 33 0 1 0.2 0.2 {}
+T {n2c} 76 53 0 1 0.2 0.2 {}
+T {@symname} -76 -30 0 0 0.25 0.25 {}
+T {@name} 6 -80 0 0 0.2 0.2 {}

@@ -26,13 +26,13 @@ against, so the output rises with it at power-up.
        VREF                           └─────────┘
 ```
 
-The blocks are listed in the table below. Each is one hand-written SPICE subcircuit in
-`cells/`, except the divider and pass device, whose regular netlists are typed out by the
-scripts in `scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias vss`) is an
-xschem schematic in `xschem/`, also typed out by a script. It joins the buffer's `n2` and
-`n2c`, which stay two ports so that the `lte_loop` testbench can break the buffer's own loop
-between them. The error amplifier, the LTE buffer and the bias mirrors are drawn (section 3),
-and every row simulates their extracted netlists.
+The blocks are listed in the table below. Each is one hand-written SPICE subcircuit in `cells/`,
+except the divider and pass device, whose regular netlists are typed out by the scripts in
+`scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias vss`) is an xschem schematic
+in `xschem/`, drawn over one symbol for each block. It joins the buffer's `n2` and `n2c`, which
+stay two ports so that the `lte_loop` testbench can break the buffer's own loop between them.
+The error amplifier, the LTE buffer and the bias mirrors are drawn (section 3), and every row
+simulates their extracted netlists.
 
 | Cell | Ports | Content |
 |---|---|---|
