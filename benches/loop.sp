@@ -5,12 +5,7 @@
 .include $ROOT/build/citron_ldo.spice
 
 * supply, reference and bias
-Vsrc  vsrc  0     {vdd}
-Rsrc  vsrc  vin   0.1
-Vrefs vrefs 0     0.6
-Rref  vrefs vref  1k
-Ibias vin   ibias 2u
-Vret  vss   0     0
+.include $ROOT/benches/supply.spice
 
 * regulator, its sense line broken by the probe
 Xreg vin vout sense vref ibias vss citron_ldo

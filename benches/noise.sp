@@ -4,13 +4,9 @@
 
 .include $ROOT/build/citron_ldo.spice
 
-* supply, reference and bias
-Vsrc  vsrc  0     {vdd}
-Rsrc  vsrc  vin   0.1
-Vrefs vrefs 0     DC 0.6 AC 1
-Rref  vrefs vref  1k
-Ibias vin   ibias 2u
-Vret  vss   0     0
+* supply, reference and bias, the reference as the noise input
+.include $ROOT/benches/supply.spice
+.param reference_ac = 1
 
 * regulator, sensed at the load
 Xreg vin vout vout vref ibias vss citron_ldo

@@ -5,12 +5,8 @@
 .include $ROOT/build/citron_ldo.spice
 
 * supply with the disturbance, reference and bias
-Vsrc  vsrc  0     DC {vdd} AC 1
-Rsrc  vsrc  vin   0.1
-Vrefs vrefs 0     0.6
-Rref  vrefs vref  1k
-Ibias vin   ibias 2u
-Vret  vss   0     0
+.include $ROOT/benches/supply.spice
+.param supply_ac = 1
 
 * regulator, sensed at the load
 Xreg vin vout vout vref ibias vss citron_ldo

@@ -1,0 +1,14 @@
+* ----------------------------------------------------------------------------
+* supply.spice  bench supply, reference and bias current
+* ----------------------------------------------------------------------------
+* A bench drives either source in AC by setting its parameter to 1 after the
+* include, because ngspice keeps the last definition of a parameter.
+.param supply_ac = 0
+.param reference_ac = 0
+
+Vsupply  supply  0      DC {vdd} AC {supply_ac}
+Rsupply  supply  vin    0.1
+Vrefs    vrefs   0      DC 0.6 AC {reference_ac}
+Rref     vrefs   vref   1k
+Ibias    vin     ibias  2u
+Vret     vss     0      0
