@@ -2,15 +2,12 @@ bias_mirrors testbench: output currents at compliance, line sweep
 * ----------------------------------------------------------------------------
 * bias_mirrors.sp  bias mirror currents at their compliance voltages
 * ----------------------------------------------------------------------------
-.param ibias_a = 2u
 
 * ----------------------------------------------------------------------------
 * Supply and reference current
 * ----------------------------------------------------------------------------
-VSUP  vsup  0    {vdd}
-RSUP  vsup  vin  0.1
+.include $ROOT/benches/supply.spice
 VIDD  vin   vdut 0
-IBIAS vin   ibias {ibias_a}
 
 XDUT vdut 0 ibias vbp ibp ibn ibf bias_mirrors
 
@@ -54,7 +51,7 @@ print ibp_ua ibf_ua ibn_ua itail_ua iown_ua
 * ----------------------------------------------------------------------------
 * Line sweep
 * ----------------------------------------------------------------------------
-dc vsup 1.62 1.98 0.01
+dc Vsupply 1.62 1.98 0.01
 let ibp_span  = (vecmax(i(vibp)) - vecmin(i(vibp)))/mean(i(vibp))*100
 let ibf_span  = (vecmax(i(vibf)) - vecmin(i(vibf)))/mean(i(vibf))*100
 let ibn_span  = (vecmax(i(vibn)) - vecmin(i(vibn)))/mean(i(vibn))*100

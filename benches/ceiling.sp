@@ -7,10 +7,7 @@ ceiling testbench: pass leakage at the gate ceiling against the divider
 .include $ROOT/benches/r3_copy.spice
 
 * supply and bias
-Vsrc     vsrc  0     {vdd}
-Rsrc     vsrc  vin   0.1
-Ibias    vin   ibias 2u
-Vret     vss   0     0
+.include $ROOT/benches/supply.spice
 Xbias    vin vss ibias vbp ibp ibn ibf bias_mirrors
 
 * A buffer and pass device with ea held at the amplifier's conductance

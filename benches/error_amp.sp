@@ -6,10 +6,8 @@ error_amp testbench: DC transfer, operating point and open-loop AC
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
-VSUP  vsup  0     {vdd}
-RSUP  vsup  vin   0.1
+.include $ROOT/benches/supply.spice
 VIDD  vin   vamp  0
-IBIAS vin   ibias 2u
 
 XBIAS vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
@@ -22,10 +20,8 @@ VIBF ibf 0 0
 * fb through the divider's source resistance, vref through its 1 kOhm
 VFB   fbsrc 0     dc 0.6 ac 1
 RFB   fbsrc inp   75k
-VREF  ref   0     0.6
-RREF  ref   inn   1k
 
-XDUT vamp 0 inp inn out vbp error_amp
+XDUT vamp 0 inp vref out vbp error_amp
 
 * ----------------------------------------------------------------------------
 * Next stage
@@ -125,7 +121,7 @@ set pair_vsd = $&pair_vsd
 * Open-loop AC at balance
 * ----------------------------------------------------------------------------
 ac dec 40 10 1g
-let hd     = v(out)/(v(inp) - v(inn))
+let hd     = v(out)/(v(inp) - v(vref))
 let hd_db  = db(hd)
 let hd_ph  = cph(hd)*180/pi
 let hin_db = db(v(inp)/v(fbsrc))

@@ -7,9 +7,7 @@ false_state: LTE buffer gate node with its follower held off
 .include $ROOT/benches/r3_copy.spice
 
 * supply and bias
-Vsupply  supply 0      {vdd}
-Rsupply  supply vin    0.1
-Ibias    vin    ibias  2u
+.include $ROOT/benches/supply.spice
 Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
 * ea at VIN, and the gate swept by a source

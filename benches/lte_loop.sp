@@ -7,10 +7,8 @@ lte_loop: local loop of the LTE buffer on the pass gate
 Vset     set    0      {max(iload, 13u)}
 Rset     set    0      1meg
 
-* supply and bias
-Vsupply  supply 0      {vdd}
-Rsupply  supply vin    0.1
-Ibias    vin    ibias  2u
+* supply, reference and bias
+.include $ROOT/benches/supply.spice
 Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
 * buffer on the pass gate, its local loop broken between N2 and the
@@ -28,9 +26,7 @@ Lesl     hold   vout   1n
 * error amplifier, its feedback input set for the pass current
 Vfb      fbsrc  0      0.6
 Rfb      fbsrc  inp    75k
-Vref     ref    0      0.6
-Rref     ref    inn    1k
-Xamp     vin 0 inp inn ea vbp error_amp
+Xamp     vin 0 inp vref ea vbp error_amp
 
 .control
 set num_threads=1

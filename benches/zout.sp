@@ -3,17 +3,12 @@ zout: LTE buffer against a plain source follower on the pass gate
 * zout.sp  LTE and follower output impedance at 1 MHz
 * ----------------------------------------------------------------------------
 
-* supply and bias
+* supply, reference and bias
 * Each half has its own supply resistor, so that one pass current does not
-* move the other half's VIN while its ea is swept.
-Vsupply  supply 0      {vdd}
-Rsupply  supply vin    0.1
-Ibias    vin    ibias  2u
+* move the other half's VIN while its ea is swept. Both error amplifiers
+* share the reference.
+.include $ROOT/benches/supply.spice
 Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
-
-* reference shared by both error amplifiers
-Vref         ref      0        0.6
-Rref         ref      inn      1k
 
 * LTE buffer on its own pass device, driven by its own error amplifier
 Rsupply_lte  supply   vin_a    0.1
@@ -24,7 +19,7 @@ Xpass_lte    vin_a gate_lte vout_lte pass_device
 Vout_lte     vout_lte 0 1.2
 Vfb_lte      fb_lte   0        0.6
 Rfb_lte      fb_lte   inp_lte  75k
-Xamp_lte     vin_a 0 inp_lte inn ea_lte vbp error_amp
+Xamp_lte     vin_a 0 inp_lte vref ea_lte vbp error_amp
 Iac_lte      0 gate_lte DC 0 AC 0
 
 * plain follower on its own pass device and error amplifier
@@ -37,7 +32,7 @@ Vout_sf      vout_sf 0 1.2
 * Vfb_lte finds the set current of both halves.
 Voffset      fb_sf    fb_lte   0
 Rfb_sf       fb_sf    inp_sf   75k
-Xamp_sf      vin_b 0 inp_sf inn ea_sf vbp error_amp
+Xamp_sf      vin_b 0 inp_sf vref ea_sf vbp error_amp
 Iac_sf       0 gate_sf DC 0 AC 0
 
 .control
