@@ -133,9 +133,10 @@ make test
 ```
 
 `make netlist` writes `build/citron_ldo.spice` from the schematic (xschem in batch) and the
-cells, and `make layout` the GDS of the drawn blocks. The benches in `benches/` are plain ngspice decks that include it, and each one can be
-run at one corner while designing, for example `signoff sim signoff/citron_rail.toml loop
---corner tt --at iload=0.05 --at esr=0`.
+cells, and `make layout` the GDS of the drawn blocks. The benches in `benches/` are plain
+ngspice decks that include it, and most of them take the supply, the 0.6 V reference and the
+2 uA bias current from `benches/supply.spice`. Each one can be run at one corner while designing,
+for example `signoff sim signoff/citron_rail.toml loop --corner tt --at iload=0.05 --at esr=0`.
 
 `make layout-png` redraws the layout pictures in `doc/` from the built GDS. Two longer runs
 stay outside CI, and each writes its figures into a document. Both were last run on the
