@@ -81,7 +81,8 @@ crossings: netlist
 	$(MAKE) -j2 --no-print-directory $(CROSSING_RUNS)
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
 
-build/crossings/%.rc: build/citron_ldo.spice benches/crossings.toml $(CROSSING_BENCHES:%=benches/%.sp)
+build/crossings/%.rc: build/citron_ldo.spice benches/crossings.toml benches/supply.spice \
+                    $(CROSSING_BENCHES:%=benches/%.sp)
 	@mkdir -p build/crossings
 	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
 	case $$bench in lte_loop) at="--at iload=0" ;; *) at="" ;; esac; \
