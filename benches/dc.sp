@@ -29,6 +29,7 @@ save v(vout) v(vin) v(xreg.gate) v(xreg.ea) v(xreg.n2) v(xreg.xamp.tail)
 * monotonically with load, so the band's ends bound it.
 let points = 0
 dc Iload 0 50m 5m
+wrdata dc.txt v(vout)
 let points = length(v(vout))
 if points < 11
   echo "error: load sweep did not finish"

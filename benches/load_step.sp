@@ -35,6 +35,16 @@ if points < 10
   quit 1
 end
 
+* curve for the datasheet, 2000 points on a 20 ns grid around each edge
+set stepplot = $curplot
+setplot new
+let index = vector(4000)
+let grid = 5u + 20n * index + 650u * (index ge 2000)
+setscale grid
+let vout_curve = interpolate({$stepplot}.v(vout))
+wrdata load_step.txt vout_curve
+setplot $stepplot
+
 * levels and settling before each edge
 let vsentinel = 1e9
 let v_idle_a = vsentinel

@@ -26,6 +26,8 @@ Iload vout 0    {iload}
 .control
 set num_threads=1
 noise v(vout) Vrefs dec 20 10 100k
+setplot noise1
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let vnoise = onoise_total * 1e6
 echo "vnoise_uvrms = $&vnoise"

@@ -25,6 +25,8 @@ Iload vout 0    {iload}
 set num_threads=1
 save v(vout)
 ac dec 20 100 10meg
+let psr_curve = -vdb(vout)
+wrdata psr.txt psr_curve
 
 let vsentinel = 1e9
 let g10k = vsentinel

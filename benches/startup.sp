@@ -31,7 +31,7 @@ Vclock clock 0 {clock_start * 1e6}
 * operating point with VIN at 0 V and the reference already at 0.6 V.
 .control
 set num_threads=1
-save v(vout) v(clock) v(xreg.target)
+save v(vin) v(vout) v(clock) v(xreg.target)
 let peak_worst = 0
 let settle_worst = 0
 let run = 0
@@ -47,6 +47,21 @@ repeat 2
     echo "error: transient did not run"
     quit 1
   end
+
+* curves for the datasheet on an 80 ns grid
+  set runplot = $curplot
+  setplot new
+  let grid = 80n * vector(2001)
+  setscale grid
+  let vin_curve = interpolate({$runplot}.v(vin))
+  let vout_curve = interpolate({$runplot}.v(vout))
+  if run = 0
+    wrdata startup_zero.txt vin_curve vout_curve
+  else
+    wrdata startup_vref.txt vin_curve vout_curve
+  end
+  setplot $runplot
+
   let t_start = v(clock)[0] * 1e-6
   let target_start = v(xreg.target)[0]
 
