@@ -47,6 +47,11 @@ build/citron_ldo.spice: xschem/citron_ldo.sch $(wildcard xschem/*.sym) $(CELLS:%
 	grep -q '^\.subckt citron_ldo vin vout vsense vref ibias vss' build/citron_ldo.top.spice
 	cat build/citron_ldo.top.spice $(CELLS:%=cells/%.spice) > $@
 
+# typical performance curves for the datasheet, committed
+.PHONY: plots
+plots: netlist layout
+	$(PYTHON) scripts/plots.py
+
 # load step at typical
 sim: netlist
 	signoff sim signoff/citron_rail.toml load_step --corner tt
