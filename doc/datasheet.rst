@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst  citron-rail datasheet, first draft
+.. datasheet.rst  datasheet of the citron-rail regulator
 .. ----------------------------------------------------------------------------
 
 citron-rail: 1.2 V, 50 mA low-dropout regulator
@@ -25,17 +25,14 @@ output (fb) with the soft-started reference (target) and drives the buffer input
 
 ::
 
-                 +--------------+        +-------------+        +-------------+
-   IBIAS ------> | bias_mirrors |------> |  error_amp  |  ea    | lte_buffer  |  gate
-                 +--------------+  vbp   | inp  = fb   |------> | M13 M12 M15 |------+
-                        | ibp, ibn       | inn = target|        | Cc1 Cc2 R3  |      |
-                        +--------------> +-------------+        +-------------+      |
-                                           ^        ^                                v
-   VREF ---> +------------+   target       |        | fb        +---------+   +-------------+
-             | soft_start |----------------+        +-----------| divider |   | pass_device |
-             +------------+                                     +---------+   +-------------+
-                                                                  ^                  |
-                                                        VSENSE ---+        VOUT <----+
+   VREF ---> soft_start --target--> error_amp --ea--> lte_buffer --gate--> pass_device --+--> VOUT
+                                      ^    ^             ^                               |
+   IBIAS --> bias_mirrors ----vbp-----+    |             |                               |
+                  |                        |             |                               |
+                  +-------ibp, ibn---------|-------------+                               |
+                                           |                                             |
+                                           +---fb--- divider <--- VSENSE <---------------+
+                                                                  (joined at the load)
 
 The blocks are listed in the table below.
 
@@ -363,7 +360,7 @@ The curves below are generated files. ``make plots`` runs ``scripts/plots.py``, 
 each run named below, reads the curve that the testbench writes into its run folder, and
 redraws the PNG in ``doc/``. Every run uses mean devices (``--samples 0``) with the error
 amplifier, LTE buffer and bias mirrors extracted, and every command is run from the project's
-root with ``--out build/plots/BENCH.CORNER``.
+root with ``-j 1 --out build/plots/BENCH.CORNER``.
 
 The output on the 0 to 50 mA load step and back, at tt and at ff_hot with ESR 0, is shown
 below (``signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0 --samples 0``,
@@ -373,8 +370,8 @@ and the same at ``--corner ff_hot``).
 
 The loop gain at no load and at 50 mA, tt and ESR 0, is shown below, computed from Tian's two
 runs by the project's loop measurement (``signoff sim signoff/citron_rail.toml loop --corner tt
---at iload=0,0.05 --at esr=0 --samples 0``). The notch near 5 MHz is the capacitor's series
-resonance.
+--at iload=0,0.05 --at esr=0 --samples 0``), which also gives the margins in the legend. The
+notch near 5 MHz is the capacitor's series resonance.
 
 .. image:: curve_loop_gain.png
 
