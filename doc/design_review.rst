@@ -85,7 +85,11 @@ single ``signoff sim`` run is named.
        would not be caught.
      - fault not caught
      - The fault is a 4x tail cut, aimed at the row that a run shows it fails.
-     - not built yet; listed in the pending list
+     - Planted fault ``fault_tail_cut`` (tail units XM5A to XM5F at W 2 in the schematic and
+       the layout) fails phase_margin at every corner at 50 mA and ESR 0, least 36.2 deg
+       at ff_hot, 10 mA, ESR 0, with the three blocks extracted (``signoff sim
+       signoff/citron_rail.toml loop --corner ff_hot --at iload=0.01 --at esr=0`` on the
+       patched copy)
    * - 9
      - Amplifier tail at ss_cold, 1.62 V. The pair leaves 0.13 to 0.38 V, so a stacked cascode
        tail does not fit.

@@ -84,7 +84,9 @@ blocks). The outer margin and the undershoot are both left with little room.
 
 The planted faults are caught. `fault_cc1_plate` (Cc1's top plates on vss in the schematic and
 the layout) takes the zout ratio to 0.563 at tt, and `fault_mim_swapped` fails LVS of the LTE
-buffer.
+buffer. `fault_tail_cut` (the six amplifier tail units at W 2 in place of W 8, in the schematic
+and the layout) fails phase_margin at every corner at 50 mA and ESR 0, with the three blocks
+extracted (Design review, section 1).
 
 ## 3. Layout
 
