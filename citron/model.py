@@ -26,6 +26,7 @@ class Amplifier:
     rd: float       # Ohm, damper resistor
     cd: float       # F, damper capacitor
     isat: float     # A, the current that the rate run shows at full steering
+    mirror_pole_hz: float = np.inf  # gm's own pole, from the NMOS mirror
 
 
 @dataclass
@@ -141,6 +142,24 @@ def fit_damped_node(frequency, impedance, guess=(4e5, 0.5e-12, 2.5e5, 2e-12)):
     return tuple(np.exp(fit.x))
 
 
+def fit_single_pole(frequency, response, low=1e5, high=1e7):
+    """Gain and pole of k / (1 + s / wp) fitted to a response over a band."""
+    frequency = np.asarray(frequency)
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 3:
+        raise ModelError("too few points in the band of the pole fit")
+    response = np.asarray(response)[band]
+
+    def residual(values):
+        ratio = np.log(values[0] / (1 + 1j * frequency[band] / np.exp(values[1])) / response)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = least_squares(residual, [np.abs(response[0]), np.log(np.sqrt(low * high))])
+    if not fit.success or np.sqrt(np.mean(fit.fun**2)) > 0.1:
+        raise ModelError("the stage does not fit a single pole")
+    return float(fit.x[0]), float(np.exp(fit.x[1]))
+
+
 def pole_from_phase(frequency, response, phase_deg=-45):
     """First frequency where the phase of a single-pole stage reaches phase_deg."""
     phase = np.degrees(np.unwrap(np.angle(response)))
@@ -158,10 +177,18 @@ def pole_from_phase(frequency, response, phase_deg=-45):
 s = control.tf("s")
 
 
-def amplifier_tf(amp):
-    """fb to ea: gm into ro, c1 and the damper."""
+def ea_node_tf(amp):
+    """Impedance at ea: ro, c1 and the damper."""
     damper = 1 + s * amp.rd * amp.cd
-    return amp.gm * damper / ((1 / amp.ro + s * amp.c1) * damper + s * amp.cd)
+    return damper / ((1 / amp.ro + s * amp.c1) * damper + s * amp.cd)
+
+
+def amplifier_tf(amp):
+    """fb to ea: gm, with the mirror's pole, into the ea node."""
+    node = ea_node_tf(amp)
+    if np.isinf(amp.mirror_pole_hz):
+        return amp.gm * node
+    return amp.gm / (1 + s / (2 * np.pi * amp.mirror_pole_hz)) * node
 
 
 def buffer_tf(buf):

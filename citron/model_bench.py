@@ -152,15 +152,16 @@ def block_figures(folder, log):
 
         low = frequency <= 3e6
         ro, c1, rd, cd = model.fit_damped_node(frequency[low], z_ea[low])
-        transconductance = np.abs(ea_ac / fb_ac / z_ea)
+        transconductance = ea_ac / fb_ac / z_ea
         buffer = gate_ac / ea_ac
         figures[load] = dict(
             vout=vout, fb=fb, ea=ea, gate=gate, vin=vin, divider_current=divider_current,
             beta=float(np.real(fb_ac[0])),
-            gm=float(np.median(transconductance[frequency <= 1e5])),
+            gm=float(np.median(np.abs(transconductance[frequency <= 1e5]))),
+            mirror_pole_hz=model.pole_from_phase(frequency, transconductance),
             ro=ro, c1=c1, rd=rd, cd=cd,
             buffer_gain=float(np.abs(buffer[0])),
-            gate_pole_hz=model.pole_from_phase(frequency, buffer),
+            gate_pole_hz=model.fit_single_pole(frequency, buffer)[1],
             frequency=frequency,
             supply_open=vout_s / vin_s,
         )
@@ -248,7 +249,7 @@ def evaluate(folder, header, netlist, esr, vdd):
     for load in LOADS:
         point = blocks[load]
         amp = model.Amplifier(point["gm"], point["ro"], point["c1"], point["rd"], point["cd"],
-                              ea_rate * point["c1"])
+                              ea_rate * point["c1"], point["mirror_pole_hz"])
         buf = model.Buffer(point["buffer_gain"], point["gate_pole_hz"], gate_rate)
         gm_pass = device.gm_at(point["gate"])
         conductance = np.interp(point["gate"], sweep, output_conductance)
@@ -270,10 +271,11 @@ def evaluate(folder, header, netlist, esr, vdd):
     for load in ("0", "0.05"):
         point = blocks[load]
         tag = f"{float(load) * 1e3:g}ma".replace(".", "p")
-        amp_poles = np.sort(np.abs(np.real(model.amplifier_tf(point["amp"]).poles()))) / (2 * np.pi)
+        amp_poles = np.sort(np.abs(model.ea_node_tf(point["amp"]).poles())) / (2 * np.pi)
         output_poles = np.abs(model.output_tf(point["out"]).poles()) / (2 * np.pi)
         result[f"model_f2_hz_{tag}"] = amp_poles[0]
         result[f"model_ea_node_pole_hz_{tag}"] = amp_poles[1]
+        result[f"model_mirror_pole_hz_{tag}"] = point["amp"].mirror_pole_hz
         result[f"model_gate_pole_hz_{tag}"] = point["buf"].pole_hz
         result[f"model_output_pole_hz_{tag}"] = float(np.min(output_poles))
 
@@ -281,7 +283,9 @@ def evaluate(folder, header, netlist, esr, vdd):
     swing = model.Swing([blocks[load]["ea"] for load in LOADS],
                         [blocks[load]["amp"] for load in LOADS],
                         [blocks[load]["buf"] for load in LOADS], idle["ea"])
-    _, _, drop = model.load_step(idle["beta"], swing, device, idle["gate"], idle["out"])
+    step_time, step_vout, drop = model.load_step(idle["beta"], swing, device, idle["gate"],
+                                                 idle["out"])
+    np.savetxt(folder / "model_step", np.column_stack([step_time, step_vout]))
     result["model_undershoot_mv"] = drop * 1e3
     result["transistor_undershoot_mv"] = transistor_undershoot * 1e3
     result["undershoot_error_pct"] = abs(drop - transistor_undershoot) / transistor_undershoot * 100

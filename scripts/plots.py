@@ -189,9 +189,28 @@ def load_regulation():
     save(figure, "curve_load_regulation.png")
 
 
+def model_step():
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in ["tt", "ff_hot"]:
+        folder = finished(run_folder(simulate("model", corner, "esr=0")), "undershoot_error_pct")
+        transistor = columns(folder / "step", 2)
+        level = np.interp(9.9e-6, transistor[:, 0], transistor[:, 1])
+        predicted = columns(folder / "model_step", 2)
+        line, = axes.plot((transistor[:, 0] - 10e-6) * 1e6, (transistor[:, 1] - level) * 1e3,
+                          label=f"{corner}, transistors")
+        axes.plot(predicted[:, 0] * 1e6, predicted[:, 1] * 1e3, "--", color=line.get_color(),
+                  label=f"{corner}, model")
+    axes.set_xlim(-0.5, 4)
+    axes.set_xlabel("Time after the step (us)")
+    axes.set_ylabel("VOUT change (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "curve_model_step.png")
+
+
 def main():
     try:
-        for draw in [loop, psr, noise, load_regulation, startup, load_step]:
+        for draw in [loop, psr, noise, load_regulation, startup, load_step, model_step]:
             draw()
     except PlotError as error:
         print(f"plots.py: {error}", file=sys.stderr)

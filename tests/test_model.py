@@ -80,6 +80,23 @@ def test_damper_fit_refuses_another_shape():
         model.fit_damped_node(frequency, impedance)
 
 
+def test_single_pole_fit():
+    gain, pole = model.fit_single_pole(FREQUENCY, single_pole(0.95, 8e6))
+    assert gain == pytest.approx(0.95, rel=1e-3)
+    assert pole == pytest.approx(8e6, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_single_pole(FREQUENCY, single_pole(0.95, 8e6) ** 3)
+
+
+def test_mirror_pole_adds_its_lag():
+    amp = model.Amplifier(gm=1e-4, ro=1e6, c1=1e-12, rd=1e5, cd=1e-12, isat=1e-5)
+    lagging = model.Amplifier(gm=1e-4, ro=1e6, c1=1e-12, rd=1e5, cd=1e-12, isat=1e-5,
+                              mirror_pole_hz=5e6)
+    at = 2j * np.pi * 5e6
+    lag = np.angle(model.amplifier_tf(lagging)(at) / model.amplifier_tf(amp)(at), deg=True)
+    assert lag == pytest.approx(-45, abs=0.1)
+
+
 def test_pole_from_phase():
     assert model.pole_from_phase(FREQUENCY, single_pole(0.9, 7e6)) == pytest.approx(7e6, rel=0.01)
 
