@@ -58,6 +58,7 @@ class PassDevice:
             raise ModelError("pass device current must fall as the gate rises")
         self.gate = gate
         self.current = current
+        self.slope = np.gradient(current, gate)
 
     def current_at(self, gate):
         return np.interp(gate, self.gate, self.current)
@@ -69,8 +70,7 @@ class PassDevice:
         return np.interp(current, self.current[::-1], self.gate[::-1])
 
     def gm_at(self, gate):
-        slope = np.gradient(self.current, self.gate)
-        return -np.interp(gate, self.gate, slope)
+        return -np.interp(gate, self.gate, self.slope)
 
 
 class Swing:

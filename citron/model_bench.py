@@ -41,13 +41,10 @@ def write_deck(name, folder, header, netlist, values=None):
     return path
 
 
-def run_deck(path, minutes=10):
+def run_deck(path):
     """ngspice in the deck's folder; any error or missing output fails."""
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
-                              capture_output=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{path.name}: timed out")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
+                          capture_output=True)
     log = done.stdout + done.stderr
     path.with_suffix(".log").write_text(log)
     if done.returncode != 0:

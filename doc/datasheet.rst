@@ -304,13 +304,13 @@ The rows of the specification are listed below.
      -
      - extracted
    * - Model undershoot against the transistors
-     - ESR 0
-     -
-     -
-     -
+     - ESR 0, magnitude of the difference
+     - 0.8
+     - 2.6
+     - 3.4
      - at most 20
      - %
-     - model, not built
+     - model against extracted
    * - Output noise (stretch goal)
      - 10 Hz to 100 kHz, 50 mA, tt only, from .noise
      -
@@ -398,8 +398,274 @@ corners).
 
 .. image:: curve_load_regulation.png
 
+The model's output on the 0 to 50 mA step against the transistors', at tt and ff_hot with
+ESR 0, is shown below (``signoff sim signoff/citron_rail.toml model --corner tt --at esr=0
+--samples 0``, and the same at ``--corner ff_hot``; section 6).
+
+.. image:: curve_model_step.png
+
 6. Model and its agreement
 --------------------------
+
+The regulator has a model of its loop, its load step, its noise and its output errors
+(``citron/model.py``), whose parameters come from block runs at the same corner. The command
+testbench ``model`` (``citron/model_bench.py``) runs the blocks through the corner's models and
+netlists, with the three drawn blocks extracted, fits the model, runs the whole regulator on the
+same 0 to 50 mA step, and prints the model's figures beside the transistors'. The row
+``model_undershoot_error`` holds the two undershoots within 20 % of each other at every corner
+with ESR 0.
+
+The block runs are listed below. They are plain decks in ``benches/model/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Content
+     - Gives
+   * - ``blocks``
+     - the regulator at 0, 0.1, 1, 10 and 50 mA, its sense line closed for DC by 1 GH and
+       opened for AC by 1 F, AC driven at the sense line, into ``ea`` and into the gate, and
+       on VIN
+     - operating points, divider ratio, gm and its mirror pole, ``ea`` node impedance, buffer
+       gain and gate pole, supply feed-through with the loop open
+   * - ``pass``
+     - pass device alone, gate swept at VOUT 1.18, 1.2 and 1.22 V
+     - drain current against gate voltage, gm and output resistance
+   * - ``rate``
+     - the amplifier's input steered fully by a 0.2 V step, and the buffer on the pass gate
+       driven 0.6 V down in 10 ns
+     - the amplifier's output rate and the buffer's slew
+   * - ``noise``
+     - ``.noise`` at the gate with the loop open, 50 mA
+     - the amplifier's and buffer's noise at the gate
+   * - ``mismatch``
+     - amplifier at balance on its next stage, and the divider, 30 fixed seeds and the mean
+     - offset, gain and divider ratio of each sample
+   * - ``step``
+     - the whole regulator, 0 to 50 mA in 100 ns, 16 us
+     - the transistors' undershoot
+
+The loop gain is taken as the product of the stages, with s the Laplace variable:
+
+::
+
+   T(s)   = beta * gm / (1 + s/wm) * Zea(s) * Ab / (1 + s/wg) * gmp * Zo(s)
+   Zea(s) = 1 / (1/ro + s c1 + 1/(rd + 1/(s cd)))
+   Zo(s)  = r || (ESR + s L + 1/(s C))
+
+Here beta is the divider ratio, gm the amplifier's transconductance with its NMOS mirror pole
+wm, ro and c1 its output resistance and node capacitance, rd and cd the output damper, Ab and
+wg the buffer's gain and the gate pole, gmp the pass device's transconductance, and r the pass
+device's output resistance with the divider. The amplifier pole f2 and the damper's zero come
+from Zea, and the ESR zero from Zo. The damper adds a pole and a zero, and the mirror pole one
+more pole, to the output pole, amplifier pole, gate pole and ESR zero that set the loop's
+shape. Without the mirror pole the model put the margin at 50 mA and tt 5.6 deg above Tian's.
+gm, ro, c1 and the damper are fitted to the measured ``ea`` impedance and
+gain up to 3 MHz, and the gate pole to the buffer's response from 0.1 to 10 MHz.
+
+The load step is solved in time from the no-load point. The amplifier's output current is
+isat tanh(gm e / isat), where isat is the rate run's slope times c1 and e is fb less the fb
+move that the present ``ea`` level needs. That move is the integral of 1 / (gm ro) over
+``ea``, with gm, ro and c1 interpolated between the five loads, because the amplifier's gain
+changes by several dB over the swing (Model undershoot far off at ff_hot). The gate follows
+``ea`` through the gate pole at no more than the buffer's slew, the pass device carries its
+measured current at the gate voltage, and the capacitor with its ESR and ESL takes the
+difference from the load. The output noise is the gate noise of the open loop carried to the
+output and closed by T, and the supply rejection is the open loop's supply feed-through closed
+by T. The output band counts the systematic offset, the load regulation from the gate move
+and the loop's DC gain, the line regulation over VIN 1.62 to 1.98 V, and 3 sigma of the 30
+samples' amplifier offset and divider ratio.
+
+The model's undershoot and the transistors' are compared below at each corner, with ESR 0,
+from one run of ``signoff sim signoff/citron_rail.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot``. The model and the transistors agree within 3.4 %, against
+the limit of 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (mV)
+     - Transistors (mV)
+     - Difference (%)
+   * - tt
+     - 31.52
+     - 32.36
+     - 2.6
+   * - ss_cold
+     - 30.38
+     - 30.15
+     - 0.8
+   * - ss_hot
+     - 34.58
+     - 35.54
+     - 2.7
+   * - ff_cold
+     - 26.41
+     - 27.32
+     - 3.3
+   * - ff_hot
+     - 38.76
+     - 39.51
+     - 1.9
+
+The model's other figures are compared below with the transistor runs of the sign-off at the
+same corner. The margin is that at 50 mA and ESR 0, where both are least, and the model's lies
+2 to 3.4 deg under Tian's. The supply rejection and the noise are at 50 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Phase margin at 50 mA (deg)
+     - model
+     - 44.2
+     - 50.5
+     - 43.2
+     - 43.2
+     - 45.1
+   * -
+     - transistors, Tian injection
+     - 47.2
+     - 52.8
+     - 46.6
+     - 45.9
+     - 47.9
+   * - Crossover at 50 mA (MHz)
+     - model
+     - 1.26
+     - 0.87
+     - 1.11
+     - 1.55
+     - 1.07
+   * - Supply rejection at 10 kHz (dB)
+     - model
+     - 59.6
+     - 25.2
+     - 53.8
+     - 68.8
+     - 68.8
+   * -
+     - transistors
+     - 59.0
+     - 24.9
+     - 53.3
+     - 68.1
+     - 68.2
+   * - Output noise, 10 Hz to 100 kHz (uVrms)
+     - model
+     - 62.1
+     - 55.1
+     - 65.1
+     - 56.8
+     - 68.1
+   * -
+     - transistors, ``.noise``
+     - 60.2
+     -
+     -
+     -
+     -
+   * - Load regulation, 0 to 50 mA (mV)
+     - model
+     - -15.3
+     - -17.0
+     - -16.6
+     - -13.0
+     - -21.2
+   * -
+     - transistors, operating points
+     - -15.4
+     - -16.8
+     - -16.7
+     - -13.1
+     - -20.9
+   * - Lowest output, 3 sigma (V)
+     - model
+     - 1.175
+     - 1.168
+     - 1.177
+     - 1.174
+     - 1.171
+   * -
+     - transistors, ``dc`` with 30 samples
+     - 1.1775
+     - 1.1658
+     - 1.1801
+     - 1.1747
+     - 1.1817
+   * - Highest output, 3 sigma (V)
+     - model
+     - 1.221
+     - 1.213
+     - 1.226
+     - 1.216
+     - 1.232
+   * -
+     - transistors, ``dc`` with 30 samples
+     - 1.2195
+     - 1.2129
+     - 1.2232
+     - 1.2149
+     - 1.2296
+
+The model's amplifier and stage poles at each corner are listed below, at no load and at
+50 mA. The output pole moves with the load from a few hertz to about 3 kHz, and every other
+pole stays above the crossover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pole (no load / 50 mA)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Amplifier, f2 (kHz)
+     - 102 / 101
+     - 97 / 156
+     - 83 / 79
+     - 134 / 136
+     - 205 / 109
+   * - ``ea`` node (MHz)
+     - 4.1 / 3.5
+     - 4.0 / 2.2
+     - 3.5 / 2.7
+     - 5.1 / 4.5
+     - 7.2 / 3.8
+   * - NMOS mirror (MHz)
+     - 6.8 / 6.7
+     - 7.8 / 7.2
+     - 6.0 / 5.9
+     - 8.0 / 7.9
+     - 6.2 / 6.1
+   * - Gate (MHz)
+     - 12.8 / 8.9
+     - 17.8 / 8.3
+     - 11.2 / 7.7
+     - 14.7 / 10.2
+     - 8.9 / 7.5
+   * - Output (Hz)
+     - 2.9 / 2971
+     - 2.9 / 3674
+     - 2.5 / 3124
+     - 3.5 / 3411
+     - 3.1 / 2717
+
+The planted fault ``fault_tail_cut`` (the six tail units at W 2 in place of W 8) moves the
+model with the circuit. It takes f2 from 102 to 54 kHz at tt and no load, and from 205 to
+98 kHz at ff_hot. The model's margin at 50 mA falls from 44.2 to 41.8 deg at tt and from 45.1
+to 37.9 deg at ff_hot, beside Tian's 43.5 and 38.4 deg, and its undershoot stays within 0.9 %
+of the transistors' (58.2 against 58.7 mV at tt), from ``signoff sim signoff/citron_rail.toml
+model --corner tt,ff_hot`` on the patched copy.
 
 7. Application information
 --------------------------
@@ -485,7 +751,8 @@ The pictures below are generated by ``make layout-png`` from the built GDS.
 9. Rows not met
 ---------------
 
-The rows below are not met in the last sign-off run and stand on the project's pending list.
+The rows below are not met in the last sign-off run and stand on the project's pending list,
+each with the attempts recorded there.
 
 .. list-table::
    :header-rows: 1
@@ -499,10 +766,6 @@ The rows below are not met in the last sign-off run and stand on the project's p
      - 24.9 dB, extracted
      - 34.1 dB on the schematic, with M15 at ratio 12.8, at the cost of the buffer's output
        impedance ratio (0.288) and the outer margin (40.3 deg)
-   * - Model undershoot against the transistors
-     - at most 20 %
-     - none, the model is not built
-     - none
    * - Error amplifier gain at ff_hot (the amplifier's own row)
      - at least 35 dB
      - 33.6 dB, extracted and on the schematic
@@ -513,9 +776,9 @@ The supply rejection is lost at the low end of the pass gate window. At ss_cold,
 50 mA the amplifier output sits at 0.124 V, under the floor of about 0.16 V at which its
 output device keeps its full output resistance. Every change tried that raises it there also
 raises the buffer's output impedance ratio or lowers the outer margin (Pass gate window,
-section 3).
+section 3). The model, which closes the measured open-loop supply feed-through with its loop
+gain, gives 25.2 dB there and so reproduces the miss.
 
-Beside these rows, the error, noise and loop model with its command bench and the planted
-fault that cuts the amplifier's tail current are not built. The spread of M13's current over
-mismatch (a sigma of 19 % at ss_cold against a goal of under 5 %) is not mended, and the
-crossings run has not been repeated since the blocks were drawn.
+Beside these rows, the spread of M13's current over mismatch (a sigma of 19 % at ss_cold
+against a goal of under 5 % in the plan) is not mended, and stands on the pending list with its
+attempts. The output band that it sets is met at every corner.

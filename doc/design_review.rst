@@ -89,7 +89,9 @@ single ``signoff sim`` run is named.
        the layout) fails phase_margin at every corner at 50 mA and ESR 0, least 36.2 deg
        at ff_hot, 10 mA, ESR 0, with the three blocks extracted (``signoff sim
        signoff/citron_rail.toml loop --corner ff_hot --at iload=0.01 --at esr=0`` on the
-       patched copy)
+       patched copy). The model's amplifier pole f2 moves with it, from 102 to 54 kHz at tt
+       and no load and from 205 to 98 kHz at ff_hot (``signoff sim signoff/citron_rail.toml
+       model --corner tt,ff_hot`` on the healthy and the patched copy)
    * - 9
      - Amplifier tail at ss_cold, 1.62 V. The pair leaves 0.13 to 0.38 V, so a stacked cascode
        tail does not fit.

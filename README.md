@@ -140,9 +140,11 @@ ngspice decks that include it, and most of them take the supply, the 0.6 V refer
 2 uA bias current from `benches/supply.spice`. Each one can be run at one corner while designing,
 for example `signoff sim signoff/citron_rail.toml loop --corner tt --at iload=0.05 --at esr=0`.
 
-`make layout-png` redraws the layout pictures in `doc/` from the built GDS. Two longer runs
-stay outside CI, and each writes its figures into a document. Both were last run on the
-schematic before the blocks were drawn.
+`make layout-png` redraws the layout pictures in `doc/` from the built GDS, and `make plots`
+redraws the datasheet's curves (`scripts/plots.py`, which starts one run for each curve and
+corner and draws what the testbenches write). Both sets of pictures are generated files,
+committed for the documents. Two longer runs stay outside CI, and each writes its figures
+into a document.
 
 | Target | Run | Document |
 |---|---|---|
@@ -166,7 +168,9 @@ mismatch targets each took about 35 minutes beside other runs, and stay outside 
 
 ## 6. Documents
 
-The documents are kept in `doc/`. The review of the plan, with the test or run that covers each
+The documents are kept in `doc/`. The datasheet, *citron-rail: 1.2 V, 50 mA low-dropout
+regulator*, gives the electrical characteristics over the corners, the curves, the model and
+its agreement, and the application information. The review of the plan, with the test or run that covers each
 finding, is in *citron-rail design review*. Both ends of the pass gate window are analysed in
 *Pass gate window*, the output spread of each mismatch group is in *Output spread by mismatch
 group*, and the crossings run is in *Crossings run*. Each design failure met so far has a short
