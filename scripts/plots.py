@@ -61,12 +61,16 @@ def run_folder(bench_folder, pattern="*"):
 
 
 def finished(folder, figure):
-    """The bench prints its figures last, after every check it makes."""
-    log = folder / "run.log"
-    if not log.is_file() or not any(line.startswith(f"{figure} = ")
-                                    for line in log.read_text().splitlines()):
-        raise PlotError(f"{folder}: run failed, no {figure} in run.log")
-    return folder
+    """The bench prints its figures last, after every check it makes.
+
+    A deck's output is run.log, and a command testbench's command.log.
+    """
+    for name in ("run.log", "command.log"):
+        log = folder / name
+        if log.is_file() and any(line.startswith(f"{figure} = ")
+                                 for line in log.read_text().splitlines()):
+            return folder
+    raise PlotError(f"{folder}: run failed, no {figure} in its log")
 
 
 def columns(path, count):

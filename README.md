@@ -48,29 +48,37 @@ simulates their extracted netlists.
 
 The table below gives the worst figure over the corners that each row names, from the sign-off
 run `signoff run signoff/citron_rail.toml` that `make test` made under `.ci/run` on a fresh
-clone of the present circuit. Every figure is extracted: the error amplifier, the LTE buffer and
-the bias mirrors are simulated from their extracted layouts (capacitance only), and the pass
-device, divider, soft start and top level from their schematics. The model does not exist yet.
-Rows that miss are listed in `signoff/pending` with their attempts.
+clone of the present circuit. A figure marked extracted comes from the whole regulator with the
+error amplifier, the LTE buffer and the bias mirrors simulated from their extracted layouts
+(capacitance only), and the pass device, divider, soft start and top level from their
+schematics. The model's row compares the model (section 6 of the datasheet) with the extracted
+transistors at the same corner. Rows that miss are listed in `signoff/pending` with their
+attempts.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| `regulation_typical`, settled error in the load step | at most 36 mV | 8.2 mV | tt | met |
-| `regulation`, settled error, both ESR values | at most 36 mV | 17.2 mV | ff_hot, ESR 0 | met |
-| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 39.5 mV | ff_hot, ESR 0 | met |
-| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 17.0 mV | ff_hot, ESR 0 | met |
-| `phase_margin`, every load and ESR | at least 45 deg | 45.9 deg | ff_cold, 50 mA, ESR 0 | met |
-| `startup_time` | at most 100 us | 62.5 us | ss_cold | met |
-| `startup_peak`, both initial states | at most 1.26 V | 1.205 V | ff_hot | met |
-| `quiescent_current`, every load | at most 90 uA | 77.9 uA | tt, 50 mA | met |
-| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1658 V | ss_cold, 1.62 V | met |
-| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2296 V | ff_hot, 1.98 V | met |
-| `psr` at 10 kHz, 50 mA | at least 35 dB | 24.9 dB | ss_cold | missed (68.2 dB at best) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.228 | tt | met |
-| `model_undershoot_error` | at most 20 % | none | | not built |
-| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 60.2 uVrms | tt, 50 mA | met |
-| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 61.8 deg | ff_cold, 50 mA | met |
-| `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 1.03 uA | ff_cold, 1.98 V, sample 19 | met |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| `regulation_typical`, settled error in the load step | at most 36 mV | 8.2 mV | tt | extracted | met |
+| `regulation`, settled error, both ESR values | at most 36 mV | 17.2 mV | ff_hot, ESR 0 | extracted | met |
+| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 39.5 mV | ff_hot, ESR 0 | extracted | met |
+| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 17.0 mV | ff_hot, ESR 0 | extracted | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 45.9 deg | ff_cold, 50 mA, ESR 0 | extracted | met |
+| `startup_time` | at most 100 us | 62.5 us | ss_cold | extracted | met |
+| `startup_peak`, both initial states | at most 1.26 V | 1.205 V | ff_hot | extracted | met |
+| `quiescent_current`, every load | at most 90 uA | 77.9 uA | tt, 50 mA | extracted | met |
+| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1658 V | ss_cold, 1.62 V | extracted | met |
+| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2296 V | ff_hot, 1.98 V | extracted | met |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 24.9 dB | ss_cold | extracted | missed (68.2 dB at best) |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.228 | tt | extracted | met |
+| `model_undershoot_error`, ESR 0 | at most 20 % | 3.3 % | ff_cold | model against extracted | met |
+| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 60.2 uVrms | tt, 50 mA | extracted | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 61.8 deg | ff_cold, 50 mA | extracted | met |
+| `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 1.03 uA | ff_cold, 1.98 V, sample 19 | extracted | met |
+
+The model takes its parameters from block runs at each corner and predicts the undershoot
+within 0.8 to 3.3 % of the transistors. The same run gives its phase margin at 50 mA 2 to
+3.4 deg under Tian's, the supply rejection within 0.7 dB (25.2 dB at ss_cold against 24.9 dB),
+the noise at tt as 62.1 against 60.2 uVrms, and an output band of 1.168 to 1.232 V over the
+corners against the transistors' 1.1658 to 1.2296 V.
 
 The one miss sits at the low end of the pass gate window, at ss_cold and 1.62 V. There the
 mean circuit leaves the amplifier output at 0.124 V at 50 mA, 36 mV under the floor at which
@@ -86,7 +94,8 @@ The planted faults are caught. `fault_cc1_plate` (Cc1's top plates on vss in the
 the layout) takes the zout ratio to 0.563 at tt, and `fault_mim_swapped` fails LVS of the LTE
 buffer. `fault_tail_cut` (the six amplifier tail units at W 2 in place of W 8, in the schematic
 and the layout) fails phase_margin at every corner at 50 mA and ESR 0, with the three blocks
-extracted (Design review, section 1).
+extracted, and moves the model's amplifier pole f2 from 102 to 54 kHz at tt (Design review,
+section 1).
 
 ## 3. Layout
 
@@ -139,6 +148,9 @@ cells, and `make layout` the GDS of the drawn blocks. The benches in `benches/` 
 ngspice decks that include it, and most of them take the supply, the 0.6 V reference and the
 2 uA bias current from `benches/supply.spice`. Each one can be run at one corner while designing,
 for example `signoff sim signoff/citron_rail.toml loop --corner tt --at iload=0.05 --at esr=0`.
+The model is the command testbench `model` (`python3 -m citron.model_bench`), which runs the
+block decks in `benches/model/` at the corner, fits `citron/model.py` and runs the transistor
+step beside it. `signoff sim signoff/citron_rail.toml model --corner tt` takes about a minute.
 
 `make layout-png` redraws the layout pictures in `doc/` from the built GDS, and `make plots`
 redraws the datasheet's curves (`scripts/plots.py`, which starts one run for each curve and
@@ -150,6 +162,9 @@ into a document.
 |---|---|---|
 | `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
 | `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
+
+The crossings run was last made on the present circuit with the three drawn blocks extracted.
+The mismatch run was last made on the schematic before the blocks were drawn.
 
 ## 5. Tools
 
