@@ -307,7 +307,7 @@ The rows of the specification are listed below.
      - ESR 0, magnitude of the difference
      - 0.8
      - 2.6
-     - 3.4
+     - 3.3
      - at most 20
      - %
      - model against extracted
@@ -479,7 +479,7 @@ samples' amplifier offset and divider ratio.
 
 The model's undershoot and the transistors' are compared below at each corner, with ESR 0,
 from one run of ``signoff sim signoff/citron_rail.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot``. The model and the transistors agree within 3.4 %, against
+tt,ss_cold,ss_hot,ff_cold,ff_hot``. The model and the transistors agree within 3.3 %, against
 the limit of 20 %.
 
 .. list-table::
@@ -512,7 +512,7 @@ the limit of 20 %.
 
 The model's other figures are compared below with the transistor runs of the sign-off at the
 same corner. The margin is that at 50 mA and ESR 0, where both are least, and the model's lies
-2 to 3.4 deg under Tian's. The supply rejection and the noise are at 50 mA.
+2.3 to 3.5 deg under Tian's. The supply rejection and the noise are at 50 mA.
 
 .. list-table::
    :header-rows: 1

@@ -19,6 +19,6 @@ no-load figures held for the whole swing therefore gave the loop far too little 
 The model now takes gm, ro, c1, the buffer's gain and its pole at each of the five loads of
 the block runs and interpolates them in ``ea``. The amplifier's input error counts the fb move
 that the new ``ea`` level needs, the integral of 1 / (gm ro) over ``ea``, and the gate's
-settled move is the integral of the buffer's gain. At ff_hot the model then gives 38.9 mV
-against 39.5 mV and 21.2 mV of load regulation against 20.9 mV, and the other corners came
-within 3 % (Model and its agreement, in the datasheet).
+settled move is the integral of the buffer's gain. With the mirror pole and the fitted gate
+pole that came after it, the model gives 38.8 mV against 39.5 mV at ff_hot and 21.2 mV of load
+regulation against 20.9 mV, and every corner comes within 3.3 % (the datasheet, section 6).

@@ -75,8 +75,8 @@ attempts.
 | `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 1.03 uA | ff_cold, 1.98 V, sample 19 | extracted | met |
 
 The model takes its parameters from block runs at each corner and predicts the undershoot
-within 0.8 to 3.3 % of the transistors. The same run gives its phase margin at 50 mA 2 to
-3.4 deg under Tian's, the supply rejection within 0.7 dB (25.2 dB at ss_cold against 24.9 dB),
+within 0.8 to 3.3 % of the transistors. The same run gives its phase margin at 50 mA 2.3 to
+3.5 deg under Tian's, the supply rejection within 0.7 dB (25.2 dB at ss_cold against 24.9 dB),
 the noise at tt as 62.1 against 60.2 uVrms, and an output band of 1.168 to 1.232 V over the
 corners against the transistors' 1.1658 to 1.2296 V.
 
@@ -176,9 +176,10 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-The whole of `.ci/run` on a fresh clone took 20 min 1 s of wall time on the 8-core machine that
-the project is built on. The regulator's run spent 1036 s in its `spec` check and 100 s in its
-`faults` check, and the three block configurations about one minute each. The crossings and
+The whole of `.ci/run` on a fresh clone took 20 min 24 s of wall time on the 8-core machine
+that the project is built on. The regulator's run spent 1052 s in its `spec` check, the model
+testbench among them, and 105 s in its `faults` check, and the three block configurations
+about one minute each. The crossings and
 mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
 
 ## 6. Documents
