@@ -32,7 +32,7 @@ def write_deck(name, folder, header, netlist, values=None):
     text = text.replace("$SIGNOFF_NETLIST", str(netlist))
     text = text.replace("$ROOT", str(ROOT))
     for key, value in (values or {}).items():
-        text, count = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value!r}", text,
+        text, count = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value:.6g}", text,
                               flags=re.M)
         if count != 1:
             raise RunError(f"{name}.sp: no .param {key} to set")
@@ -119,9 +119,8 @@ def read_tagged(log, tag, count):
 
 def undershoot(time, vout):
     """Drop below the level just before the step, as the load-step testbench takes it."""
-    before = (time >= STEP_AT - 2.1e-6) & (time <= STEP_AT - 0.1e-6)
     after = time >= STEP_AT
-    if not before.any() or not after.any():
+    if time[0] > STEP_AT - 2e-6 or not after.any():
         raise RunError("the step run does not span the step")
     level = np.interp(STEP_AT - 0.1e-6, time, vout)
     drift = abs(level - np.interp(STEP_AT - 2e-6, time, vout)) / 1.9e-6
@@ -220,8 +219,11 @@ def evaluate(folder, header, netlist, esr, vdd):
     blocks = block_figures(folder, blocks_log)
     run_deck(write_deck("pass", folder, header, netlist))
     device, sweep, output_conductance = pass_figures(folder)
+    for load in LOADS:
+        if not sweep[0] <= blocks[load]["gate"] <= sweep[-1]:
+            raise RunError(f"the gate at {load} A lies outside the pass device sweep")
     idle = blocks["0"]
-    run_deck(write_deck("rate", folder, header, netlist, {"ea_idle": round(idle["ea"], 6)}))
+    run_deck(write_deck("rate", folder, header, netlist, {"ea_idle": idle["ea"]}))
     ea_rate, gate_rate = rate_figures(folder)
     run_deck(write_deck("noise", folder, header, netlist))
     noise_frequency, (gate_noise,) = read_columns(folder / "gate_noise", 1, complex_values=False)

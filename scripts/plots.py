@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from citron.loop import ProbeError, loop_gain, margins, phase_from_dc, read_runs  # noqa: E402
+from citron.model_bench import STEP_AT  # noqa: E402
 
 CONFIG = "signoff/citron_rail.toml"
 BUILD = ROOT / "build" / "plots"
@@ -198,9 +199,9 @@ def model_step():
     for corner in ["tt", "ff_hot"]:
         folder = finished(run_folder(simulate("model", corner, "esr=0")), "undershoot_error_pct")
         transistor = columns(folder / "step", 2)
-        level = np.interp(9.9e-6, transistor[:, 0], transistor[:, 1])
+        level = np.interp(STEP_AT - 0.1e-6, transistor[:, 0], transistor[:, 1])
         predicted = columns(folder / "model_step", 2)
-        line, = axes.plot((transistor[:, 0] - 10e-6) * 1e6, (transistor[:, 1] - level) * 1e3,
+        line, = axes.plot((transistor[:, 0] - STEP_AT) * 1e6, (transistor[:, 1] - level) * 1e3,
                           label=f"{corner}, transistors")
         axes.plot(predicted[:, 0] * 1e6, predicted[:, 1] * 1e3, "--", color=line.get_color(),
                   label=f"{corner}, model")
