@@ -24,4 +24,4 @@ Fix
 
 The model takes the mirror pole from the phase of the measured transconductance, and fits
 the gate pole to the buffer's response from 0.1 to 10 MHz. Its margin at 50 mA now lies 2.3
-to 3.5 deg under Tian's at every corner, and the undershoot moved by under 0.5 %.
+to 3.5 deg under Tian's at every corner, and its undershoot moved by under 0.2 mV.
