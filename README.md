@@ -176,10 +176,11 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-The whole of `.ci/run` on a fresh clone took 20 min 24 s of wall time on the 8-core machine
-that the project is built on. The regulator's run spent 1052 s in its `spec` check, the model
-testbench among them, and 105 s in its `faults` check, and the three block configurations
-about one minute each. The crossings and
+The whole of `.ci/run` on a fresh clone took 24 min 3 s of wall time on the 8-core machine
+that the project is built on (20 min 24 s on the commit before the model bench's last
+checks). The regulator's run spent 1262 s in its `spec` check, the model testbench among
+them, and 112 s in its `faults` check, and the three block configurations about one minute
+each. The crossings and
 mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
 
 ## 6. Documents
