@@ -7,13 +7,15 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* Six units of the bias_mirrors PMOS reference (2 uA each) give 12 uA.
-XM5A tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5B tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5C tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5D tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5E tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5F tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Six units of 1.25 times the bias_mirrors PMOS reference give 15.8 uA at tt.
+* The amplifier draws 2.67 times its tail (both mirrors at ratio 5/3), so W 10
+* costs 8.5 uA of quiescent current over W 8 and W 12 would pass the limit.
+XM5A tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5B tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5C tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5D tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5E tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM5F tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -82,37 +84,35 @@ XM9D out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 
 * M13 driving the 30 to 50 pF pass gate shows a negative input conductance
 * near 4 MHz, which peaked the gain of this node by 4 dB and left 23 deg of
 * loop margin at 50 mA. The damper holds the node's conductance positive
-* there. 240 kOhm keeps the buffer's zout ratio under 0.25 with the lower
-* output resistance of the present mirrors. 2.5 pF split outer margin and
-* undershoot at ff_hot on the schematic (2 pF left 45.9 deg, 3 pF 39.1 mV).
-* With the blocks extracted, 2.25 pF holds both.
+* there. RD falls with the tail current's rise, so ea's impedance at
+* crossover stays put while its pole moves out, and CD rose to 2.5 pF for the
+* margin with the pass gate's fringe and without the MIM plate-to-plate
+* capacitance that the extraction counts twice.
 * RD is drawn as sixteen strips of the kit's fixed-width 0.35 um device, which
 * the extraction reports. Its model gives 1112 Ohm/um and 590 Ohm a strip,
-* against 973 Ohm/um for the scalable res_high_po of that width, so 256 um would
-* read 18 % high. Strips of 13.52 um keep the value that l=256 gave on the
-* scalable model (250 kOhm at tt).
-XRD1  out  nd1  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD2  nd1  nd2  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD3  nd2  nd3  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD4  nd3  nd4  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD5  nd4  nd5  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD6  nd5  nd6  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD7  nd6  nd7  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD8  nd7  nd8  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD9  nd8  nd9  vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD10 nd9  nd10 vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD11 nd10 nd11 vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD12 nd11 nd12 vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD13 nd12 nd13 vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD14 nd13 nd14 vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD15 nd14 nd15 vss sky130_fd_pr__res_high_po_0p35 l=13.52
-XRD16 nd15 nd   vss sky130_fd_pr__res_high_po_0p35 l=13.52
-* The kit's MIM generator stops at 30 um, so the 31.6 um capacitor is drawn as
-* four units. They are 15.7 um rather than 15.8, because the doubled perimeter
-* of four 15.8 um units adds 1.2 %, and four of 15.7 come within 0.1 %.
+* against 973 Ohm/um for the scalable res_high_po of that width. Strips of
+* 12 um give 223 kOhm at tt.
+XRD1  out  nd1  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD2  nd1  nd2  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD3  nd2  nd3  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD4  nd3  nd4  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD5  nd4  nd5  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD6  nd5  nd6  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD7  nd6  nd7  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD8  nd7  nd8  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD9  nd8  nd9  vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD10 nd9  nd10 vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD11 nd10 nd11 vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD12 nd11 nd12 vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD13 nd12 nd13 vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD14 nd13 nd14 vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD15 nd14 nd15 vss sky130_fd_pr__res_high_po_0p35 l=12
+XRD16 nd15 nd   vss sky130_fd_pr__res_high_po_0p35 l=12
+* The kit's MIM generator stops at 30 um, so CD is drawn as five 15.7 um
+* units.
 XCDA nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDB nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDC nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDD nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCD2 nd vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XCD2 nd vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 .ends error_amp

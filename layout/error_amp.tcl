@@ -133,18 +133,18 @@ ring ntap nsc -6.6 20.1 22.2 43.6
 # ----------------------------------------------------------------------------
 # Tail, one row above the pair
 # ----------------------------------------------------------------------------
-# Six units (W 8, L 4) between two dummies, gate contacts below on vbp,
+# Six units (W 10, L 4) between two dummies, gate contacts below on vbp,
 # sources (left strips) up to the vin bar, drains down to the pair's ring.
-set ytail 52.0
+set ytail 53.0
 set k 0
 foreach unit {XDT1 XM5A XM5B XM5C XM5D XM5E XM5F XDT2} {
     set x [expr {-11.8 + $k * 5.6}]
-    device $unit $pmos $x $ytail w 8 l 4 nf 1 guard 0 topc 0
+    device $unit $pmos $x $ytail w 10 l 4 nf 1 guard 0 topc 0
     incr k
 
-    rect m1 [expr {$x - 2.26}] 55.9 [expr {$x - 2.03}] 57.5
+    rect m1 [expr {$x - 2.26}] 57.9 [expr {$x - 2.03}] 59.5
     if {[string match XDT* $unit]} {
-        rect m1 [expr {$x + 2.03}] 55.9 [expr {$x + 2.26}] 57.5
+        rect m1 [expr {$x + 2.03}] 57.9 [expr {$x + 2.26}] 59.5
         rect m1 [expr {$x - 2.26}] 47.565 [expr {$x - 1.8}] 48.2
     } else {
         via via1 [expr {$x + 2.145}] 49.5
@@ -163,8 +163,8 @@ foreach x {0.0 7.8 15.6} {
     via via1 $x 43.3 h
 }
 
-rect nwell -16.5 45.5 32.1 58.1
-ring ntap nsc -16.0 46.0 31.6 57.6
+rect nwell -16.5 45.5 32.1 60.1
+ring ntap nsc -16.0 46.0 31.6 59.6
 
 # ----------------------------------------------------------------------------
 # Fold mirror, interdigitated
@@ -224,12 +224,11 @@ via via1 29.5 46.3
 # ----------------------------------------------------------------------------
 # Output damper
 # ----------------------------------------------------------------------------
-# RD is sixteen 13.52 um strips of 0.35 um high-resistance poly in series,
+# RD is sixteen 12 um strips of 0.35 um high-resistance poly in series,
 # with both ends at the bottom: out on the left, nd on the right. The length
-# holds 250 kOhm on the fixed-width model that the extraction reports, which
-# reads 18 % above the scalable one for the same strips.
+# holds 223 kOhm on the fixed-width model that the extraction reports.
 set xres  82.5
-set lres  13.52
+set lres  12
 set yres  [expr {21.45 + $lres / 2 + 2.05}]
 set end   [expr {$lres / 2 + 1.5}]
 strips XRD sky130_fd_pr__res_high_po_0p35 $xres $yres $lres 16 0.83 0.125 top
@@ -246,13 +245,13 @@ rect m3 91.815 22.3 93.69 22.7
 via via3 93.5 22.5 h
 rect m4 93.31 22.3 96.5 22.7
 
-# CD as four 15.7 um units and CD2 of 11.2 um: three in a column right of the
+# CD as five 15.7 um units: three in a column right of the
 # NMOS and two over the fold mirror. Top plates (metal 4) are joined down the
 # column and along a strip under the upper pair, clear of each unit's own
 # bottom-plate strip. Bottom plates (metal 3) are joined across the gaps and
 # go to the vss ring.
 foreach {unit size x y} {XCDA 15.7 104 1  XCDC 15.7 104 19  XCDD 15.7 104 37
-                         XCDB 15.7 43.4 48  XCD2 11.2 60.3 45.7} {
+                         XCDB 15.7 43.4 48  XCD2 15.7 62.55 47.95} {
     device $unit sky130_fd_pr__cap_mim_m3_1 $x $y w $size l $size
 }
 rect m4 100 8.0 106 12.0
@@ -275,7 +274,7 @@ rect m3 93.6 0.8 95.4 1.2
 # Ports
 # ----------------------------------------------------------------------------
 pin vss m1 -6.5 -7.1 92.8 -6.7
-pin vin m1 -15.9 57.1 31.5 57.5
+pin vin m1 -15.9 59.1 31.5 59.5
 pin inp m2 -8.5 41.0 -8.0 41.3
 pin inn m2 -8.5 41.8 -8.0 42.1
 pin vbp m2 -17.5 47.55 -17.0 47.81

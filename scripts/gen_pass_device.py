@@ -12,6 +12,7 @@ WIDTH_UM = 600.0
 FINGERS = 60            # 10 um fingers
 LENGTH_UM = 0.22
 DIFF_UM = 0.29          # contacted source or drain strip
+FRINGE_PF = 2.25        # gate to source and gate to drain, each
 
 
 def segment_geometry(width, fingers):
@@ -47,7 +48,13 @@ def netlist():
             f"ad={geo['ad']:g} as={geo['as']:g} pd={geo['pd']:g} ps={geo['ps']:g}"
         )
     lines += ["", "* gate and drain wiring across the array",
-              "Cwg gate 0 0.4p", "Cwd vout 0 0.6p", ".ends pass_device", ""]
+              "Cwg gate 0 0.4p", "Cwd vout 0 0.6p",
+              "",
+              "* gate fringe to source and drain",
+              "* Stand-in of 0.05 fF/um a side at 45 mm, read off the extracted M13,",
+              "* until a drawn pass segment is extracted.",
+              f"Cfgs gate vin {FRINGE_PF:g}p", f"Cfgd gate vout {FRINGE_PF:g}p",
+              ".ends pass_device", ""]
     return "\n".join(lines)
 
 
