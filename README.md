@@ -31,7 +31,7 @@ except the divider and pass device, whose regular netlists are typed out by the 
 `scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias vss`) is an xschem schematic
 in `xschem/`, drawn over one symbol for each block. It joins the buffer's `n2` and `n2c`, which
 stay two ports so that the `lte_loop` testbench can break the buffer's own loop between them.
-The error amplifier, the LTE buffer and the bias mirrors are drawn (section 3), and every row
+The error amplifier, the LTE buffer and the bias mirrors are drawn (section 5), and every row
 simulates their extracted netlists.
 
 | Cell | Ports | Content |
@@ -97,42 +97,7 @@ and the layout) fails phase_margin at every corner at 50 mA and ESR 0, with the 
 extracted, and moves the model's amplifier pole f2 from 102 to 54 kHz at tt (Design review,
 section 1).
 
-## 3. Layout
-
-Each drawn block is placed and wired by one Magic script in `layout/`, with the PDK's device
-generators and a few shared helpers in `layout/common.tcl`. `make layout` writes the GDS into
-`build/gds/`, and CI builds it from the scripts, so no GDS or extraction output is committed.
-Each block has its own sign-off configuration of kind analog, which runs DRC in the PDK's
-KLayout deck and in Magic's full rules, LVS (Magic extraction, netgen) and one row on the
-extracted block alone. The table below gives the status from the last run of `.ci/run`.
-
-| Block | Area (um2) | DRC | LVS | Own row | Verdict |
-|---|---|---|---|---|---|
-| `bias_mirrors` | 2,099 | clean | matched | `ibp_current`, 2.001 to 2.007 uA (1.8 to 2.2 uA) | PASS |
-| `error_amp` | 8,524 | clean | matched | `amp_gain`, 33.6 dB at ff_hot against at least 35 dB (35.8 dB at tt), listed | OPEN |
-| `lte_buffer` | 11,857 | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, 0.124 at worst (at most 0.25) | PASS |
-
-The matching in each block is as follows. The amplifier's input pair is eight W 18 units in a
-common centroid (A B B A B A A B) with end dummies, in its own n-well on `tail`. Its NMOS
-mirror units sit in two rows of one pattern, the fold mirror in the order 8 9 9 8 8 9 9 8 and
-the tail units in one row, each with end dummies. In the LTE buffer, XM11 sits between the
-two halves of XM12 and XM14 between the two parts of XM15, M13 has its own n-well tied to
-`ea`, and the couplings and their 1.46 MOhm resistors sit beside the gates they serve. The
-bias mirrors' units stand in one row under their cascodes. Every block has guard rings on
-`vss` and on its wells, and every port is labelled on metal in the top cell.
-
-The drawn resistors are strips of the PDK's fixed-width high-resistance poly devices, and the
-schematics list the same strips, because the extraction reports them by that model (Drawn
-resistors read high on their own model). The planted fault `fault_mim_swapped` draws one of
-Cc1's MIM units with its plates exchanged, and LVS of the LTE buffer refuses it.
-
-| Error amplifier | LTE buffer | Bias mirrors |
-|---|---|---|
-| ![error_amp](doc/layout_error_amp.png) | ![lte_buffer](doc/layout_lte_buffer.png) | ![bias_mirrors](doc/layout_bias_mirrors.png) |
-
-The pictures are made by `make layout-png` (`scripts/layout_png.py` on the built GDS).
-
-## 4. Use
+## 3. Use
 
 The two main commands are below. `make sim` runs the load step at the typical corner and
 prints its figures. `make test` runs the unit tests of the measurement scripts, then `signoff
@@ -166,7 +131,7 @@ into a document.
 The crossings run was last made on the present circuit with the three drawn blocks extracted.
 The mismatch run was last made on the schematic before the blocks were drawn.
 
-## 5. Tools
+## 4. Tools
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 PDK under
 `$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest (and the klayout module
@@ -182,6 +147,41 @@ checks). The regulator's run spent 1262 s in its `spec` check, the model testben
 them, and 112 s in its `faults` check, and the three block configurations about one minute
 each. The crossings and
 mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
+
+## 5. Layout
+
+Each drawn block is placed and wired by one Magic script in `layout/`, with the PDK's device
+generators and a few shared helpers in `layout/common.tcl`. `make layout` writes the GDS into
+`build/gds/`, and CI builds it from the scripts, so no GDS or extraction output is committed.
+Each block has its own sign-off configuration of kind analog, which runs DRC in the PDK's
+KLayout deck and in Magic's full rules, LVS (Magic extraction, netgen) and one row on the
+extracted block alone. The table below gives the status from the last run of `.ci/run`.
+
+| Block | Area (um2) | DRC | LVS | Own row | Verdict |
+|---|---|---|---|---|---|
+| `bias_mirrors` | 2,099 | clean | matched | `ibp_current`, 2.001 to 2.007 uA (1.8 to 2.2 uA) | PASS |
+| `error_amp` | 8,524 | clean | matched | `amp_gain`, 33.6 dB at ff_hot against at least 35 dB (35.8 dB at tt), listed | OPEN |
+| `lte_buffer` | 11,857 | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, 0.124 at worst (at most 0.25) | PASS |
+
+The matching in each block is as follows. The amplifier's input pair is eight W 18 units in a
+common centroid (A B B A B A A B) with end dummies, in its own n-well on `tail`. Its NMOS
+mirror units sit in two rows of one pattern, the fold mirror in the order 8 9 9 8 8 9 9 8 and
+the tail units in one row, each with end dummies. In the LTE buffer, XM11 sits between the
+two halves of XM12 and XM14 between the two parts of XM15, M13 has its own n-well tied to
+`ea`, and the couplings and their 1.46 MOhm resistors sit beside the gates they serve. The
+bias mirrors' units stand in one row under their cascodes. Every block has guard rings on
+`vss` and on its wells, and every port is labelled on metal in the top cell.
+
+The drawn resistors are strips of the PDK's fixed-width high-resistance poly devices, and the
+schematics list the same strips, because the extraction reports them by that model (Drawn
+resistors read high on their own model). The planted fault `fault_mim_swapped` draws one of
+Cc1's MIM units with its plates exchanged, and LVS of the LTE buffer refuses it.
+
+| Error amplifier | LTE buffer | Bias mirrors |
+|---|---|---|
+| ![error_amp](doc/layout_error_amp.png) | ![lte_buffer](doc/layout_lte_buffer.png) | ![bias_mirrors](doc/layout_bias_mirrors.png) |
+
+The pictures are made by `make layout-png` (`scripts/layout_png.py` on the built GDS).
 
 ## 6. Documents
 
