@@ -35,6 +35,35 @@ layout-png: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
+# capacitance-only extraction of a built GDS into build/pex, outside CI
+build/pex/%.spice: build/gds/%.gds layout/extract_c.tcl
+	mkdir -p build/pex
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_c.tcl < /dev/null > build/pex/$*.log 2>&1
+	test -s $@
+
+# gate fringe of one pass segment, per um of width
+.PHONY: pass-fringe
+pass-fringe:
+	rm -f build/gds/pass_segment.gds build/pex/pass_segment.spice
+	$(MAKE) --no-print-directory build/pex/pass_segment.spice
+	$(PYTHON) scripts/gen_pass_device.py --fringe build/pex/pass_segment.spice
+
+# plate-to-plate capacitance of a lone MIM unit and of its plates alone
+.PHONY: mim-unit
+mim-unit:
+	rm -f build/gds/mim_unit.gds build/gds/mim_plates.gds
+	$(MAKE) --no-print-directory build/pex/mim_unit.spice build/pex/mim_plates.spice
+	grep -H '^C.* c[01] c[01] ' build/pex/mim_unit.spice build/pex/mim_plates.spice
+
+# extracted netlists of error_amp and lte_buffer without the MIM plate-to-plate
+# capacitance, for design runs with -D plain_CELL=build/extracted_plain/CELL.spice
+.PHONY: plain-mim
+plain-mim: layout
+	signoff extract signoff/citron_rail.toml error_amp lte_buffer
+	for cell in error_amp lte_buffer; do \
+	  $(PYTHON) scripts/plain_mim.py build/extracted/$$cell.spice build/extracted_plain/$$cell.spice || exit 1; \
+	done
+
 # top level from xschem, leaf cells appended
 netlist: build/citron_ldo.spice
 

@@ -2,8 +2,13 @@
 # ----------------------------------------------------------------------------
 # gen_pass_device.py  types out the pass-device netlist
 # ----------------------------------------------------------------------------
-"""Write cells/pass_device.spice: identical pfet_01v8 segments in parallel."""
+"""Write cells/pass_device.spice: identical pfet_01v8 segments in parallel.
 
+With --fringe NETLIST, print the gate wiring capacitance per um of width
+from a capacitance-only extraction of one segment instead.
+"""
+
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +17,14 @@ WIDTH_UM = 600.0
 FINGERS = 60            # 10 um fingers
 LENGTH_UM = 0.22
 DIFF_UM = 0.29          # contacted source or drain strip
+
+# Gate wiring fringe per um of width, from the drawn segment extracted by
+# Magic (make pass-fringe). The n-well is on vin, so gate-to-well is in the
+# vin figure. The segment's own gate to p-substrate, 0.7 fF, is left to Cwg.
+FRINGE_VIN_FF_PER_UM  = 0.05014
+FRINGE_VOUT_FF_PER_UM = 0.02580
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 def segment_geometry(width, fingers):
@@ -46,11 +59,61 @@ def netlist():
             f"w={WIDTH_UM:g} l={LENGTH_UM:g} nf={FINGERS} "
             f"ad={geo['ad']:g} as={geo['as']:g} pd={geo['pd']:g} ps={geo['ps']:g}"
         )
-    lines += ["", "* gate and drain wiring across the array",
-              "Cwg gate 0 0.4p", "Cwd vout 0 0.6p", ".ends pass_device", ""]
+    width = SEGMENTS * WIDTH_UM
+    lines += [
+        "",
+        "* gate wiring inside the segments, from the extracted segment",
+        f"Cfs gate vin {FRINGE_VIN_FF_PER_UM * width / 1000:.4g}p",
+        f"Cfd gate vout {FRINGE_VOUT_FF_PER_UM * width / 1000:.4g}p",
+        "",
+        "* gate and drain buses between the segments",
+        "Cwg gate 0 0.4p",
+        "Cwd vout 0 0.6p",
+        ".ends pass_device",
+        "",
+    ]
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------------
+# Fringe from one extracted segment
+# ----------------------------------------------------------------------------
+def farads(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)", text)
+    if not match:
+        raise ValueError(f"not a capacitance: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def segment_caps(text):
+    caps = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][:1].upper() == "C":
+            pair = frozenset(fields[1:3])
+            caps[pair] = caps.get(pair, 0.0) + farads(fields[3])
+    return caps
+
+
+def fringe(text):
+    caps = segment_caps(text)
+    others = {net for pair in caps for net in pair} - {"gate", "vin", "vout"}
+    rows = [("vin", caps.get(frozenset({"gate", "vin"}), 0.0)),
+            ("vout", caps.get(frozenset({"gate", "vout"}), 0.0))]
+    rows += [(net, caps.get(frozenset({"gate", net}), 0.0)) for net in sorted(others)]
+    return [(net, value, value / WIDTH_UM) for net, value in rows]
+
+
+def print_fringe(path):
+    print(f"gate to     per segment (fF)   per um (fF/um)   at {SEGMENTS} segments (pF)")
+    for net, value, per_um in fringe(Path(path).read_text()):
+        print(f"{net:<10}  {value * 1e15:16.3f}   {per_um * 1e15:14.4f}"
+              f"   {value * SEGMENTS * 1e12:18.3f}")
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--fringe":
+        print_fringe(sys.argv[2])
+        sys.exit(0)
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("cells/pass_device.spice")
     out.write_text(netlist())
