@@ -46,6 +46,8 @@ build/pex/%.spice: build/gds/%.gds layout/extract_c.tcl
 pass-fringe:
 	rm -f build/gds/pass_segment.gds build/pex/pass_segment.spice
 	$(MAKE) --no-print-directory build/pex/pass_segment.spice
+	@CELL=pass_segment magic -dnull -noconsole -rcfile $(MAGICRC) layout/drc_count.tcl < /dev/null \
+	  | grep 'Magic DRC errors'
 	$(PYTHON) scripts/gen_pass_device.py --fringe build/pex/pass_segment.spice
 
 # plate-to-plate capacitance of a lone MIM unit and of its plates alone

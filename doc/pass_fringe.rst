@@ -1,0 +1,118 @@
+.. ----------------------------------------------------------------------------
+.. pass_fringe.rst  gate wiring capacitance of the pass device
+.. ----------------------------------------------------------------------------
+
+Pass gate fringe
+================
+
+1. Design
+---------
+
+The pass device has no layout yet, so its schematic carries the gate wiring capacitance of
+one drawn segment, scaled by width. ``layout/pass_segment.tcl`` draws one of the 75 segments
+that ``scripts/gen_pass_device.py`` types out: pfet_01v8, W 600 um as 60 fingers of 10 um,
+L 0.22, from the PDK's generator. The generator contacts the fingers at alternate ends, so the
+gate is strapped on metal 1 above and below the fingers and closed by a bar at each side.
+Every source strip goes up through two via1 to a metal 2 strap on vin over the upper half of
+the fingers, and every drain strip down to a metal 2 strap on vout over the lower half. The
+n-well is tapped by an n-tap ring on vin. The segment passes Magic's full DRC with no error.
+The ports are labelled on metal 2 in the top cell, as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``gate``
+     - metal 2, left of the ring
+     - gate straps
+   * - ``vin``
+     - metal 2
+     - sources and n-well ring
+   * - ``vout``
+     - metal 2, right of the ring
+     - drains
+
+The segment is extracted capacitance-only by Magic (``extract all``, ``ext2spice`` with
+``cthresh 0``, flattened), as the sign-off extraction of the drawn blocks is made. Only the
+wiring capacitors count, because the device's intrinsic and overlap capacitance is in the
+PDK's model. ``make pass-fringe`` rebuilds and extracts the segment and prints the figures.
+
+2. Results
+----------
+
+The table below gives the gate's capacitance to each net from ``make pass-fringe`` at commit
+a83ca27 (extracted layout of the segment).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate to
+     - Per segment (fF)
+     - Per um of width (fF)
+     - At 45 mm (pF)
+   * - ``vin`` (sources, n-well, tap ring)
+     - 30.08
+     - 0.0501
+     - 2.256
+   * - ``vout`` (drains)
+     - 15.48
+     - 0.0258
+     - 1.161
+   * - p-substrate
+     - 0.70
+     - 0.0012
+     - 0.052
+
+The gate sees vin more than vout because the n-well is on vin. With the tap ring removed and
+the well left floating, the same segment gives 17.8 fF to vin, 15.5 fF to vout and 8.6 fF to
+the well, so about 12 fF of the vin figure is the gate straps over the well and beside the
+ring. The capacitance to the p-substrate comes from the gate port's metal 2 outside the
+well.
+
+The pass device's netlist now holds the two figures as lumped capacitors between its ports
+(``Cfs`` gate to vin, 2.256 pF, and ``Cfd`` gate to vout, 1.161 pF). The segment contains
+only its own wiring, so the estimates of the gate bus and the output bus between the segments
+(``Cwg`` 0.4 pF and ``Cwd`` 0.6 pF to ground) are kept. The segment's 0.70 fF to the
+p-substrate is left out, since it belongs to the gate bus that ``Cwg`` stands for.
+
+3. Effect on the regulator
+--------------------------
+
+The table below gives the outer loop at ff_cold, 50 mA and ESR 0 (``signoff sim
+signoff/citron_rail.toml loop --corner ff_cold --at iload=0.05 --at esr=0``) and the load
+step at ff_hot and ESR 0 (``signoff sim signoff/citron_rail.toml load_step --corner ff_hot
+--at esr=0``). The three drawn blocks are extracted, either as the sign-off extraction gives
+them or without the MIM plate-to-plate capacitance that it counts twice (*MIM plate-to-plate
+capacitance counted twice*), with ``-D plain_error_amp=build/extracted_plain/error_amp.spice
+-D plain_lte_buffer=build/extracted_plain/lte_buffer.spice`` after ``make plain-mim``. The
+pass device, divider, soft start and top level are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass device
+     - Blocks
+     - Phase margin (deg)
+     - Undershoot (mV)
+   * - without fringe (commit fd25076)
+     - sign-off extraction
+     - 45.87
+     - 39.5
+   * - without fringe (commit fd25076)
+     - MIM plates taken out
+     - 45.37
+     - not run
+   * - with fringe (commit a83ca27)
+     - sign-off extraction
+     - 45.24
+     - 39.56
+   * - with fringe (commit a83ca27)
+     - MIM plates taken out
+     - 44.74
+     - 39.26
+
+With both corrections the margin at ff_cold is 0.26 deg under the 45 deg of the
+``phase_margin`` row, while the sign-off extraction still shows it met. The other corners,
+loads and ESR values were not run with the fringe.
