@@ -99,11 +99,11 @@ pass device, divider, soft start and top level are schematics.
    * - without fringe (commit fd25076)
      - sign-off extraction
      - 45.87
-     - 39.5
+     - 39.51
    * - without fringe (commit fd25076)
      - MIM plates taken out
      - 45.37
-     - not run
+     - 39.24
    * - with fringe (commit a83ca27)
      - sign-off extraction
      - 45.24
@@ -114,5 +114,10 @@ pass device, divider, soft start and top level are schematics.
      - 39.26
 
 With both corrections the margin at ff_cold is 0.26 deg under the 45 deg of the
-``phase_margin`` row, while the sign-off extraction still shows it met. The other corners,
-loads and ESR values were not run with the fringe.
+``phase_margin`` row, while the sign-off extraction still shows it met. The fringe slows the
+gate by little in the load step, and taking out the plate-to-plate capacitance lowers the
+undershoot by about 0.3 mV. With the fringe and the sign-off extraction, the buffer's own
+loop at ff_cold and 50 mA gives 61.77 deg (``signoff sim signoff/citron_rail.toml lte_loop
+--corner ff_cold --at iload=0.05``) and the zout ratio at tt 0.2325 against 0.228 before
+(``signoff sim signoff/citron_rail.toml zout --corner tt``). The other corners, loads and ESR
+values, and the other rows, were not run with the fringe.
