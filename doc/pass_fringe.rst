@@ -114,7 +114,12 @@ pass device, divider, soft start and top level are schematics.
      - 39.26
 
 With both corrections the margin at ff_cold is 0.26 deg under the 45 deg of the
-``phase_margin`` row, while the sign-off extraction still shows it met. The fringe slows the
+``phase_margin`` row, while the sign-off extraction still shows it met. Over every corner,
+load and ESR value of the row (``signoff sim signoff/citron_rail.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0,0.0001,0.001,0.01,0.05 --at esr=0,0.01
+--samples 0 -j 2``, at commit a83ca27) the least margin is 45.24 deg with the sign-off
+extraction and 44.74 deg with both corrections, both at ff_cold, 50 mA and ESR 0. The next
+is ss_hot at 50 mA and ESR 0, with 45.96 and 45.65 deg. The fringe slows the
 gate by little in the load step, and taking out the plate-to-plate capacitance lowers the
 undershoot by about 0.3 mV. With the fringe and the sign-off extraction, the buffer's own
 loop at ff_cold and 50 mA gives 61.77 deg (``signoff sim signoff/citron_rail.toml lte_loop
