@@ -2,11 +2,7 @@
 # ----------------------------------------------------------------------------
 # gen_pass_device.py  types out the pass-device netlist
 # ----------------------------------------------------------------------------
-"""Write cells/pass_device.spice: identical pfet_01v8 segments in parallel.
-
-With --fringe NETLIST, print the gate wiring capacitance per um of width
-from a capacitance-only extraction of one segment instead.
-"""
+"""Write cells/pass_device.spice: identical pfet_01v8 segments in parallel."""
 
 import re
 import sys

@@ -2,10 +2,7 @@
 # ----------------------------------------------------------------------------
 # plain_mim.py  extracted netlist without the MIM plate-to-plate double count
 # ----------------------------------------------------------------------------
-"""Take Magic's metal 4 to metal 3 capacitance inside each MIM out of a netlist.
-
-Usage: plain_mim.py build/extracted/CELL.spice build/extracted_plain/CELL.spice
-"""
+"""Take Magic's metal 4 to metal 3 capacitance inside each MIM out of a netlist."""
 
 import re
 import sys
@@ -15,8 +12,8 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # Lone 15.7 um unit extracted by Magic (make mim-unit): c0 to c1 beside the
 # device, the same with the capm plate left out of the drawing.
-UNIT_UM       = 15.7
-UNIT_PLATE_FF = 22.4475
+UNIT_UM         = 15.7
+UNIT_PLATE_FF   = 22.4475
 PLATE_F_PER_UM2 = UNIT_PLATE_FF * 1e-15 / UNIT_UM**2
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
