@@ -124,5 +124,7 @@ gate by little in the load step, and taking out the plate-to-plate capacitance l
 undershoot by about 0.3 mV. With the fringe and the sign-off extraction, the buffer's own
 loop at ff_cold and 50 mA gives 61.77 deg (``signoff sim signoff/citron_rail.toml lte_loop
 --corner ff_cold --at iload=0.05``) and the zout ratio at tt 0.2325 against 0.228 before
-(``signoff sim signoff/citron_rail.toml zout --corner tt``). The other corners, loads and ESR
+(``signoff sim signoff/citron_rail.toml zout --corner tt``). The start-up peak at ff_hot is
+1.2054 V (``signoff sim signoff/citron_rail.toml startup --corner ff_hot --samples 0``). The
+other corners, loads and ESR
 values, and the other rows, were not run with the fringe.
