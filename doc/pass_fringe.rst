@@ -118,13 +118,13 @@ With both corrections the margin at ff_cold is 0.26 deg under the 45 deg of the
 load and ESR value of the row (``signoff sim signoff/citron_rail.toml loop --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0,0.0001,0.001,0.01,0.05 --at esr=0,0.01
 --samples 0 -j 2``, at commit a83ca27) the least margin is 45.24 deg with the sign-off
-extraction and 44.74 deg with both corrections, both at ff_cold, 50 mA and ESR 0. The next
-is ss_hot at 50 mA and ESR 0, with 45.96 and 45.65 deg. The fringe slows the
-gate by little in the load step, and taking out the plate-to-plate capacitance lowers the
-undershoot by about 0.3 mV. With the fringe and the sign-off extraction, the buffer's own
-loop at ff_cold and 50 mA gives 61.77 deg (``signoff sim signoff/citron_rail.toml lte_loop
---corner ff_cold --at iload=0.05``) and the zout ratio at tt 0.2325 against 0.228 before
-(``signoff sim signoff/citron_rail.toml zout --corner tt``). The start-up peak at ff_hot is
-1.2054 V (``signoff sim signoff/citron_rail.toml startup --corner ff_hot --samples 0``). The
-other corners, loads and ESR
-values, and the other rows, were not run with the fringe.
+extraction and 44.74 deg with both corrections, both at ff_cold, 50 mA and ESR 0. The next is
+ss_hot at 50 mA and ESR 0, with 45.96 and 45.65 deg. The fringe changes the undershoot by
+less than 0.1 mV, and taking out the plate-to-plate capacitance lowers it by about 0.3 mV.
+
+With the fringe and the sign-off extraction, the buffer's own loop at ff_cold and 50 mA gives
+61.77 deg (``signoff sim signoff/citron_rail.toml lte_loop --corner ff_cold --at
+iload=0.05``), the zout ratio at tt 0.2325 against 0.228 before (``signoff sim
+signoff/citron_rail.toml zout --corner tt``), and the start-up peak at ff_hot 1.2054 V
+(``signoff sim signoff/citron_rail.toml startup --corner ff_hot --samples 0``). The other
+rows, and these three at other corners and loads, were not run with the fringe.
