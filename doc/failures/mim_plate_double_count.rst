@@ -9,7 +9,7 @@ Magic's extraction lists a wiring capacitor between the two plates of every cap_
 beside the device itself (96.6 fF beside each coupling of the LTE buffer, 114.4 fF beside the
 amplifier's damper). A lone 15.7 um unit, drawn by the PDK's generator with its top plate
 reached through via3 on metal 4 as in the blocks (``layout/mim_unit.tcl``), was extracted
-capacitance-only with ``make mim-unit`` (commit cdc054a). The model's value follows from its
+capacitance-only with ``make mim-unit`` (commit a83ca27). The model's value follows from its
 expression at tt, and an ngspice AC run of the device alone at 1 MHz gave the same 502.4 fF
 (that deck is not kept). The table below compares the two descriptions of the same unit.
 
@@ -76,7 +76,7 @@ left beside each group of units.
    * - ``nd``, ``vss`` (damper)
      - four of 15.7 um, one of 11.2 um
      - 114.37
-     - 101.22
+     - 101.21
      - 13.16
 
 The correction lowers the coupling and damper capacitance, and costs the outer loop 0.5 deg
