@@ -24,12 +24,25 @@ save supply vin gate n2 vgate#branch e13#branch
 op
 
 * M12 less M15 up to 0.1 V under VIN
+* The least value lies at the top of the sweep at every corner, so the gate
+* is swept coarsely up to it and finely over its last 50 mV.
 let top = v(supply) - 0.1
+let knee = top - 0.05
 set top = $&top
-dc Vgate 0 $top 5m
+set knee = $&knee
+dc Vgate 0 $knee 50m
 let points = length(v(gate))
-if points < 100
-  echo "error: gate sweep did not finish"
+if points < 20
+  echo "error: coarse gate sweep did not finish"
+  quit 1
+end
+let coarse = 1e6 * vecmin(i(Vgate) - i(E13))
+set coarse = $&coarse
+
+dc Vgate $knee $top 5m
+let points = length(v(gate))
+if points < 10
+  echo "error: fine gate sweep did not finish"
   quit 1
 end
 * The lvt M13 still passes a few uA at ff_hot with its gate 0.1 V above
@@ -37,6 +50,10 @@ end
 * back to leave M12 less M15 alone.
 let net = 1e6 * (i(Vgate) - i(E13))
 let margin = vecmin(net)
+let coarse = $coarse
+if coarse < margin
+  let margin = coarse
+end
 echo "false_state_margin_ua = $&margin"
 .endc
 .end
