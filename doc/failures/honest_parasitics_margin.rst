@@ -224,3 +224,83 @@ upward with its n-well and ring, RD keeps its bottom edge, and the fifth MIM uni
 place of the 11.2 um one, moved 2.25 um right and up. ``signoff run signoff/error_amp.toml``
 at commit e40149e reports DRC clean, LVS matched and ``amp_gain`` at 33.98 dB at ff_hot
 (33.6 dB before, still under its 35 dB).
+
+4. Results
+----------
+
+The table below gives the two binding rows and their neighbours with the fix, the measured
+fringe of the pass device and the three blocks extracted, on the sign-off extraction and
+without the plate-to-plate capacitors (``make plain-mim``, then ``-D
+plain_error_amp=build/extracted_plain/error_amp.spice -D
+plain_lte_buffer=build/extracted_plain/lte_buffer.spice``). The pass device, divider, soft
+start and top level are schematics. Every run is at commit 8d8d4d6 with the fringe merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, where
+     - Before (fd25076, sign-off extraction)
+     - Sign-off extraction
+     - Without plate-to-plate capacitors
+   * - ``phase_margin``, ff_cold, 50 mA, ESR 0 (worst of 50 points)
+     - 45.87 deg
+     - 46.87 deg
+     - 46.39 deg
+   * - ``phase_margin``, next worst, ss_hot, 50 mA, ESR 0
+     -
+     - 47.53 deg
+     - 47.24 deg
+   * - ``undershoot``, ff_hot, ESR 0 (worst of 10 points)
+     - 39.51 mV
+     - 38.47 mV
+     - 38.22 mV
+   * - ``undershoot``, ff_hot, ESR 10 mOhm
+     -
+     - 38.07 mV
+     - 37.82 mV
+   * - ``overshoot``, ff_hot, ESR 0 (worst of 10 points)
+     - 17.04 mV
+     - 16.72 mV
+     - 16.70 mV
+   * - ``quiescent_current``, tt, 50 mA
+     - 77.9 uA
+     - 86.5 uA
+     -
+   * - ``vout_low``, ss_cold, 1.62 V, 30 samples
+     - 1.1658 V
+     - 1.1662 V
+     -
+   * - ``psr``, ss_cold (listed miss)
+     - 24.9 dB
+     - 23.5 dB
+     -
+   * - ``buffer_zout_ratio``, tt
+     - 0.228
+     - 0.226
+     -
+   * - ``lte_loop_margin``, ff_cold, 50 mA and no load
+     - 61.8 deg
+     - 60.9 deg
+     -
+   * - ``amp_gain``, ff_hot (listed miss)
+     - 33.6 dB
+     - 33.98 dB
+     -
+
+The commands were ``signoff sim signoff/citron_rail.toml loop --at
+iload=0,0.0001,0.001,0.01,0.05 --at esr=0,0.01 -j 2`` (every corner), ``load_step --at
+esr=0,0.01 -j 2`` (every corner on the sign-off extraction, ff_hot alone without the
+plate-to-plate capacitors), ``iq --corner tt --at iload=0.05``, ``dc --corner ss_cold --at
+vdd=1.62 --samples 30 -j 2``, ``psr --corner ss_cold``, ``zout --corner tt``, ``lte_loop
+--corner ff_cold --at iload=0.05,0`` and ``signoff run signoff/error_amp.toml``. The
+supply-rejection miss grows by 1.4 dB, more than the others move. The margin without the
+plate-to-plate capacitors stays 0.1 deg under the 46.5 deg aimed at, and the larger CD that
+would close it costs the undershoot its room (the 2.65 pF trial). The start-up peak at ff_hot
+is 1.2061 V (``startup --corner ff_hot --samples 0``). The other corners of the dc, psr, zout
+and startup rows were not run with the fix.
+
+The planted fault ``fault_tail_cut`` now types the tail units at W 2.5. Applied to a copy of
+the tree, it takes the tail at ff_cold from 15.9 to 4.6 uA and ``phase_margin`` at 50 mA,
+ESR 0 to 40.5 deg at ff_hot, 44.1 deg at ff_cold and 44.9 deg at ss_cold (``signoff sim
+signoff/citron_rail.toml loop --at iload=0.05 --at esr=0 -j 2``), with DRC clean and LVS
+matched in ``signoff run signoff/error_amp.toml``.
