@@ -13,6 +13,29 @@ CROSSING_BENCHES := error_amp bias_mirrors lte_loop zout dc startup
 
 .PHONY: netlist layout sim test crossings clean
 
+# ----------------------------------------------------------------------------
+# tools and PDK
+# ----------------------------------------------------------------------------
+# Checked when the Makefile is read, so a missing tool stops the run before
+# anything is built. clean needs none of them.
+TOOLS := signoff ngspice xschem magic netgen klayout $(PYTHON)
+
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),layout)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: export it as the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error PDK_ROOT is $(PDK_ROOT), which is not a folder holding sky130A)
+endif
+MISSING := $(strip $(foreach tool,$(TOOLS),$(if $(shell command -v $(tool)),,$(tool))))
+ifneq ($(MISSING),)
+$(error not on PATH: $(MISSING))
+endif
+endif
+
+# what every simulating target needs: the netlist and the drawn blocks
+BUILT := netlist layout
+
 # drawn blocks: GDS from their Magic scripts
 DRAWN    := bias_mirrors error_amp lte_buffer
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -49,20 +72,22 @@ build/citron_ldo.spice: xschem/citron_ldo.sch $(wildcard xschem/*.sym) $(CELLS:%
 
 # typical performance curves for the datasheet, committed
 .PHONY: plots
-plots: netlist layout
+plots: $(BUILT)
 	$(PYTHON) scripts/plots.py
 
 # load step at typical
-sim: netlist
-	signoff sim signoff/citron_rail.toml load_step --corner tt
+# The load-step rows also run at ESR 10 mOhm, so without --at the transient
+# would run once for each ESR value.
+sim: $(BUILT)
+	signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0
 
 # output sigma of each mismatch group at tt
 .PHONY: mismatch
-mismatch: netlist
+mismatch: $(BUILT)
 	$(PYTHON) scripts/mismatch_groups.py --normal --doc doc/mismatch.rst
 
 # unit tests, then the whole sign-off of every configuration
-test: netlist layout
+test: $(BUILT)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -82,12 +107,12 @@ test: netlist layout
 # still run. Two runs at a time keep to the share of the machine.
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(corner).rc))
 
-crossings: netlist
+crossings: $(BUILT)
 	$(MAKE) -j2 --no-print-directory $(CROSSING_RUNS)
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
 
-build/crossings/%.rc: build/citron_ldo.spice benches/crossings.toml benches/supply.spice \
-                    $(CROSSING_BENCHES:%=benches/%.sp)
+build/crossings/%.rc: build/citron_ldo.spice $(DRAWN:%=build/gds/%.gds) benches/crossings.toml \
+                    benches/supply.spice $(CROSSING_BENCHES:%=benches/%.sp)
 	@mkdir -p build/crossings
 	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
 	case $$bench in lte_loop) at="--at iload=0" ;; *) at="" ;; esac; \
