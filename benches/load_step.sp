@@ -11,12 +11,10 @@
 Xreg vin vout vout vref ibias vss citron_ldo
 
 * off-chip capacitor
-Cout vout cesr 1u
-Resr cesr cesl {max(esr, 1e-6)}
-Lesl cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 
-* load; the release waits out the couplings' slow recovery, near 90 us at ss_cold
-Iload vout 0 PWL(0 0 10u 0 10.1u 50m 700u 50m 700.1u 0)
+* load step and release
+.include $ROOT/benches/step_load.spice
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12
 .control

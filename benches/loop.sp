@@ -13,9 +13,7 @@ Vtian sense vout DC 0 AC 0
 Itian 0     sense DC 0 AC 0
 
 * off-chip capacitor and load
-Cout  vout cesr 1u
-Resr  cesr cesl {max(esr, 1e-6)}
-Lesl  cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 Iload vout 0    {iload}
 
 .control

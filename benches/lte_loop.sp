@@ -32,40 +32,86 @@ Xamp     vin 0 inp vref ea vbp error_amp
 set num_threads=1
 save set supply gate ea vout vout#branch n2 n2c vtian#branch
 
-* feedback input for the set pass current, coarse then fine
-dc Vfb 0.45 0.75 0.001
-let gap = i(Vout) - v(set)
-let fb_set = 1e9
-meas dc fb_set when gap=0
+* feedback input for the set pass current
+* Every operating point here needs gmin stepping, so the gap between the pass
+* current and its set value is closed by false position (Illinois) on Vfb
+* from the ends of the range, in a few tens of points where a sweep takes
+* over a thousand. The gap is taken as a log ratio, because the pass current
+* moves over six decades across the range. The search keeps its vectors in a
+* plot of its own, since each op makes a new current plot, and a vector must
+* exist before another plot can set it.
+setplot new
+set search = $curplot
+let fb_low = 0.45
+let fb_high = 0.75
+let gap_low = 0
+let gap_high = 0
+let gap = 0
+alter Vfb dc = fb_low
+op
+let {$search}.gap_low = ln(max(i(Vout), 1e-15) / v(set))
+setplot $search
+alter Vfb dc = fb_high
+op
+let {$search}.gap_high = ln(max(i(Vout), 1e-15) / v(set))
+setplot $search
 
 * Where the pass device leaks more than the set current even with the
 * amplifier at its ceiling (ff_hot, no load), the loop is probed there,
 * which is where the regulator leaves it.
-set at_ceiling = 0
-if fb_set >= 1e9
-  set at_ceiling = 1
-  let fb_set = 0.75
+let fb_set = fb_high
+let at_ceiling = 0
+let side = 0
+let steps = 0
+let done = 0
+if gap_high >= 0
+  let at_ceiling = 1
+  let done = 1
   echo "note: pass leakage exceeds the set current, amplifier at its ceiling"
-else
-  let fb_low = fb_set - 0.001
-  let fb_high = fb_set + 0.001
-  set fb_low = $&fb_low
-  set fb_high = $&fb_high
-  dc Vfb $fb_low $fb_high 2e-6
-  let gap = i(Vout) - v(set)
-  let fb_set = 1e9
-  meas dc fb_set when gap=0
-  if fb_set >= 1e9
-    echo "error: fine search for the set current found nothing"
+end
+if gap_low <= 0
+  echo "error: the pass current stays under its set value over the whole range"
+  quit 1
+end
+while done = 0
+  let fb_set = fb_low + (fb_high - fb_low) * gap_low / (gap_low - gap_high)
+  alter Vfb dc = fb_set
+  op
+  let {$search}.gap = ln(max(i(Vout), 1e-15) / v(set))
+  setplot $search
+  let steps = steps + 1
+  if abs(gap) < 1e-5 | fb_high - fb_low < 1e-9
+    let done = 1
+  else
+    if gap > 0
+      let fb_low = fb_set
+      let gap_low = gap
+      if side = 1
+        let gap_high = gap_high / 2
+      end
+      let side = 1
+    else
+      let fb_high = fb_set
+      let gap_high = gap
+      if side = -1
+        let gap_low = gap_low / 2
+      end
+      let side = -1
+    end
+  end
+  if steps >= 100 & done = 0
+    echo "error: the search for the set current did not converge"
     quit 1
   end
 end
-set fb_set = $&fb_set
-alter Vfb dc = $fb_set
+echo "fb_set = $&fb_set"
+echo "fb_steps = $&steps"
+alter Vfb dc = fb_set
 op
+let at_ceiling = {$search}.at_ceiling
 let pass = i(Vout)
 let target = v(set)
-if $at_ceiling = 0 & abs(pass / target - 1) > 0.05
+if at_ceiling = 0 & abs(pass / target - 1) > 0.05
   echo "error: pass current missed its set value: $&pass"
   quit 1
 end

@@ -12,9 +12,7 @@
 Xreg vin vout vout vref ibias vss citron_ldo
 
 * off-chip capacitor and load
-Cout  vout cesr 1u
-Resr  cesr cesl 1e-6
-Lesl  cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 Iload vout 0    {iload}
 
 * KLU gives wrong .noise results here, so the sparse solver is kept

@@ -19,9 +19,7 @@ Vret  vss   0     0
 Xreg vin vout vout vref ibias vss citron_ldo
 
 * off-chip capacitor and load
-Cout  vout cesr 1u
-Resr  cesr cesl 1e-6
-Lesl  cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 Rload vout 0    1.2k
 
 * the clock start in us, carried to the control block

@@ -22,9 +22,7 @@ Iea   0 xreg.ea   DC 0 AC 0
 Igate 0 xreg.gate DC 0 AC 0
 
 * off-chip capacitor and load
-Cout  vout cesr 1u
-Resr  cesr cesl {max(esr, 1e-6)}
-Lesl  cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 Iload vout 0    0
 
 .control

@@ -17,9 +17,7 @@ Copen sense drive 1
 Vdrive drive 0    DC 0 AC 1
 
 * off-chip capacitor and load
-Cout  vout cesr 1u
-Resr  cesr cesl {max(esr, 1e-6)}
-Lesl  cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 Iload vout 0    50m
 
 * KLU gives wrong .noise results here, so the sparse solver is kept

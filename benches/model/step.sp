@@ -14,12 +14,11 @@ Model block runs: the transistor load step, 0 to 50 mA
 Xreg vin vout vout vref ibias vss citron_ldo
 
 * off-chip capacitor
-Cout vout cesr 1u
-Resr cesr cesl {max(esr, 1e-6)}
-Lesl cesl 0    1n
+.include $ROOT/benches/capacitor.spice
 
-* the same edge as the load-step testbench, whose minimum comes within 2 us
-Iload vout 0 PWL(0 0 10u 0 10.1u 50m)
+* the load-step testbench's stimulus, whose minimum comes within 2 us of the
+* step and whose release lies past this run
+.include $ROOT/benches/step_load.spice
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12
 .control
