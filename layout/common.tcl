@@ -26,6 +26,29 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Source/drain strip i and finger i of a device centred at x
+proc strip {x nf l i} {
+    expr {$x - ($nf * $l + ($nf + 1) * 0.29) / 2.0 + 0.145 + $i * ($l + 0.29)}
+}
+proc finger {x nf l i} {
+    expr {[strip $x $nf $l $i] + ($l + 0.29) / 2.0}
+}
+
+# m1 across every gate bar of a device
+proc gatestrap {x nf l y1 y2} {
+    set half [expr {$l / 2.0 - 0.02}]
+    rect m1 [expr {[finger $x $nf $l 0] - $half}] $y1 \
+        [expr {[finger $x $nf $l [expr {$nf - 1}]] + $half}] $y2
+}
+
+# m1 along a source/drain strip at x, and m2 along a track at x
+proc stub {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+proc riser {x y1 y2} {
+    rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
 # Contact centred at (x, y), long along the strip it sits on: vertical (v) or
 # horizontal (h). The long side gives both metals 0.085 um of enclosure.
 proc via {layer x y {along v}} {

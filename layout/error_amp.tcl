@@ -29,36 +29,36 @@ foreach {unit_a unit_b} {XDA1 XDB1  XM6A XM7A  XM3A XM4A  XM6B XM7B  XM3B XM4B
     incr k
 
     # sources to the vss bars of the ring
-    foreach dx {-4.29 4.29} {
-        rect m1 [expr {$x + $dx - 0.115}] -6.7 [expr {$x + $dx + 0.115}] -2.9
-        rect m1 [expr {$x + $dx - 0.115}] 13.9 [expr {$x + $dx + 0.115}] 17.7
+    foreach i {0 2} {
+        stub [strip $x 2 4 $i] -6.7 -2.9
+        stub [strip $x 2 4 $i] 13.9 17.7
     }
 
     switch -glob $unit_a {
         XD* {
             # dummies: gates and drains on vss as well
-            rect m1 [expr {$x - 4.125}] 3.16 [expr {$x + 4.125}] 3.39
+            gatestrap $x 2 4 3.16 3.39
             rect m1 [expr {$x - 4.405}] 2.9 [expr {$x - 4.0}] 3.39
-            rect m1 [expr {$x - 0.115}] -6.7 [expr {$x + 0.115}] -2.9
-            rect m1 [expr {$x - 4.125}] 7.61 [expr {$x + 4.125}] 7.84
+            stub $x -6.7 -2.9
+            gatestrap $x 2 4 7.61 7.84
             rect m1 [expr {$x - 4.405}] 7.61 [expr {$x - 4.0}] 8.1
-            rect m1 [expr {$x - 0.115}] 13.9 [expr {$x + 0.115}] 17.7
+            stub $x 13.9 17.7
         }
         XM3* {
             # M3 and M4 are diodes: drain up (down) to its track and gate line
             via via1 $x 2.3
-            rect m2 [expr {$x - 0.13}] 2.14 [expr {$x + 0.13}] 4.5
+            riser $x 2.14 4.5
             via via1 $x 3.275 h
             via via1 $x 8.7
-            rect m2 [expr {$x - 0.13}] 6.5 [expr {$x + 0.13}] 8.86
+            riser $x 6.5 8.86
             via via1 $x 7.725 h
         }
         XM6* {
             # M6 drain down to out, M7 drain up to n3
             via via1 $x -2.3
-            rect m2 [expr {$x - 0.13}] -4.6 [expr {$x + 0.13}] -2.14
+            riser $x -4.6 -2.14
             via via1 $x 13.3
-            rect m2 [expr {$x - 0.13}] 13.14 [expr {$x + 0.13}] 15.5
+            riser $x 13.14 15.5
         }
     }
 }
@@ -89,10 +89,10 @@ foreach unit {XDP1 XM1A XM2A XM2B XM1B XM2C XM1C XM1D XM2D XDP2} {
     device $unit $pmos $x $ypair w 18 l 1.2 nf 1 guard 0 botc 0
     incr k
 
-    rect m1 [expr {$x - 0.86}] 20.6 [expr {$x - 0.63}] 21.9
+    stub [strip $x 1 1.2 0] 20.6 21.9
     switch -glob $unit {
         XDP* {
-            rect m1 [expr {$x + 0.63}] 20.6 [expr {$x + 0.86}] 21.9
+            stub [strip $x 1 1.2 1] 20.6 21.9
             rect m1 [expr {$x - 0.86}] 39.6 [expr {$x - 0.4}] 40.235
             continue
         }
@@ -107,9 +107,9 @@ foreach unit {XDP1 XM1A XM2A XM2B XM1B XM2C XM1C XM1D XM2D XDP2} {
     }
 
     # drain down to its metal 3 track, gate up to its metal 2 track
-    set xd [expr {$x + 0.745}]
+    set xd [strip $x 1 1.2 1]
     via via1 $xd 22.8
-    rect m2 [expr {$xd - 0.13}] [expr {$track - 0.185}] [expr {$xd + 0.13}] 22.96
+    riser $xd [expr {$track - 0.185}] 22.96
     via via2 $xd $track
     rect m1 [expr {$x - 0.15}] 40.2 [expr {$x + 0.15}] [expr {$gate + 0.15}]
     via via1 $x $gate h
@@ -142,13 +142,13 @@ foreach unit {XDT1 XM5A XM5B XM5C XM5D XM5E XM5F XDT2} {
     device $unit $pmos $x $ytail w 8 l 4 nf 1 guard 0 topc 0
     incr k
 
-    rect m1 [expr {$x - 2.26}] 55.9 [expr {$x - 2.03}] 57.5
+    stub [strip $x 1 4 0] 55.9 57.5
     if {[string match XDT* $unit]} {
-        rect m1 [expr {$x + 2.03}] 55.9 [expr {$x + 2.26}] 57.5
+        stub [strip $x 1 4 1] 55.9 57.5
         rect m1 [expr {$x - 2.26}] 47.565 [expr {$x - 1.8}] 48.2
     } else {
-        via via1 [expr {$x + 2.145}] 49.5
-        rect m2 [expr {$x + 2.015}] 43.1 [expr {$x + 2.275}] 49.66
+        via via1 [strip $x 1 4 1] 49.5
+        riser [strip $x 1 4 1] 43.1 49.66
     }
 }
 
@@ -179,23 +179,23 @@ foreach unit {XDF1 XM8A XM9A XM9B XM8B XM8C XM9C XM9D XM8D XDF2} {
     device $unit $pmos $x $yfold w 12 l 1.4 nf 2 guard 0 botc 0
     incr k
 
-    foreach dx {-1.69 1.69} {
-        rect m1 [expr {$x + $dx - 0.115}] 20.6 [expr {$x + $dx + 0.115}] 21.9
+    foreach i {0 2} {
+        stub [strip $x 2 1.4 $i] 20.6 21.9
     }
     switch -glob $unit {
         XDF* {
-            rect m1 [expr {$x - 0.115}] 20.6 [expr {$x + 0.115}] 21.9
-            rect m1 [expr {$x - 1.525}] 34.005 [expr {$x + 1.525}] 34.235
+            stub $x 20.6 21.9
+            gatestrap $x 2 1.4 34.005 34.235
             rect m1 [expr {$x - 1.805}] 33.6 [expr {$x - 1.3}] 34.235
         }
         XM8* {
             via via1 $x 32.3
-            rect m2 [expr {$x - 0.13}] 32.14 [expr {$x + 0.13}] 35.3
+            riser $x 32.14 35.3
             via via1 $x 34.12 h
         }
         XM9* {
             via via1 $x 23.3
-            rect m2 [expr {$x - 0.13}] 18.9 [expr {$x + 0.13}] 23.46
+            riser $x 18.9 23.46
         }
     }
 }

@@ -10,21 +10,6 @@ set pmos sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set mim  sky130_fd_pr__cap_mim_m3_1
 
-# Source/drain strip i and finger i of a device centred at x
-proc strip {x nf l i} {
-    expr {$x - ($nf * $l + ($nf + 1) * 0.29) / 2.0 + 0.145 + $i * ($l + 0.29)}
-}
-proc finger {x nf l i} {
-    expr {[strip $x $nf $l $i] + ($l + 0.29) / 2.0}
-}
-
-# m1 across every gate bar of a device
-proc gatestrap {x nf l y1 y2} {
-    set half [expr {$l / 2.0 - 0.02}]
-    rect m1 [expr {[finger $x $nf $l 0] - $half}] $y1 \
-        [expr {[finger $x $nf $l [expr {$nf - 1}]] + $half}] $y2
-}
-
 # Gate levels, one bridge per mirror
 set ygp 59.5
 set ygn 20.0
@@ -46,7 +31,7 @@ foreach {name x nf} $rowp {
 # sources down to the vin ring, drains to the out bus on metal 2
 proc psource {x} {
     global yp
-    rect m1 [expr {$x - 0.115}] [expr {$yp - 1.8}] [expr {$x + 0.115}] [expr {$yp - 1.0}]
+    stub $x [expr {$yp - 1.8}] [expr {$yp - 1.0}]
 }
 proc pdrain {x} {
     global yp
@@ -75,7 +60,7 @@ rect m1 37.2 [expr {$ygp - 0.15}] 55.29 [expr {$ygp + 0.15}]
 
 # XM11 is a diode: middle strip up to its own gate bars, then ibp on metal 2
 gatestrap 46.245 2 0.35 $ybar1 $ybar2
-rect m1 [expr {46.245 - 0.115}] [expr {$yp + 1.0}] [expr {46.245 + 0.115}] [expr {$yp + 1.3}]
+stub 46.245 [expr {$yp + 1.0}] [expr {$yp + 1.3}]
 via via1 46.245 [expr {$yp + 1.37}] h
 
 # dummies, every terminal on vin
@@ -83,7 +68,7 @@ foreach {x side} {35.825 0 56.665 1} {
     psource [strip $x 1 0.35 0]
     psource [strip $x 1 0.35 1]
     set xs [strip $x 1 0.35 $side]
-    rect m1 [expr {$xs - 0.115}] [expr {$yp + 0.9}] [expr {$xs + 0.115}] $ybar2
+    stub $xs [expr {$yp + 0.9}] $ybar2
     rect m1 [expr {min($xs - 0.115, $x - 0.155)}] $ybar1 [expr {max($xs + 0.115, $x + 0.155)}] $ybar2
 }
 
@@ -114,7 +99,7 @@ rect nwell 33.55 [expr {$y13 - 4.4}] 63.25 [expr {$y13 + 4.4}]
 ring ntap nsc 34.05 [expr {$y13 - 3.9}] 62.75 [expr {$y13 + 3.9}]
 
 # out from the XM12 drains down past M13 to the XM15 drains
-rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {$xout + 0.13}] [expr {$yp + 0.2}]
+riser $xout [expr {$yn - 0.2}] [expr {$yp + 0.2}]
 
 # ----------------------------------------------------------------------------
 # Shunt mirror, XM14 between the two parts of XM15
@@ -127,7 +112,7 @@ foreach {name x nf w} $rown {
 }
 proc nsource {x} {
     global yn
-    rect m1 [expr {$x - 0.115}] [expr {$yn + 0.7}] [expr {$x + 0.115}] [expr {$yn + 1.5}]
+    stub $x [expr {$yn + 0.7}] [expr {$yn + 1.5}]
 }
 foreach {x nf} {39.635 5 48.175 6} {
     for {set i 0} {$i <= $nf} {incr i} {
@@ -161,7 +146,7 @@ foreach {x side} {35.625 0 52.705 1} {
     nsource [strip $x 1 0.75 0]
     nsource [strip $x 1 0.75 1]
     set xs [strip $x 1 0.75 $side]
-    rect m1 [expr {$xs - 0.115}] $ybar1 [expr {$xs + 0.115}] [expr {$yn - 0.7}]
+    stub $xs $ybar1 [expr {$yn - 0.7}]
     rect m1 [expr {min($xs - 0.115, $x - 0.355)}] $ybar1 [expr {max($xs + 0.115, $x + 0.355)}] $ybar2
 }
 
@@ -188,7 +173,7 @@ strips XR3 ${hp}_1p41 68.5 $yr 28.5 4 1.89 0.655 top
 set xfirst [expr {16.8 - 17 * 0.83}]
 set xlast  [expr {16.8 + 17 * 0.83}]
 via via1 $xfirst 94.8
-rect m2 [expr {$xfirst - 0.13}] 94.64 [expr {$xfirst + 0.13}] 99.5
+riser $xfirst 94.64 99.5
 rect m2 [expr {$xfirst - 0.13}] 99.2 46.375 99.5
 rect m2 46.115 [expr {$yp + 1.24}] 46.375 99.5
 
@@ -201,7 +186,7 @@ via via1 38.1 $ygp h
 
 # Rc2 bottom left to XM14, ibn
 via via1 $xfirst 6.3
-rect m2 [expr {$xfirst - 0.13}] 0.8 [expr {$xfirst + 0.13}] 6.46
+riser $xfirst 0.8 6.46
 rect m2 [expr {$xfirst - 0.13}] 0.8 43.775 1.1
 rect m2 43.515 0.8 43.775 [expr {$yn - 0.9}]
 
