@@ -33,13 +33,12 @@ set num_threads=1
 save set supply gate ea vout vout#branch n2 n2c vtian#branch
 
 * feedback input for the set pass current
-* Every operating point here needs gmin stepping, so the gap between the pass
-* current and its set value is closed by false position (Illinois) on Vfb
-* from the ends of the range, in a few tens of points where a sweep takes
-* over a thousand. The gap is taken as a log ratio, because the pass current
-* moves over six decades across the range. The search keeps its vectors in a
-* plot of its own, since each op makes a new current plot, and a vector must
-* exist before another plot can set it.
+* Every operating point here needs gmin stepping, so Vfb is found by false
+* position (Illinois) between the ends of its range, in some twenty points
+* at most where a sweep took over a thousand. The gap is a log ratio, because
+* the pass current spans six decades over the range. The search keeps its
+* vectors in a plot of its own, since each op makes a new current plot, and a
+* vector must exist before another plot can set it.
 setplot new
 set search = $curplot
 let fb_low = 0.45
@@ -73,6 +72,7 @@ if gap_low <= 0
   echo "error: the pass current stays under its set value over the whole range"
   quit 1
 end
+* false position, halving the far end's gap when one end moves twice
 while done = 0
   let fb_set = fb_low + (fb_high - fb_low) * gap_low / (gap_low - gap_high)
   alter Vfb dc = fb_set
