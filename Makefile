@@ -112,7 +112,7 @@ crossings: $(BUILT)
 	$(PYTHON) scripts/crossings_table.py build/crossings doc/crossings.rst
 
 build/crossings/%.rc: build/citron_ldo.spice $(DRAWN:%=build/gds/%.gds) benches/crossings.toml \
-                    benches/supply.spice $(CROSSING_BENCHES:%=benches/%.sp)
+                    benches/supply.spice benches/capacitor.spice $(CROSSING_BENCHES:%=benches/%.sp)
 	@mkdir -p build/crossings
 	@bench=$(firstword $(subst ., ,$*)); corner=$(lastword $(subst ., ,$*)); \
 	case $$bench in lte_loop) at="--at iload=0" ;; *) at="" ;; esac; \
