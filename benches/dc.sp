@@ -16,6 +16,10 @@ Iload vout 0 0
 E13      r13   0 xreg.n2 0 1
 XR13     r13   r3_copy
 
+* Newton from the previous point never converges here, so each point goes
+* straight to gmin stepping, which gives the same output within 0.1 nV.
+.options noopiter
+
 .control
 set num_threads=1
 save v(vout) v(vin) v(xreg.gate) v(xreg.ea) v(xreg.n2) v(xreg.xamp.tail)

@@ -16,4 +16,8 @@ case.
 
 A sweep of the two ends alone (0 and 50 mA) takes 1.7 s, but it drops the load regulation
 curve of the datasheet, and ``vout_min_v`` and ``vout_max_v`` would then rest on the output
-falling monotonically with load in every sample. The sweep is left at 5 mA steps.
+falling monotonically with load in every sample. The sweep is left at 5 mA steps, and the
+testbench sets ``noopiter``, so that each point goes straight to gmin stepping without the
+Newton attempt that always fails. One run then takes 9.3 to 9.9 s under the sign-off in place
+of 9.7 to 10.5 s at ff_cold, ff_hot and ss_cold (VIN 1.62 V, mean circuit), and every printed
+figure is the same, three mismatch samples at ss_cold included.
