@@ -11,10 +11,8 @@
 Xreg vin vout vout vref ibias vss citron_ldo
 
 * off-chip capacitor and the start-up load
-Cout  vout cesr 1u
-Resr  cesr cesl {max(esr, 1e-6)}
-Lesl  cesl 0    1n
-Rload vout 0    1.2k
+.include $ROOT/benches/capacitor.spice
+Rload vout 0 1.2k
 
 * the state: gate low, ea and the output at VIN
 .ic v(xreg.gate)=0 v(xreg.ea)={vdd} v(vout)={vdd}
