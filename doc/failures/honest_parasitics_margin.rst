@@ -234,6 +234,9 @@ without the plate-to-plate capacitors (``make plain-mim``, then ``-D
 plain_error_amp=build/extracted_plain/error_amp.spice -D
 plain_lte_buffer=build/extracted_plain/lte_buffer.spice``). The pass device, divider, soft
 start and top level are schematics. Every run is at commit 8d8d4d6 with the fringe merged.
+After the merge of the shared layout helpers and bench capacitor (commit 6da64b3) the loop at
+ff_cold, 50 mA, ESR 0 gives the same 46.87 and 46.39 deg, and ``signoff run
+signoff/error_amp.toml`` the same area, DRC, LVS and gain.
 
 .. list-table::
    :header-rows: 1
