@@ -235,7 +235,9 @@ plain_error_amp=build/extracted_plain/error_amp.spice -D
 plain_lte_buffer=build/extracted_plain/lte_buffer.spice``). The pass device, divider, soft
 start and top level are schematics. Every run is at commit 8d8d4d6 with the fringe merged.
 After the merge of the shared layout helpers and bench capacitor (commit 6da64b3) the loop at
-ff_cold, 50 mA, ESR 0 gives the same 46.87 and 46.39 deg, and ``signoff run
+ff_cold, 50 mA, ESR 0 gives the same 46.87 and 46.39 deg, the load step at ff_hot, ESR 0 the
+same 38.47 and 38.22 mV, the planted fault the same 40.5 deg at ff_hot with LVS matched, and
+``signoff run
 signoff/error_amp.toml`` the same area, DRC, LVS and gain.
 
 .. list-table::
