@@ -8,8 +8,8 @@
 * Tail
 * ----------------------------------------------------------------------------
 * Six units of 1.25 times the bias_mirrors PMOS reference give 15.8 uA at tt.
-* The amplifier draws 2.67 times its tail (both mirrors at ratio 5/3), so W 10
-* costs 8.5 uA of quiescent current over W 8 and W 12 would pass the limit.
+* The amplifier draws 2.67 times its tail (both mirrors at ratio 5/3), which
+* the quiescent-current budget allows up to about this width.
 XM5A tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM5B tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM5C tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -20,11 +20,9 @@ XM5F tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 86 um2 each (1.5 mV of threshold sigma). W/L stays at 60, because a wider
-* pair drops Vsg so far at ff_hot that it leaves saturation, and the input
-* pole with the divider's 75 kOhm falls near 19 MHz.
-* Each finger is drawn as a unit of its own for the common-centroid row, so
-* the pair is four W 18 units a side (W 72 each, as before).
+* 86 um2 a side for 1.5 mV of threshold sigma. W/L 60 keeps the pair in
+* saturation at ff_hot and the input pole with the divider's 75 kOhm near
+* 19 MHz. Four W 18 units a side for the common-centroid row.
 XM1A n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM1B n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM1C n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -38,7 +36,7 @@ XM2D n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.2
 * NMOS mirrors, 3 units to 5
 * ----------------------------------------------------------------------------
 * W/L 3 units keep the output device in weak inversion down to ea near
-* 0.1 V at ss_cold, where the L 8 units of W/L 0.375 were in triode.
+* 0.1 V at ss_cold.
 XM3A n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM3B n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM3C n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -47,8 +45,7 @@ XM4A n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.5
 XM4B n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM4C n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* output device, ratio 5/3. A ratio of 2 raised ea's rate after a load step
-* but left 42 deg of outer margin at 50 mA with the 45 mm pass gate.
+* output device, ratio 5/3, a balance of ea's rate against the outer margin
 XM6A out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM6B out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM6C out n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -64,11 +61,9 @@ XM7E n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.5
 * ----------------------------------------------------------------------------
 * PMOS fold mirror
 * ----------------------------------------------------------------------------
-* 134 um2 each (1.2 mV), the largest mismatch term of the first cut. W/L 69
-* holds the output device in weak inversion at 12 uA, so ea reaches within
-* about 0.1 V of VIN at ff_hot. L 1.4 sets ro_p and the gain near 36 dB.
-* Drawn as four W 24 units a side (two fingers of 12, W 96 each, as before),
-* interdigitated in one row.
+* 134 um2 a side for 1.2 mV. W/L 69 holds the output device in weak
+* inversion, so ea reaches within about 0.1 V of VIN at ff_hot. L 1.4 sets
+* ro_p and the gain near 36 dB. Four W 24 units a side, interdigitated.
 XM8A n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XM8B n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XM8C n3  n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -81,17 +76,12 @@ XM9D out n3 vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=1.4 nf=2 ad=3.48 as=6.96 
 * ----------------------------------------------------------------------------
 * Output damper
 * ----------------------------------------------------------------------------
-* M13 driving the 30 to 50 pF pass gate shows a negative input conductance
-* near 4 MHz, which peaked the gain of this node by 4 dB and left 23 deg of
-* loop margin at 50 mA. The damper holds the node's conductance positive
-* there. RD falls with the tail current's rise, so ea's impedance at
-* crossover stays put while its pole moves out, and CD rose to 2.5 pF for the
-* margin with the pass gate's fringe and without the MIM plate-to-plate
-* capacitance that the extraction counts twice.
-* RD is drawn as sixteen strips of the kit's fixed-width 0.35 um device, which
-* the extraction reports. Its model gives 1112 Ohm/um and 590 Ohm a strip,
-* against 973 Ohm/um for the scalable res_high_po of that width. Strips of
-* 12 um give 223 kOhm at tt.
+* M13 driving the pass gate shows a negative input conductance near 4 MHz,
+* which the damper holds positive. RD sets ea's impedance at crossover and
+* scales with 1/tail, so the ea pole moves out while the crossover stays.
+* CD 2.5 pF holds the outer margin at ff_cold, 50 mA with both extractions.
+* RD is sixteen 12 um strips of the fixed-width 0.35 um device as drawn,
+* 223 kOhm at tt (1112 Ohm/um and 590 Ohm a strip on its own model).
 XRD1  out  nd1  vss sky130_fd_pr__res_high_po_0p35 l=12
 XRD2  nd1  nd2  vss sky130_fd_pr__res_high_po_0p35 l=12
 XRD3  nd2  nd3  vss sky130_fd_pr__res_high_po_0p35 l=12

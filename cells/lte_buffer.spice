@@ -9,11 +9,11 @@
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
-* M13's n-well is tied to ea, so its threshold falls with Vsg. That gives
-* about 80 mV more gate window at ss_cold and lets W drop to 200, which
-* cuts the Cgs and well capacitance through which ea follows the gate.
+* n-well on ea, so the threshold falls with Vsg: about 80 mV more gate
+* window at ss_cold. W 200 keeps the Cgs and well capacitance through which
+* ea follows the gate small.
 XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35  nf=40 ad=29    as=30.45 pd=211.6 ps=222.18
-* R3 27.3 kOhm for the zout ratio. Higher, N2 leaves M13 too little
+* R3 27.3 kOhm for the zout ratio. Any higher, N2 leaves M13 too little
 * source-drain voltage at the ss_cold gate window. Four strips of the
 * fixed-width 1.41 um device as drawn.
 XR3A  n2   r31  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
@@ -26,8 +26,8 @@ XR3D  r33  vss  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
 * ----------------------------------------------------------------------------
 XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
 * short and wide for gm/Id near 16 with a small gate load on N2. Ratio 12
-* (24 fingers) with M15 at 11.7 raises the coupling gain that the extracted
-* M13's gate couplings take from the zout ratio and the outer margin.
+* (24 fingers) with M15 at 11.7 gives the coupling gain that the zout ratio
+* needs against M13's extracted gate couplings.
 XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=50.4 l=0.35  nf=24 ad=7.308 as=7.917 pd=57.36 ps=62.14
 * 1.46 MOhm with 2 pF puts the coupling corner at 54 kHz. Rc1 and Rc2 are
 * 35 strips each of the fixed-width 0.35 um device as drawn.
@@ -76,13 +76,11 @@ XCc1d n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 * ----------------------------------------------------------------------------
 * Shunt mirror, 1 uA to 11.7 uA
 * ----------------------------------------------------------------------------
-* L 0.75 keeps the gate load on N2 near half that of L 1. At L 0.5 the
-* shunt current rose enough with its drain voltage to match M12 with M13
-* off, which held the gate low and the output near VIN at no load.
+* L 0.75 keeps the gate load on N2 near half that of L 1, and holds the
+* shunt current against its drain voltage under M12's with M13 off.
 XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
-* Ratio 11.7 (11 fingers) moves with M12's ratio 12, so I13 stays near
-* 12 uA for the low end of the gate window while both couplings gain gm.
-* M12 still leads M15 up to 0.1 V under VIN with M13 off.
+* Ratio 11.7 (11 fingers) against M12's 12 leaves I13 near 12 uA for the
+* low end of the gate window.
 XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=11 ad=2.32  as=2.784 pd=18.9  ps=22.68
 XRc2_01 ibn  rn1  vss  sky130_fd_pr__res_high_po_0p35 l=37
 XRc2_02 rn1  rn2  vss  sky130_fd_pr__res_high_po_0p35 l=37
