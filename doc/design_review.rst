@@ -223,3 +223,48 @@ A second reading of the plan raised the cases below. Both held for the plan.
        while VIN is low.
      - ``startup``, both initial states, every corner. The soft start's switch holds the
        filter at 9.8 mV at ss_cold when the reference is up before VIN
+
+4. Review of the drawn core
+===========================
+
+The landed design, with its three drawn blocks extracted, was read by a reviewer who had no part
+in it and who also ran its testbenches on a copy. The two cases below came from those runs. The
+figures in the last column are from the runs named there, on the circuit that holds the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The false state (M13 off, the gate held low by M15 against M12, the output near VIN) was
+       judged on the least of 30 samples, which covers about 2 sigma. At ff_cold, 1.98 V the
+       margin M12 less M15 has a mean of 4.90 uA and a sigma of 1.94 uA, so mean less 3 sigma
+       is -0.91 uA.
+     - risks a rail latched near VIN
+     - The row is judged as mean less 3 sigma. A second row starts the whole regulator in the
+       state and shows it recover. The mirror sizes that would hold M12 above M15 at 3 sigma
+       each cost the zout ratio, the quiescent current or the supply rejection, so the state
+       is left to a gate pull-up at the amplifier's ceiling, and the row stands in the pending
+       list with its figure.
+     - ``false_state`` at every corner and both supplies, 30 samples (-0.91 uA at ff_cold,
+       1.98 V, listed); ``false_state_recovery`` at every corner and both supplies (gate up in
+       4 to 9 us, output within 5 mV of its level after at most 0.6 ms into 1.2 kOhm)
+   * - 21
+     - The phase margin rested on two estimates. The 45 mm pass gate carried no fringe, and
+       Magic's extraction lists a plate-to-plate capacitor beside every MIM device, which the
+       kit's model already holds. With both corrected the margin at ff_cold, 50 mA, ESR 0 fell
+       from 45.87 to 44.74 deg.
+     - blocks phase_margin
+     - One pass segment is drawn and extracted, and its gate fringe (2.256 pF to vin and 1.161
+       pF to vout at 45 mm) is in the pass device's netlist. A lone MIM unit settles the double
+       count (22.45 fF beside 502.4 fF), and a netlist without it stands beside the sign-off
+       extraction. The amplifier's tail rose to 15.8 uA at tt with RD lowered to 223 kOhm and
+       CD raised to 2.5 pF.
+     - ``loop`` at every corner, load and ESR on both extractions (least 46.87 and 46.39 deg at
+       ff_cold, 50 mA, ESR 0); ``load_step`` at ff_hot, ESR 0 (38.47 and 38.22 mV); *Pass gate
+       fringe*; *MIM plate-to-plate capacitance counted twice*
