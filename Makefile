@@ -115,7 +115,8 @@ sim: $(BUILT)
 # output sigma of each mismatch group at tt
 .PHONY: mismatch
 mismatch: $(BUILT)
-	$(PYTHON) scripts/mismatch_groups.py --normal --doc doc/mismatch.rst
+	signoff extract signoff/citron_rail.toml $(DRAWN)
+	$(PYTHON) scripts/mismatch_groups.py --normal --extracted build/extracted --doc doc/mismatch.rst -j 4
 
 # unit tests, then the whole sign-off of every configuration
 test: $(BUILT)

@@ -38,7 +38,7 @@ VHOLD vhold 0 1.2
 * tail node, gives the tail's saturation voltage. Devices inside a drawn cell
 * are renumbered by the extraction and cannot be probed.
 ETAIL trep 0 xdut.tail 0 1
-XTREP trep vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTREP trep vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

@@ -10,6 +10,12 @@ sqrt(l*w*mult) and uses mult nowhere else in the devices placed here, so
 those devices stay at their mean while the random draws of the others are
 unchanged. An instance override of mismatch_factor is dropped silently by
 ngspice, because the kit subcircuits do not declare it.
+
+With --extracted the drawn cells are taken from their sign-off extraction,
+where every finger is a device of its own under a new name. Each extracted
+device is given the group of the schematic instance with the same model and
+nets (gate, and drain and source in either order); dummies match none and
+stay frozen outside the whole-circuit run.
 """
 import argparse
 import math
@@ -23,6 +29,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 CELLS = ["bias_mirrors", "error_amp", "lte_buffer", "pass_device", "divider", "soft_start"]
+DRAWN = ["bias_mirrors", "error_amp", "lte_buffer"]
 FREEZE = "mult=1e12"
 FIGURES = ["vout_min_v", "vout_max_v"]
 
@@ -61,15 +68,55 @@ def kit_instances(text):
     return names
 
 
-def drawn_set(cells, group):
+def device_key(tokens):
+    """Model and nets of a kit instance, drain and source unordered."""
+    models = [index for index, token in enumerate(tokens) if token.startswith("sky130_fd_pr__")]
+    if not models:
+        raise MismatchError(f"no kit model in {' '.join(tokens)}")
+    model = tokens[models[0]]
+    nets = tokens[1:models[0]]
+    if "fet" in model:
+        if len(nets) != 4:
+            raise MismatchError(f"{tokens[0]}: a MOSFET needs four nets")
+        return model, nets[1], frozenset((nets[0], nets[2]))
+    if len(nets) < 2:
+        raise MismatchError(f"{tokens[0]}: fewer than two nets")
+    return model, frozenset(nets[:2])
+
+
+def instance_lines(text):
+    return [line.split() for line in text.splitlines()
+            if line.split() and line.split()[0] in set(kit_instances(text))]
+
+
+def schematic_names(schematic, extracted):
+    """The schematic instances that each extracted device may stand for.
+
+    A device whose nets match none (a resistor strip between unnamed nets, a
+    dummy) may stand for any instance of its model in the cell, so it joins a
+    group only where every such instance is in it."""
+    by_key, by_model = {}, {}
+    for tokens in instance_lines(schematic):
+        key = device_key(tokens)
+        by_key.setdefault(key, []).append(tokens[0])
+        by_model.setdefault(key[0], []).append(tokens[0])
+    names = {}
+    for tokens in instance_lines(extracted):
+        key = device_key(tokens)
+        names[tokens[0]] = tuple(by_key.get(key) or by_model.get(key[0], ()))
+    return names
+
+
+def drawn_set(cells, group, aliases=None):
     """Instances drawn in a group, as (cell, name) pairs."""
+    aliases = aliases or {}
     every = {(cell, name) for cell, text in cells.items() for name in kit_instances(text)}
     if group == "all":
         return every
     if group == "rest":
         taken = set()
         for other in GROUPS:
-            taken |= drawn_set(cells, other)
+            taken |= drawn_set(cells, other, aliases)
         return every - taken
     if group not in GROUPS:
         raise MismatchError(f"unknown group {group}")
@@ -77,8 +124,10 @@ def drawn_set(cells, group):
     for cell, pattern in GROUPS[group][1].items():
         if cell not in cells:
             raise MismatchError(f"group {group}: cell {cell} not read")
+        alias = aliases.get(cell, {})
         found = {(cell, name) for name in kit_instances(cells[cell])
-                 if re.match(pattern, name)}
+                 if alias.get(name, (name,))
+                 and all(re.match(pattern, schematic) for schematic in alias.get(name, (name,)))}
         if not found:
             raise MismatchError(f"group {group}: no instance of {cell} matches {pattern}")
         drawn |= found
@@ -98,19 +147,35 @@ def freeze(text, cell, drawn):
     return "\n".join(lines) + "\n"
 
 
-def read_cells(folder):
-    cells = {}
+def read_cells(folder, extracted=None):
+    """Cell texts, with the drawn cells from an extraction folder if given,
+    and for those the schematic name of each extracted device."""
+    cells, aliases = {}, {}
     for cell in CELLS:
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
             raise MismatchError(f"missing cell {path}")
         cells[cell] = path.read_text()
         kit_instances(cells[cell])
-    return cells
+        if extracted and cell in DRAWN:
+            layout = Path(extracted) / f"{cell}.spice"
+            if not layout.is_file():
+                raise MismatchError(f"missing extracted cell {layout}")
+            aliases[cell] = schematic_names(cells[cell], layout.read_text())
+            if not any(aliases[cell].values()):
+                raise MismatchError(f"{layout}: no device matches the schematic")
+            cells[cell] = layout.read_text()
+    return cells, aliases
 
 
-def config_text(group):
+def config_text(group, extracted=False):
     cells = ", ".join(f'"{cell}"' for cell in CELLS)
+    drawn = "".join(f'''
+[[cell]]
+name      = "{cell}"
+layout    = "build/gds/{cell}.gds"
+extracted = "build/mismatch/{group}/{cell}.spice"
+''' for cell in DRAWN) if extracted else ""
     return f'''# ----------------------------------------------------------------------------
 # {group}.toml  mismatch drawn on group {group} alone
 # ----------------------------------------------------------------------------
@@ -122,7 +187,7 @@ cells     = [{cells}]
 schematic = "build/mismatch/{group}/{{cell}}.spice"
 bench     = "dc"
 reason    = "mismatch of one device group; copies of the cells"
-
+{drawn}
 [[bench]]
 name = "dc"
 deck = "benches/dc.sp"
@@ -132,14 +197,14 @@ include = ["benches/defaults.spice"]
 '''
 
 
-def write_group(cells, group, build):
-    drawn = drawn_set(cells, group)
+def write_group(cells, group, build, aliases=None):
+    drawn = drawn_set(cells, group, aliases)
     folder = build / group
     folder.mkdir(parents=True, exist_ok=True)
     for cell, text in cells.items():
         (folder / f"{cell}.spice").write_text(freeze(text, cell, drawn))
     config = build / f"{group}.toml"
-    config.write_text(config_text(group))
+    config.write_text(config_text(group, bool(aliases)))
     return config, len(drawn)
 
 
@@ -274,6 +339,8 @@ def main(argv=None):
     parser.add_argument("--normal", action="store_true",
                         help="also run signoff/citron_rail.toml itself")
     parser.add_argument("--doc", help="write the table into this document")
+    parser.add_argument("--extracted",
+                        help="folder of the drawn cells' sign-off extraction (signoff extract)")
     args = parser.parse_args(argv)
 
     build = ROOT / "build" / "mismatch"
@@ -284,7 +351,7 @@ def main(argv=None):
         print("freeze check: " + ", ".join(
             f"{name} {min(r[name] for r in readings):.4g}..{max(r[name] for r in readings):.4g}"
             for name in sorted(readings[0])), flush=True)
-        cells = read_cells(ROOT / "cells")
+        cells, aliases = read_cells(ROOT / "cells", args.extracted)
         rows = []
         variances = {(vdd, figure): 0.0 for vdd in vdds for figure in FIGURES}
         runs = []
@@ -293,7 +360,7 @@ def main(argv=None):
                 group, (None,))[0]
             if title is None:
                 raise MismatchError(f"unknown group {group}")
-            config, count = write_group(cells, group, build)
+            config, count = write_group(cells, group, build, aliases)
             out = ROOT / "build" / "signoff" / f"mismatch_{group}"
             runs.append(simulate(config.relative_to(ROOT), out.relative_to(ROOT),
                                  vdds, args.samples, args.jobs))

@@ -37,7 +37,7 @@ def test_freeze_marks_only_devices_not_drawn():
 
 
 def test_groups_cover_every_device_once():
-    cells = mm.read_cells(ROOT / "cells")
+    cells, _ = mm.read_cells(ROOT / "cells")
     every = mm.drawn_set(cells, "all")
     seen = set()
     for group in list(mm.GROUPS) + ["rest"]:
@@ -109,3 +109,39 @@ def test_frozen_devices_hold_and_drawn_ones_vary(tmp_path):
 def test_freeze_check_without_models_fails(tmp_path):
     with pytest.raises(mm.MismatchError, match="did not run"):
         mm.check_freeze(tmp_path, tmp_path / "no_pdk")
+
+
+# extracted cells: each finger a device, drain and source in either order
+EXTRACTED = """.subckt pair vin vss inp inn out
+X0 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=1
+X1 tail inp n1 tail sky130_fd_pr__pfet_01v8_lvt w=15 l=1
+X2 n2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=1
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
+X4 out net_3_4 vss sky130_fd_pr__res_high_po w=0.35 l=10
+Cw1 n1 n2 1f
+.ends pair
+"""
+
+
+def test_extracted_devices_take_the_schematic_names():
+    names = mm.schematic_names(CELL, EXTRACTED)
+    assert names["X0"] == ("XM1",)
+    assert names["X1"] == ("XM1",)
+    assert names["X2"] == ("XM2",)
+    assert names["X3"] == ()
+    assert names["X4"] == ("XR1",)
+
+
+def test_extracted_group_holds_every_finger_of_one_side():
+    cells = {"pair": EXTRACTED}
+    aliases = {"pair": mm.schematic_names(CELL, EXTRACTED)}
+    mm.GROUPS["side1"] = ("side 1", {"pair": r"XM1$"})
+    try:
+        assert mm.drawn_set(cells, "side1", aliases) == {("pair", "X0"), ("pair", "X1")}
+    finally:
+        del mm.GROUPS["side1"]
+
+
+def test_mosfet_with_three_nets_fails():
+    with pytest.raises(mm.MismatchError, match="four nets"):
+        mm.device_key("X9 a b c sky130_fd_pr__nfet_01v8 w=1 l=1".split())
