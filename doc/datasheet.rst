@@ -43,7 +43,7 @@ The blocks are listed in the table below.
      - Content
      - Simulated as
    * - ``error_amp``
-     - current-mirror OTA, pfet_01v8_lvt input pair in common centroid, output damper
+     - current-mirror OTA, pfet_01v8_lvt input pair in common centroid, 15.8 uA tail, output damper
      - extracted layout
    * - ``lte_buffer``
      - M13 follower, M11/M12 mirror (ratio 12), M14/M15 mirror (ratio 11.7), Cc1 Rc1 Cc2 Rc2 R3
@@ -53,7 +53,7 @@ The blocks are listed in the table below.
      - extracted layout
    * - ``pass_device``
      - pfet_01v8, 75 segments of 600 um at L 0.22 um (45 mm)
-     - schematic
+     - schematic, with the gate fringe of one extracted segment
    * - ``divider``
      - res_high_po units, 61 over 60
      - schematic
@@ -185,11 +185,12 @@ The corners are listed below.
 4. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the last sign-off run, ``signoff run
-signoff/citron_rail.toml``, made by ``.ci/run`` on a fresh clone of the present circuit. In that
-run the error amplifier, the LTE buffer and the bias mirrors are simulated from their extracted
+Every figure in this section comes from the sign-off run ``signoff run
+signoff/citron_rail.toml`` made by ``.ci/run`` on a fresh clone at commit 357789f. In that run
+the error amplifier, the LTE buffer and the bias mirrors are simulated from their extracted
 layouts (capacitance only), and the pass device, divider, soft start and top level from their
-schematics. This is written "extracted" below. Each entry is the row's own figure at one corner,
+schematics. The pass device's schematic carries the gate fringe taken from one extracted
+segment (*Pass gate fringe*). This is written "extracted" below. Each entry is the row's own figure at one corner,
 already the worst over the loads, ESR values and supplies that the row lists. Min and Max are
 taken over the five corners from the figures that the run recorded at each corner, and Typ is
 the figure at tt. The Limit column gives the specification's limit.
@@ -209,56 +210,56 @@ The rows of the specification are listed below.
      - Source
    * - Settled output error, abs(VOUT - 1.2 V)
      - load step run, at 0 and 50 mA, ESR 0 and 10 mOhm
-     - 8.2
-     - 8.2
-     - 17.2
+     - 7.7
+     - 7.7
+     - 18.3
      - at most 36
      - mV
      - extracted
    * - Undershoot
      - 0 to 50 mA in 100 ns, ESR 0 and 10 mOhm
-     - 27.3
-     - 32.4
-     - 39.5
+     - 25.7
+     - 30.6
+     - 38.5
      - at most 40
      - mV
      - extracted
    * - Overshoot
      - 50 to 0 mA in 100 ns, ESR 0 and 10 mOhm
-     - 12.1
-     - 14.4
-     - 17.0
+     - 11.7
+     - 13.9
+     - 16.7
      - at most 40
      - mV
      - extracted
    * - Phase margin
      - Tian injection, least over 0, 0.1, 1, 10 and 50 mA, ESR 0 and 10 mOhm
-     - 45.9
-     - 47.2
-     - 52.8
+     - 46.9
+     - 48.2
+     - 57.2
      - at least 45
      - deg
      - extracted
    * - Start-up time
      - VIN 0 to its corner value in 10 us, 1.2 kOhm load, from VIN at 1.62 V to VOUT within 3 %
-     - 37.2
-     - 48.5
-     - 62.5
+     - 36.8
+     - 48.1
+     - 61.7
      - at most 100
      - us
      - extracted
    * - Start-up peak
      - as above, from every node at 0 V and from a settled reference
-     - 1.192
-     - 1.200
-     - 1.205
+     - 1.193
+     - 1.201
+     - 1.206
      - at most 1.26
      - V
      - extracted
    * - Quiescent current, no load
      - tt only, from a transient, IBIAS included
      -
-     - 76.2
+     - 84.8
      -
      - at most 90
      - uA
@@ -266,64 +267,66 @@ The rows of the specification are listed below.
    * - Quiescent current, 50 mA
      - tt only, from a transient, IBIAS included
      -
-     - 77.9
+     - 86.5
      -
      - at most 90
      - uA
      - extracted
    * - Lowest output over 0 to 50 mA
      - mean less 3 sigma of 30 mismatch samples, VIN 1.62 and 1.98 V
-     - 1.1658
-     - 1.1775
-     - 1.1817
+     - 1.1662
+     - 1.1787
+     - 1.1828
      - at least 1.164
      - V
      - extracted
    * - Highest output over 0 to 50 mA
      - mean plus 3 sigma of 30 mismatch samples, VIN 1.62 and 1.98 V
-     - 1.2129
-     - 1.2195
-     - 1.2296
+     - 1.2136
+     - 1.2200
+     - 1.2307
      - at most 1.236
      - V
      - extracted
    * - Supply rejection
      - 10 kHz, 50 mA
-     - 24.9
-     - 59.0
-     - 68.2
+     - 23.5
+     - 59.6
+     - 70.0
      - at least 35
      - dB
      - extracted
    * - LTE buffer output impedance over the plain follower's
      - 1 MHz, equal current, tt only
      -
-     - 0.228
+     - 0.226
      -
      - at most 0.25
      -
      - extracted
    * - Model undershoot against the transistors
      - ESR 0, magnitude of the difference
-     - 0.8
-     - 2.6
-     - 3.3
+     - 1.1
+     - 2.5
+     - 2.7
      - at most 20
      - %
      - model against extracted
    * - Output noise (stretch goal)
      - 10 Hz to 100 kHz, 50 mA, tt only, from .noise
      -
-     - 60.2
+     - 58.9
      -
      - at most 80
      - uVrms
      - extracted
 
 Note that the supply rejection at ss_cold misses its limit (section 9). The output noise
-counts no noise of the reference source itself.
+counts no noise of the reference source itself. The sign-off extraction counts the MIM devices'
+plate-to-plate capacitance twice (*MIM plate-to-plate capacitance counted twice*). Without that
+share the least phase margin is 46.39 deg (ff_cold, 50 mA, ESR 0, over every corner, load and ESR value) and the largest undershoot 38.22 mV (ff_hot, ESR 0, over every corner and ESR value), against 46.87 deg and 38.47 mV on the sign-off extraction.
 
-The project holds two further rows of its own in the same run, listed below.
+The project holds three further rows of its own in the same run, listed below.
 
 .. list-table::
    :header-rows: 1
@@ -338,19 +341,27 @@ The project holds two further rows of its own in the same run, listed below.
      - Source
    * - Phase margin of the LTE buffer's own loop
      - probed between N2 and the coupling plates, least over 0 to 50 mA
-     - 61.8
-     - 61.8
-     - 62.6
+     - 60.6
+     - 60.8
+     - 63.2
      - at least 45
      - deg
      - extracted
    * - M12 current less M15 current with M13 off
-     - gate swept to 0.1 V under VIN, least over 30 samples, VIN 1.62 and 1.98 V
-     - 1.03
-     - 2.56
-     - 3.46
+     - gate swept to 0.1 V under VIN, mean less 3 sigma of 30 samples, VIN 1.62 and 1.98 V
+     - -0.91
+     - 0.93
+     - 2.02
      - at least 0
      - uA
+     - extracted
+   * - Output error after a start from the false state
+     - gate low, ``ea`` and VOUT at VIN, 1.2 kOhm load, 1.5 ms, VIN 1.62 and 1.98 V
+     - 0.002
+     - 0.003
+     - 0.007
+     - at most 5
+     - mV
      - extracted
 
 5. Typical performance curves
@@ -360,7 +371,8 @@ The curves below are generated files. ``make plots`` runs ``scripts/plots.py``, 
 each run named below, reads the curve that the testbench writes into its run folder, and
 redraws the PNG in ``doc/``. Every run uses mean devices (``--samples 0``) with the error
 amplifier, LTE buffer and bias mirrors extracted, and every command is run from the project's
-root with ``-j 1 --out build/plots/BENCH.CORNER``.
+root with ``-j 1 --out build/plots/BENCH.CORNER``. The curves below were drawn on the circuit of
+commit 357789f.
 
 The output on the 0 to 50 mA load step and back, at tt and at ff_hot with ESR 0, is shown
 below (``signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0 --samples 0``,
@@ -478,9 +490,9 @@ and the loop's DC gain, the line regulation over VIN 1.62 to 1.98 V, and 3 sigma
 samples' amplifier offset and divider ratio.
 
 The model's undershoot and the transistors' are compared below at each corner, with ESR 0,
-from one run of ``signoff sim signoff/citron_rail.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot``. The model and the transistors agree within 3.3 %, against
-the limit of 20 %.
+from the model testbench's runs in the sign-off run at commit 357789f (the same runs as
+``signoff sim signoff/citron_rail.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+esr=0``). The model and the transistors agree within 2.7 %, against the limit of 20 %.
 
 .. list-table::
    :header-rows: 1
@@ -490,29 +502,29 @@ the limit of 20 %.
      - Transistors (mV)
      - Difference (%)
    * - tt
-     - 31.52
-     - 32.36
-     - 2.6
+     - 29.84
+     - 30.60
+     - 2.5
    * - ss_cold
-     - 30.38
-     - 30.15
-     - 0.8
+     - 28.78
+     - 28.48
+     - 1.1
    * - ss_hot
-     - 34.58
-     - 35.54
-     - 2.7
+     - 32.74
+     - 33.59
+     - 2.5
    * - ff_cold
-     - 26.41
-     - 27.32
-     - 3.3
+     - 25.01
+     - 25.71
+     - 2.7
    * - ff_hot
-     - 38.76
-     - 39.51
-     - 1.9
+     - 37.84
+     - 38.47
+     - 1.6
 
 The model's other figures are compared below with the transistor runs of the sign-off at the
 same corner. The margin is that at 50 mA and ESR 0, where both are least, and the model's lies
-2.3 to 3.5 deg under Tian's. The supply rejection and the noise are at 50 mA.
+2.1 to 3.2 deg under Tian's. The supply rejection and the noise are at 50 mA.
 
 .. list-table::
    :header-rows: 1
@@ -526,95 +538,95 @@ same corner. The margin is that at 50 mA and ESR 0, where both are least, and th
      - ff_hot
    * - Phase margin at 50 mA (deg)
      - model
-     - 44.2
-     - 50.5
-     - 43.2
-     - 43.2
-     - 45.1
+     - 45.4
+     - 55.0
+     - 44.4
+     - 44.5
+     - 46.4
    * -
      - transistors, Tian injection
-     - 47.2
-     - 52.8
-     - 46.6
-     - 45.9
-     - 47.9
+     - 48.2
+     - 57.2
+     - 47.5
+     - 46.9
+     - 49.0
    * - Crossover at 50 mA (MHz)
      - model
-     - 1.26
-     - 0.87
-     - 1.11
-     - 1.55
-     - 1.07
+     - 1.34
+     - 0.86
+     - 1.18
+     - 1.64
+     - 1.13
    * - Supply rejection at 10 kHz (dB)
      - model
-     - 59.6
-     - 25.2
-     - 53.8
-     - 68.8
-     - 68.8
+     - 60.2
+     - 23.8
+     - 54.2
+     - 69.3
+     - 70.7
    * -
      - transistors
-     - 59.0
-     - 24.9
-     - 53.3
-     - 68.1
-     - 68.2
+     - 59.6
+     - 23.5
+     - 53.7
+     - 68.5
+     - 70.0
    * - Output noise, 10 Hz to 100 kHz (uVrms)
      - model
-     - 62.1
-     - 55.1
-     - 65.1
-     - 56.8
-     - 68.1
+     - 60.6
+     - 53.8
+     - 63.5
+     - 55.6
+     - 66.7
    * -
      - transistors, ``.noise``
-     - 60.2
+     - 58.9
      -
      -
      -
      -
    * - Load regulation, 0 to 50 mA (mV)
      - model
-     - -15.3
-     - -17.0
-     - -16.6
-     - -13.0
-     - -21.2
+     - -14.7
+     - -16.7
+     - -16.0
+     - -12.5
+     - -21.3
    * -
      - transistors, operating points
-     - -15.4
-     - -16.8
-     - -16.7
-     - -13.1
-     - -20.9
+     - -14.8
+     - -16.5
+     - -16.1
+     - -12.6
+     - -21.1
    * - Lowest output, 3 sigma (V)
      - model
+     - 1.176
+     - 1.170
+     - 1.178
      - 1.175
-     - 1.168
-     - 1.177
-     - 1.174
-     - 1.171
+     - 1.172
    * -
      - transistors, ``dc`` with 30 samples
-     - 1.1775
-     - 1.1658
-     - 1.1801
-     - 1.1747
-     - 1.1817
+     - 1.1787
+     - 1.1662
+     - 1.1813
+     - 1.1760
+     - 1.1828
    * - Highest output, 3 sigma (V)
      - model
-     - 1.221
-     - 1.213
+     - 1.222
+     - 1.214
      - 1.226
      - 1.216
      - 1.232
    * -
      - transistors, ``dc`` with 30 samples
-     - 1.2195
-     - 1.2129
-     - 1.2232
-     - 1.2149
-     - 1.2296
+     - 1.2200
+     - 1.2136
+     - 1.2236
+     - 1.2154
+     - 1.2307
 
 The model's amplifier and stage poles at each corner are listed below, at no load and at
 50 mA. The output pole moves with the load from a few hertz to about 3 kHz, and every other
@@ -630,42 +642,42 @@ pole stays above the crossover.
      - ff_cold
      - ff_hot
    * - Amplifier, f2 (kHz)
-     - 102 / 101
-     - 97 / 156
-     - 83 / 79
-     - 134 / 136
-     - 205 / 109
+     - 106 / 105
+     - 100 / 167
+     - 87 / 83
+     - 139 / 141
+     - 220 / 114
    * - ``ea`` node (MHz)
-     - 4.1 / 3.5
-     - 4.0 / 2.2
-     - 3.5 / 2.7
-     - 5.1 / 4.5
-     - 7.2 / 3.8
+     - 4.6 / 3.8
+     - 4.4 / 2.6
+     - 3.9 / 3.0
+     - 5.7 / 4.9
+     - 8.8 / 4.2
    * - NMOS mirror (MHz)
-     - 6.8 / 6.7
-     - 7.8 / 7.2
-     - 6.0 / 5.9
-     - 8.0 / 7.9
-     - 6.2 / 6.1
+     - 8.0 / 8.0
+     - 9.2 / 8.5
+     - 7.1 / 7.0
+     - 9.4 / 9.3
+     - 7.2 / 7.2
    * - Gate (MHz)
-     - 12.8 / 8.9
-     - 17.8 / 8.3
-     - 11.2 / 7.7
-     - 14.7 / 10.2
-     - 8.9 / 7.5
+     - 11.6 / 8.4
+     - 16.2 / 7.9
+     - 10.2 / 7.3
+     - 13.4 / 9.7
+     - 8.1 / 7.1
    * - Output (Hz)
-     - 2.9 / 2971
-     - 2.9 / 3674
-     - 2.5 / 3124
-     - 3.5 / 3411
-     - 3.1 / 2717
+     - 2.9 / 2972
+     - 2.9 / 3676
+     - 2.5 / 3125
+     - 3.5 / 3412
+     - 3.1 / 2718
 
-The planted fault ``fault_tail_cut`` (the six tail units at W 2 in place of W 8) moves the
-model with the circuit. It takes f2 from 102 to 54 kHz at tt and no load, and from 205 to
-98 kHz at ff_hot. The model's margin at 50 mA falls from 44.2 to 41.8 deg at tt and from 45.1
-to 37.9 deg at ff_hot, beside Tian's 43.5 and 38.4 deg, and its undershoot stays within 0.9 %
-of the transistors' (58.2 against 58.7 mV at tt), from ``signoff sim signoff/citron_rail.toml
-model --corner tt,ff_hot`` on the patched copy.
+The planted fault ``fault_tail_cut`` (the six tail units at W 2.5 in place of W 10) moves the
+model with the circuit. At tt it takes f2 from 106 to 56 kHz at no load and from 105 to 54 kHz
+at 50 mA, and the model's margin at 50 mA from 45.4 to 43.8 deg, while its undershoot stays
+within 0.4 % of the transistors' (55.19 against 55.42 mV), from ``signoff sim
+signoff/citron_rail.toml model --corner tt --at esr=0`` on a copy with the patch applied at
+commit 357789f.
 
 7. Application information
 --------------------------
@@ -691,8 +703,8 @@ is attenuated, and noise below that reaches the output multiplied by about 2. Th
 also supplies the soft start's hold inverter, which loads it only while VIN is low.
 
 **Start-up.** With VIN rising from 0 to its final value in 10 us into a 1.2 kOhm load, the
-output follows the filtered reference and settles within 3 % of 1.2 V in 37 to 63 us after VIN
-passes 1.62 V, with a peak of at most 1.205 V. The soft start's capacitor is held discharged
+output follows the filtered reference and settles within 3 % of 1.2 V in 37 to 62 us after VIN
+passes 1.62 V, with a peak of at most 1.206 V. The soft start's capacitor is held discharged
 while VIN is low by a switch whose gate is fed from the reference, so the start is the same
 when the reference is present before VIN.
 
@@ -702,8 +714,8 @@ when the reference is present before VIN.
 The error amplifier, the LTE buffer and the bias mirrors are drawn in Magic, each by one script
 in ``layout/``, and ``make layout`` builds their GDS. Each drawn block has its own sign-off
 configuration of kind analog that runs DRC (the PDK's KLayout deck and Magic's full rules), LVS
-(Magic extraction and netgen) and one row on the extracted block alone. The status from the last
-sign-off run is given below.
+(Magic extraction and netgen) and one row on the extracted block alone. The status from the
+sign-off run at commit 357789f is given below.
 
 .. list-table::
    :header-rows: 1
@@ -719,10 +731,10 @@ sign-off run is given below.
      - matched
      - output current 2.001 to 2.007 uA (1.8 to 2.2 uA), met
    * - ``error_amp``
-     - 8,524
+     - 8,784
      - clean
      - matched
-     - gain 33.6 dB at ff_hot against at least 35 dB (35.8 dB at tt), not met
+     - gain 33.98 dB at ff_hot against at least 35 dB (36.19 dB at tt), not met
    * - ``lte_buffer``
      - 11,857
      - clean
@@ -751,8 +763,8 @@ The pictures below are generated by ``make layout-png`` from the built GDS.
 9. Rows not met
 ---------------
 
-The rows below are not met in the last sign-off run and stand on the project's pending list,
-each with the attempts recorded there.
+The rows below are not met in the sign-off run at commit 357789f and stand on the project's
+pending list, each with the attempts recorded there.
 
 .. list-table::
    :header-rows: 1
@@ -763,21 +775,32 @@ each with the attempts recorded there.
      - Best figure so far
    * - Supply rejection at 10 kHz and 50 mA, ss_cold
      - at least 35 dB
-     - 24.9 dB, extracted
+     - 23.5 dB, extracted
      - 34.1 dB on the schematic, with M15 at ratio 12.8, at the cost of the buffer's output
        impedance ratio (0.288) and the outer margin (40.3 deg)
    * - Error amplifier gain at ff_hot (the amplifier's own row)
      - at least 35 dB
-     - 33.6 dB, extracted and on the schematic
+     - 33.98 dB, extracted
      - 35.5 dB on the schematic with the fold mirror at L 1.8, at the cost of 4.2 deg of outer
        margin at ss_hot and 50 mA
+   * - M12 current less M15 current with M13 off, mean less 3 sigma (project row)
+     - at least 0 uA
+     - -0.91 uA at ff_cold, 1.98 V, extracted
+     - every sample above 0 (1.03 uA at least); the regulator leaves the state at every corner
 
 The supply rejection is lost at the low end of the pass gate window. At ss_cold, 1.62 V and
-50 mA the amplifier output sits at 0.124 V, under the floor of about 0.16 V at which its
-output device keeps its full output resistance. Every change tried that raises it there also
-raises the buffer's output impedance ratio or lowers the outer margin (Pass gate window,
-section 3). The model, which closes the measured open-loop supply feed-through with its loop
-gain, gives 25.2 dB there and so reproduces the miss.
+50 mA the amplifier output sits at 0.123 V (mean of the 30 samples), under the floor of about
+0.16 V at which its output device keeps its full output resistance. Every change tried that
+raises it there also raises the buffer's output impedance ratio or lowers the outer margin (Pass
+gate window, section 3). The amplifier's tail current, raised to 15.8 uA for the outer margin,
+cost 1.4 dB there. The model, which closes the measured open-loop supply feed-through with its
+loop gain, gives 23.8 dB there and so reproduces the miss.
+
+The false state is held off by M12's current over M15's at the gate with M13 off. The spread of
+the two LTE mirrors takes that margin below zero at 3 sigma at ff_cold and ss_cold, and every
+mirror size tried for the spread costs the zout ratio, the quiescent current or the supply
+rejection (False state judged at mean less 3 sigma). A start from the state recovers at every
+corner, the gate in 4 to 9 us and the output into the 1.2 kOhm load within 0.6 ms.
 
 Beside these rows, the spread of M13's current over mismatch (a sigma of 19 % at ss_cold
 against a goal of under 5 % in the plan) is not mended, and stands on the pending list with its
