@@ -204,8 +204,12 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"error: bench environment: {error}", file=sys.stderr)
         return 1
+    # The header sets the row's esr before the configuration's defaults
+    # include, which sets it again, so the row's value is restated last.
+    row_header = folder / "header_row.spice"
+    row_header.write_text(header.read_text() + f"\n.param esr = {esr!r}\n")
     try:
-        figures = evaluate(folder, header, netlist, esr, vdd)
+        figures = evaluate(folder, row_header, netlist, esr, vdd)
     except (RunError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
