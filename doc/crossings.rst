@@ -114,12 +114,12 @@ The figures of ``error_amp`` at each crossing are listed below.
    ================ ======= ========== ========= ========== =============== ======= ====== ===
    Corner           gain_db f2_hz      out_low_v out_high_v tail_headroom_v iamp_ua Rows   Run
    ================ ======= ========== ========= ========== =============== ======= ====== ===
-   ss_cold_high_vin 36.042  1.27e+05   0.011139  1.9686     0.54489         34.319  no row ran
-   ff_hot_low_vin   33.554  1.65e+05   0.023386  1.598      0.50297         34.915  no row ran
-   ss_cold_low_rc   35.941  1.6242e+05 0.010135  1.6088     0.18393         33.665  no row ran
-   ss_hot_low_rc    35.923  1.3326e+05 0.021299  1.5997     0.3571          34.639  no row ran
-   ff_cold_high_rc  36.04   1.2537e+05 0.011922  1.9676     0.6916          34.663  no row ran
-   ff_hot_high_rc   33.56   1.2895e+05 0.025491  1.9578     0.86584         34.888  no row ran
+   ss_cold_high_vin 36.469  1.3389e+05 0.012165  1.9675     0.53248         42.98   no row ran
+   ff_hot_low_vin   33.932  1.7198e+05 0.025929  1.5952     0.48717         43.51   no row ran
+   ss_cold_low_rc   36.362  1.713e+05  0.011114  1.6078     0.17158         42.165  no row ran
+   ss_hot_low_rc    36.258  1.4052e+05 0.023643  1.5974     0.34129         43.363  no row ran
+   ff_cold_high_rc  36.423  1.3136e+05 0.013048  1.9662     0.67936         43.168  no row ran
+   ff_hot_high_rc   33.942  1.3438e+05 0.027982  1.9551     0.85007         43.448  no row ran
    ================ ======= ========== ========= ========== =============== ======= ====== ===
 
 The figures of ``bias_mirrors`` at each crossing are listed below.
@@ -129,12 +129,12 @@ The figures of ``bias_mirrors`` at each crossing are listed below.
    ================ ====== ======= ======== ======= ============ ====== ===
    Corner           ibp_ua ibn_ua  itail_ua px1_vsd ibn_line_pct Rows   Run
    ================ ====== ======= ======== ======= ============ ====== ===
-   ss_cold_high_vin 2.0023 0.96519 12.368   0.23466 0.14312      no row ran
-   ff_hot_low_vin   2.0045 0.97749 12.616   0.25269 0.27877      no row ran
-   ss_cold_low_rc   2.0028 0.97175 12.586   0.20048 0.28447      no row ran
-   ss_hot_low_rc    2.0051 0.97978 12.673   0.23185 0.34691      no row ran
-   ff_cold_high_rc  2.002  0.96223 12.314   0.26003 0.11636      no row ran
-   ff_hot_high_rc   2.003  0.9675  12.35    0.28957 0.1328       no row ran
+   ss_cold_high_vin 2.0023 0.96519 15.543   0.23466 0.14312      no row ran
+   ff_hot_low_vin   2.0045 0.97749 15.769   0.25269 0.27877      no row ran
+   ss_cold_low_rc   2.0028 0.97175 15.816   0.20048 0.28447      no row ran
+   ss_hot_low_rc    2.0051 0.97978 15.909   0.23185 0.34691      no row ran
+   ff_cold_high_rc  2.002  0.96223 15.395   0.26003 0.11636      no row ran
+   ff_hot_high_rc   2.003  0.9675  15.436   0.28957 0.1328       no row ran
    ================ ====== ======= ======== ======= ============ ====== ===
 
 The figures of ``lte_loop`` at each crossing are listed below.
@@ -144,12 +144,12 @@ The figures of ``lte_loop`` at each crossing are listed below.
    ================ ====== ========== ========= ======= ======= ======= =================== ===
    Corner           pm_deg pm_fu_hz   crossings gate_v  ea_v    n2_v    Rows                Run
    ================ ====== ========== ========= ======= ======= ======= =================== ===
-   ss_cold_high_vin 60.703 7.0893e+06 2         1.3107  0.96969 0.2847  lte_loop_margin met ran
-   ff_hot_low_vin   63.497 5.2874e+06 2         1.3501  1.4025  0.21539 lte_loop_margin met ran
-   ss_cold_low_rc   63.69  6.4583e+06 2         0.94187 0.58869 0.22425 lte_loop_margin met ran
-   ss_hot_low_rc    65.253 4.7319e+06 2         1.2757  1.148   0.2224  lte_loop_margin met ran
-   ff_cold_high_rc  60.74  7.1759e+06 2         1.3769  1.2074  0.28009 lte_loop_margin met ran
-   ff_hot_high_rc   56.287 6.0482e+06 2         1.7187  1.7815  0.27716 lte_loop_margin met ran
+   ss_cold_high_vin 59.003 6.78e+06   2         1.3108  0.96972 0.28469 lte_loop_margin met ran
+   ff_hot_low_vin   63.551 5.2272e+06 2         1.3501  1.4025  0.21538 lte_loop_margin met ran
+   ss_cold_low_rc   62.405 6.2093e+06 2         0.94189 0.58872 0.22425 lte_loop_margin met ran
+   ss_hot_low_rc    64.578 4.5788e+06 2         1.2757  1.148   0.2224  lte_loop_margin met ran
+   ff_cold_high_rc  59.328 6.8671e+06 2         1.3769  1.2074  0.28009 lte_loop_margin met ran
+   ff_hot_high_rc   55.642 6.0453e+06 2         1.7187  1.7815  0.27716 lte_loop_margin met ran
    ================ ====== ========== ========= ======= ======= ======= =================== ===
 
 The figures of ``zout`` at each crossing are listed below.
@@ -159,12 +159,12 @@ The figures of ``zout`` at each crossing are listed below.
    ================ ========== ============ =========== ======== ======= ======================== ===============
    Corner           zout_ratio zout_lte_ohm zout_sf_ohm i_lte_ua i_sf_ua Rows                     Run
    ================ ========== ============ =========== ======== ======= ======================== ===============
-   ss_cold_high_vin 0.18814    306.2        1627.5      26.947   25.164  buffer_zout_ratio met    ran
-   ff_hot_low_vin   0.26937    526.6        1954.9      26.905   24.499  buffer_zout_ratio missed ran, row missed
-   ss_cold_low_rc   0.24099    379.35       1574.2      26.963   25.153  buffer_zout_ratio met    ran
-   ss_hot_low_rc    0.28341    549.45       1938.7      26.965   25.04   buffer_zout_ratio missed ran, row missed
-   ff_cold_high_rc  0.17556    298.96       1702.9      26.86    24.433  buffer_zout_ratio met    ran
-   ff_hot_high_rc   0.21763    427.81       1965.8      26.849   24.479  buffer_zout_ratio met    ran
+   ss_cold_high_vin 0.18422    297.12       1612.9      26.946   25.164  buffer_zout_ratio met    ran
+   ff_hot_low_vin   0.27036    515.69       1907.4      26.905   24.5    buffer_zout_ratio missed ran, row missed
+   ss_cold_low_rc   0.23896    369.21       1545.1      26.963   25.153  buffer_zout_ratio met    ran
+   ss_hot_low_rc    0.28331    535.94       1891.7      26.965   25.04   buffer_zout_ratio missed ran, row missed
+   ff_cold_high_rc  0.17339    292.17       1685        26.861   24.433  buffer_zout_ratio met    ran
+   ff_hot_high_rc   0.21642    415.36       1919.2      26.849   24.479  buffer_zout_ratio met    ran
    ================ ========== ============ =========== ======== ======= ======================== ===============
 
 The figures of ``dc`` at each crossing are listed below.
@@ -174,12 +174,12 @@ The figures of ``dc`` at each crossing are listed below.
    ================ ========== ========== ======= ======= ========== ====== ===
    Corner           vout_min_v vout_max_v gate_v  ea_v    tail_vsd_v Rows   Run
    ================ ========== ========== ======= ======= ========== ====== ===
-   ss_cold_high_vin 1.1873     1.2008     0.89465 0.52568 0.69414    no row ran
-   ff_hot_low_vin   1.1951     1.2151     0.8301  0.84166 0.73       no row ran
-   ss_cold_low_rc   1.184      1.1996     0.52665 0.13588 0.33517    no row ran
-   ss_hot_low_rc    1.194      1.2101     0.77056 0.60485 0.56348    no row ran
-   ff_cold_high_rc  1.1896     1.2032     0.95328 0.7535  0.86084    no row ran
-   ff_hot_high_rc   1.196      1.2182     1.2004  1.228   1.0906     no row ran
+   ss_cold_high_vin 1.1887     1.2016     0.89462 0.52565 0.68165    no row ran
+   ff_hot_low_vin   1.1961     1.2161     0.83006 0.84163 0.71404    no row ran
+   ss_cold_low_rc   1.1851     1.2004     0.52662 0.13585 0.32278    no row ran
+   ss_hot_low_rc    1.195      1.2106     0.77053 0.60481 0.54769    no row ran
+   ff_cold_high_rc  1.1908     1.2038     0.95325 0.75347 0.84837    no row ran
+   ff_hot_high_rc   1.1969     1.2194     1.2003  1.2279  1.0747     no row ran
    ================ ========== ========== ======= ======= ========== ====== ===
 
 The figures of ``startup`` at each crossing are listed below.
@@ -189,12 +189,12 @@ The figures of ``startup`` at each crossing are listed below.
    ================ ====== ========= ================================== ===
    Corner           peak_v settle_us Rows                               Run
    ================ ====== ========= ================================== ===
-   ss_cold_high_vin 1.1934 62.962    startup_time met; startup_peak met ran
-   ff_hot_low_vin   1.2045 36.399    startup_time met; startup_peak met ran
-   ss_cold_low_rc   1.1927 34.117    startup_time met; startup_peak met ran
-   ss_hot_low_rc    1.2029 33.387    startup_time met; startup_peak met ran
-   ff_cold_high_rc  1.1953 66.589    startup_time met; startup_peak met ran
-   ff_hot_high_rc   1.2042 66.705    startup_time met; startup_peak met ran
+   ss_cold_high_vin 1.1945 62.224    startup_time met; startup_peak met ran
+   ff_hot_low_vin   1.2052 36.151    startup_time met; startup_peak met ran
+   ss_cold_low_rc   1.1938 33.633    startup_time met; startup_peak met ran
+   ss_hot_low_rc    1.2037 33.131    startup_time met; startup_peak met ran
+   ff_cold_high_rc  1.1962 65.955    startup_time met; startup_peak met ran
+   ff_hot_high_rc   1.2049 66.313    startup_time met; startup_peak met ran
    ================ ====== ========= ================================== ===
 
 .. crossings tables end
@@ -202,10 +202,12 @@ The figures of ``startup`` at each crossing are listed below.
 4. Findings
 -----------
 
-The tables above come from one ``make crossings`` on the present circuit, with the three drawn
-blocks extracted and the LTE mirrors at ratios 12 and 11.7. Every one of the 36 runs completed
-and printed its figures. The cases that miss a row, or fall outside a budget, are listed
-below.
+The tables above come from one ``make crossings`` at commit 357789f, with the three drawn
+blocks extracted, the amplifier's tail at 15.8 uA and the pass device carrying its gate fringe.
+The ``error_amp`` and ``bias_mirrors`` runs were made again at commit 2311cac, once the tail
+replicas in those two testbenches had been brought to the amplifier's W 10 units, and the table
+script was run on the whole folder. Every one of the 36 runs completed and printed its figures. The cases that miss a row, or fall
+outside a budget, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -216,25 +218,24 @@ below.
      - At the sign-off corners
    * - LTE buffer, ``buffer_zout_ratio`` (at most 0.25, set at tt)
      - ``ff_hot_low_vin``, ``ss_hot_low_rc``
-     - 0.269, 0.283
-     - 0.228 at tt
+     - 0.270, 0.283
+     - 0.226 at tt
    * - Error amplifier, gain (35 to 40 dB in its budget, not a row)
      - ``ff_hot_low_vin``, ``ff_hot_high_rc``
-     - 33.6 dB
+     - 33.9 dB
      -
 
 The zout ratio follows the resistor corner and not the supply. A low R3 lowers K, the loop gain
 of the buffer's current-shunt feedback, so the ratio rises wherever the resistors are at their
-low corner and falls where they are high (0.176 at ``ff_cold_high_rc``), and the hot cases are
-worst. At ``ss_cold_low_rc`` it is 0.241, met, where the schematic had given 0.261. The row is
-set at the typical corner alone, so these figures show the technique's spread and gate
-nothing.
+low corner and falls where they are high (0.173 at ``ff_cold_high_rc``), and the hot cases are
+worst. At ``ss_cold_low_rc`` it is 0.239, met. The row is set at the typical corner alone, so
+these figures show the technique's spread and gate nothing.
 
-The buffer's own loop keeps at least 56.3 deg at every crossing (``ff_hot_high_rc``). The
-regulator's mean output stays within 1.1840 to 1.2182 V over 0 to 50 mA at every crossing, and
+The buffer's own loop keeps at least 55.6 deg at every crossing (``ff_hot_high_rc``). The
+regulator's mean output stays within 1.1851 to 1.2194 V over 0 to 50 mA at every crossing, and
 at ``ss_cold_low_rc`` the amplifier output sits at 0.136 V at 50 mA, under its 0.16 V floor as
-at ss_cold. Start-up meets both rows everywhere, with the highest peak 1.2045 V
-(``ff_hot_low_vin``) and the longest start-up time 66.7 us (``ff_hot_high_rc``), where the high
-resistor and capacitor corners lengthen the soft start's time constant. The bias currents move
-by at most 0.35 % over the supply. The amplifier's gain falls to 33.6 dB at both fast hot
-crossings, as at ff_hot, and its tail keeps 0.184 V of headroom at ``ss_cold_low_rc``.
+at ss_cold. Start-up meets both rows everywhere, with the highest peak 1.2052 V
+(``ff_hot_low_vin``) and the longest start-up time 66.3 us (``ff_hot_high_rc``), where the high
+resistor and capacitor corners lengthen the soft start's time constant. The amplifier's gain
+falls to 33.9 dB at both fast hot crossings, as at ff_hot, and its tail keeps 0.172 V of
+headroom at ``ss_cold_low_rc``. The bias currents move by at most 0.35 % over the supply.
