@@ -36,9 +36,9 @@ simulates their extracted netlists.
 
 | Cell | Ports | Content |
 |---|---|---|
-| `error_amp` | `vin vss inp inn out vbp` | current-mirror OTA, pfet_01v8_lvt pair, output damper |
+| `error_amp` | `vin vss inp inn out vbp` | current-mirror OTA, pfet_01v8_lvt pair, 15.8 uA tail, output damper |
 | `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower with its n-well on `ea`, M11/M12 (ratio 12) and M14/M15 (ratio 11.7) mirrors, Cc1 Rc1 Cc2 Rc2 R3 |
-| `pass_device` | `vin gate vout` | pfet_01v8, 75 segments of 600 um, L 0.22 (45 mm) |
+| `pass_device` | `vin gate vout` | pfet_01v8, 75 segments of 600 um, L 0.22 (45 mm), gate fringe from one extracted segment |
 | `divider` | `top fb vss` | res_high_po units, 61 over 60 |
 | `bias_mirrors` | `vin vss ibias vbp ibp ibn ibf` | cascode mirrors from the 2 uA bench current |
 | `soft_start` | `vin vss ref out` | RC filter on the reference, discharge switch held from the reference while VIN is low |
@@ -46,62 +46,80 @@ simulates their extracted netlists.
 
 ## 2. Results
 
-The table below gives the worst figure over the corners that each row names, from the sign-off
-run `signoff run signoff/citron_rail.toml` that `make test` made under `.ci/run` on a fresh
-clone of the present circuit. A figure marked extracted comes from the whole regulator with the
-error amplifier, the LTE buffer and the bias mirrors simulated from their extracted layouts
-(capacitance only), and the pass device, divider, soft start and top level from their
-schematics. The model's row compares the model (section 6 of the datasheet) with the extracted
-transistors at the same corner. Rows that miss are listed in `signoff/pending` with their
-attempts.
+The table below gives the worst figure over the corners that each row names. Every figure comes
+from the sign-off run `signoff run signoff/citron_rail.toml` that `make test` made under
+`.ci/run` on a fresh clone at commit 357789f. The commits after it change only comments,
+documents, the pending list and a fault patch's context. A figure marked extracted comes from
+the whole regulator with the error amplifier, the LTE buffer and the bias mirrors simulated from
+their extracted layouts (capacitance only), and the pass device, divider, soft start and top
+level from their schematics. The pass device's schematic carries the gate fringe of one
+extracted segment. The model's row compares the model (section 6 of the datasheet) with the
+extracted transistors at the same corner. Rows that miss are listed in `signoff/pending` with
+their attempts.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| `regulation_typical`, settled error in the load step | at most 36 mV | 8.2 mV | tt | extracted | met |
-| `regulation`, settled error, both ESR values | at most 36 mV | 17.2 mV | ff_hot, ESR 0 | extracted | met |
-| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 39.5 mV | ff_hot, ESR 0 | extracted | met |
-| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 17.0 mV | ff_hot, ESR 0 | extracted | met |
-| `phase_margin`, every load and ESR | at least 45 deg | 45.9 deg | ff_cold, 50 mA, ESR 0 | extracted | met |
-| `startup_time` | at most 100 us | 62.5 us | ss_cold | extracted | met |
-| `startup_peak`, both initial states | at most 1.26 V | 1.205 V | ff_hot | extracted | met |
-| `quiescent_current`, every load | at most 90 uA | 77.9 uA | tt, 50 mA | extracted | met |
-| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1658 V | ss_cold, 1.62 V | extracted | met |
-| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2296 V | ff_hot, 1.98 V | extracted | met |
-| `psr` at 10 kHz, 50 mA | at least 35 dB | 24.9 dB | ss_cold | extracted | missed (68.2 dB at best) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.228 | tt | extracted | met |
-| `model_undershoot_error`, ESR 0 | at most 20 % | 3.3 % | ff_cold | model against extracted | met |
-| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 60.2 uVrms | tt, 50 mA | extracted | met |
-| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 61.8 deg | ff_cold, 50 mA | extracted | met |
-| `false_state_margin`, M12 over M15 with M13 off (project row) | at least 0 uA | 1.03 uA | ff_cold, 1.98 V, sample 19 | extracted | met |
+| `regulation_typical`, settled error in the load step | at most 36 mV | 7.7 mV | tt | extracted | met |
+| `regulation`, settled error, both ESR values | at most 36 mV | 18.3 mV | ff_hot, ESR 0 | extracted | met |
+| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 38.5 mV | ff_hot, ESR 0 | extracted | met |
+| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 16.7 mV | ff_hot, ESR 0 | extracted | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 46.9 deg | ff_cold, 50 mA, ESR 0 | extracted | met |
+| `startup_time` | at most 100 us | 61.7 us | ss_cold | extracted | met |
+| `startup_peak`, both initial states | at most 1.26 V | 1.206 V | ff_hot | extracted | met |
+| `quiescent_current`, every load | at most 90 uA | 86.5 uA | tt, 50 mA | extracted | met |
+| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1662 V | ss_cold, 1.62 V | extracted | met |
+| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2307 V | ff_hot, 1.98 V | extracted | met |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 23.5 dB | ss_cold | extracted | missed (70.0 dB at best) |
+| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.226 | tt | extracted | met |
+| `model_undershoot_error`, ESR 0 | at most 20 % | 2.7 % | ff_cold | model against extracted | met |
+| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 58.9 uVrms | tt, 50 mA | extracted | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 60.6 deg | ss_cold, no load | extracted | met |
+| `false_state_margin`, M12 over M15 with M13 off, mean less 3 sigma (project row) | at least 0 uA | -0.91 uA | ff_cold, 1.98 V | extracted | missed |
+| `false_state_recovery`, output error 1.5 ms after a start from the false state (project row) | at most 5 mV | 0.007 mV | ff_cold, 1.98 V | extracted | met |
+
+The sign-off extraction counts the MIM devices' plate-to-plate capacitance twice, which the
+pending list records as a fault of the tool. Without it (`make plain-mim`, then `signoff sim
+... loop` and `load_step` on those netlists at commit 357789f) the least phase margin is
+46.39 deg (ff_cold, 50 mA, ESR 0, over every corner, load and ESR value) and the largest undershoot 38.22 mV (ff_hot, ESR 0, over every corner and ESR value), against 46.87 deg and 38.47 mV on the sign-off extraction.
 
 The model takes its parameters from block runs at each corner and predicts the undershoot
-within 0.8 to 3.3 % of the transistors. The same run gives its phase margin at 50 mA 2.3 to
-3.5 deg under Tian's, the supply rejection within 0.7 dB (25.2 dB at ss_cold against 24.9 dB),
-the noise at tt as 62.1 against 60.2 uVrms, and an output band of 1.168 to 1.232 V over the
-corners against the transistors' 1.1658 to 1.2296 V.
+within 1.1 to 2.7 % of the transistors. The same run gives its phase margin at 50 mA 2.1 to
+3.2 deg under Tian's, the supply rejection within 0.4 dB (23.8 dB at ss_cold against 23.5 dB),
+the noise at tt as 60.6 against 58.9 uVrms, and an output band of 1.170 to 1.232 V over the
+corners against the transistors' 1.1662 to 1.2307 V.
 
-The one miss sits at the low end of the pass gate window, at ss_cold and 1.62 V. There the
-mean circuit leaves the amplifier output at 0.124 V at 50 mA, 36 mV under the floor at which
-its output device still has its full output resistance, so the supply rejection falls to
-24.9 dB. The same corner sets `vout_low`, which is met with 1.7 mV to spare. The extracted
-layouts added about 20 fF of gate-to-source and gate-to-drain fringe around M13 and 36 fF on
-the amplifier's output, which cost the outer loop about 5 deg and pushed the zout ratio over
-its limit. The LTE mirrors now run at ratios 12 and 11.7, which keeps I13 near 12 uA and raises
-the couplings' gain, and the damper is 2.25 pF (Zout ratio and outer loop on the extracted
-blocks). The outer margin and the undershoot are both left with little room.
+Two rows miss. The supply rejection misses at the low end of the pass gate window, at ss_cold
+and 1.62 V. There the mean circuit leaves the amplifier output at about 0.12 V at 50 mA, under
+the floor near 0.16 V at which its output device keeps its full output resistance, so the
+rejection falls to 23.5 dB. The same corner sets `vout_low`, which is met with 2.2 mV to spare.
+The false state (M13 off, the gate held low by M15 against M12, the output near VIN) is now
+judged at mean less 3 sigma over 30 samples, and the spread of the LTE mirrors takes it below
+zero at ff_cold and ss_cold. Every sample of the run still holds M12 above M15 (1.03 uA at
+least), and the recovery row shows the regulator leaving the state at every corner and both
+supplies into the start-up load.
+
+With the pass gate's fringe (2.256 pF to vin and 1.161 pF to vout at 45 mm, from one extracted
+segment) and without the doubled MIM capacitance, the landed circuit's margin at ff_cold,
+50 mA, ESR 0 fell from 45.87 to 44.74 deg. The amplifier's tail now runs at 15.8 uA at tt (six
+units of W 10), with the damper at 223 kOhm and 2.5 pF, which restores the margin and lowers
+the undershoot at the cost of 8.5 uA of quiescent current and 1.4 dB of supply rejection at
+ss_cold (Outer margin with the pass gate fringe and plain MIMs).
 
 The planted faults are caught. `fault_cc1_plate` (Cc1's top plates on vss in the schematic and
-the layout) takes the zout ratio to 0.563 at tt, and `fault_mim_swapped` fails LVS of the LTE
-buffer. `fault_tail_cut` (the six amplifier tail units at W 2 in place of W 8, in the schematic
-and the layout) fails phase_margin at every corner at 50 mA and ESR 0, with the three blocks
-extracted, and moves the model's amplifier pole f2 from 102 to 54 kHz at tt (Design review,
-section 1).
+the layout) takes the zout ratio to 0.556 at tt, and `fault_mim_swapped` fails LVS of the LTE
+buffer. `fault_tail_cut` (the six amplifier tail units at W 2.5 in place of W 10, in the
+schematic and the layout) fails phase_margin at 12 of its 50 points, least 37.5 deg at ff_hot,
+10 mA, ESR 0, with the three blocks extracted. It also moves the model's amplifier pole f2 at tt
+and 50 mA from 105 to 54 kHz (`signoff sim signoff/citron_rail.toml model --corner tt --at esr=0`
+on a copy with the patch applied, commit 357789f).
 
 ## 3. Use
 
-The two main commands are below. `make sim` runs the load step at the typical corner and
-prints its figures. `make test` runs the unit tests of the measurement scripts, then `signoff
-run` on each configuration in `signoff/`, then prints the pending list.
+The two main commands are below. `make sim` builds the netlist and the drawn blocks' GDS, runs
+the load step once at the typical corner with ESR 0 and prints its figures. `make test` runs
+the unit tests of the measurement scripts, then `signoff run` on each configuration in
+`signoff/`, then prints the pending list. Both stop with a plain message when `PDK_ROOT` does
+not hold the SKY130 PDK or a tool is not on the PATH.
 
 ```
 make sim
@@ -110,12 +128,22 @@ make test
 
 `make netlist` writes `build/citron_ldo.spice` from the schematic (xschem in batch) and the
 cells, and `make layout` the GDS of the drawn blocks. The benches in `benches/` are plain
-ngspice decks that include it, and most of them take the supply, the 0.6 V reference and the
-2 uA bias current from `benches/supply.spice`. Each one can be run at one corner while designing,
-for example `signoff sim signoff/citron_rail.toml loop --corner tt --at iload=0.05 --at esr=0`.
-The model is the command testbench `model` (`python3 -m citron.model_bench`), which runs the
-block decks in `benches/model/` at the corner, fits `citron/model.py` and runs the transistor
-step beside it. `signoff sim signoff/citron_rail.toml model --corner tt` takes about a minute.
+ngspice decks that include it. They take the supply, the 0.6 V reference and the 2 uA bias
+current from `benches/supply.spice`, the off-chip capacitor from `benches/capacitor.spice` and
+the load step's stimulus from `benches/step_load.spice`. Each one can be run at one corner while
+designing, for example `signoff sim signoff/citron_rail.toml loop --corner tt --at iload=0.05
+--at esr=0`. The model is the command testbench `model` (`python3 -m citron.model_bench`), which
+runs the block decks in `benches/model/` at the corner, fits `citron/model.py` and runs the
+transistor step beside it. `signoff sim signoff/citron_rail.toml model --corner tt` takes about
+a minute.
+
+The sign-off extraction counts the MIM devices' plate-to-plate capacitance twice (*MIM
+plate-to-plate capacitance counted twice*). `make plain-mim` writes netlists of the error
+amplifier and the LTE buffer without that share into `build/extracted_plain/`, and any testbench
+runs on them with `-D plain_error_amp=build/extracted_plain/error_amp.spice -D
+plain_lte_buffer=build/extracted_plain/lte_buffer.spice`. `make pass-fringe` draws and extracts
+one segment of the pass device and prints the gate fringe per um of width that its netlist
+carries (*Pass gate fringe*).
 
 `make layout-png` redraws the layout pictures in `doc/` from the built GDS, and `make plots`
 redraws the datasheet's curves (`scripts/plots.py`, which starts one run for each curve and
@@ -128,25 +156,37 @@ into a document.
 | `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
 | `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
 
-The crossings run was last made on the present circuit with the three drawn blocks extracted.
-The mismatch run was last made on the schematic before the blocks were drawn.
+MISMATCH_CROSSINGS_RUNS
 
 ## 4. Tools
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy, control, matplotlib and pytest (and the klayout module
-for the layout pictures), and `signoff`, the sign-off command, which judges the
-benches' figures against the specification's limits at every corner. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
-pending list. `.ci/run` installs the Python packages and calls `make test`, and fails on
-`SIGNOFF FAIL` or `SIGNOFF ERROR`.
+The project was built and tested with the tools and versions below. The PDK is read from
+`$PDK_ROOT/sky130A`.
 
-The whole of `.ci/run` on a fresh clone took 24 min 3 s of wall time on the 8-core machine
-that the project is built on (20 min 24 s on the commit before the model bench's last
-checks). The regulator's run spent 1262 s in its `spec` check, the model testbench among
-them, and 112 s in its `faults` check, and the three block configurations about one minute
-each. The crossings and
-mismatch targets each took about 35 minutes beside other runs, and stay outside CI.
+| Tool | Version |
+|---|---|
+| ngspice | 45 |
+| xschem | 3.4.7 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| signoff | 1.6c |
+| Python | 3.11, with numpy, scipy, control, matplotlib and pytest (and the klayout module for the layout pictures) |
+
+`signoff` is the sign-off command. It judges the testbenches' figures against the
+specification's limits at every corner, and runs DRC, LVS and extraction on the drawn blocks.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list. `.ci/run` installs the Python packages and calls `make test`,
+and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+On a fresh clone with an empty HOME, `make sim` took 1 min 52 s of wall time on the 8-core
+machine that the project is built on, most of it in the one 760 us transient (commit 3f4b78b,
+with other runs sharing the machine). The whole of `.ci/run` on a fresh clone took
+12 min 32 s at commit 357789f. The regulator's run spent 541 s in its `spec` check, the model
+testbench among them, and 122 s in its `faults` check, and the three block configurations
+about one minute together. The lte_loop testbench now finds its feedback input by false position
+from the operating points it has already solved, in about 7 s a run where the two sweeps took
+up to 5 minutes (LTE loop search for the set current too slow).
 
 ## 5. Layout
 
@@ -155,12 +195,13 @@ generators and a few shared helpers in `layout/common.tcl`. `make layout` writes
 `build/gds/`, and CI builds it from the scripts, so no GDS or extraction output is committed.
 Each block has its own sign-off configuration of kind analog, which runs DRC in the PDK's
 KLayout deck and in Magic's full rules, LVS (Magic extraction, netgen) and one row on the
-extracted block alone. The table below gives the status from the last run of `.ci/run`.
+extracted block alone. The table below gives the status from the run of `.ci/run` at commit
+357789f.
 
 | Block | Area (um2) | DRC | LVS | Own row | Verdict |
 |---|---|---|---|---|---|
 | `bias_mirrors` | 2,099 | clean | matched | `ibp_current`, 2.001 to 2.007 uA (1.8 to 2.2 uA) | PASS |
-| `error_amp` | 8,524 | clean | matched | `amp_gain`, 33.6 dB at ff_hot against at least 35 dB (35.8 dB at tt), listed | OPEN |
+| `error_amp` | 8,784 | clean | matched | `amp_gain`, 33.98 dB at ff_hot against at least 35 dB (36.19 dB at tt), listed | OPEN |
 | `lte_buffer` | 11,857 | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, 0.124 at worst (at most 0.25) | PASS |
 
 The matching in each block is as follows. The amplifier's input pair is eight W 18 units in a
@@ -187,8 +228,9 @@ The pictures are made by `make layout-png` (`scripts/layout_png.py` on the built
 
 The documents are kept in `doc/`. The datasheet, *citron-rail: 1.2 V, 50 mA low-dropout
 regulator*, gives the electrical characteristics over the corners, the curves, the model and
-its agreement, and the application information. The review of the plan, with the test or run that covers each
-finding, is in *citron-rail design review*. Both ends of the pass gate window are analysed in
-*Pass gate window*, the output spread of each mismatch group is in *Output spread by mismatch
-group*, and the crossings run is in *Crossings run*. Each design failure met so far has a short
-note in `doc/failures/` with its cause and fix.
+its agreement, and the application information. The review of the plan, with the test or run
+that covers each finding, is in *citron-rail design review*. Both ends of the pass gate window
+are analysed in *Pass gate window*, the gate fringe that the pass device's netlist carries is
+derived in *Pass gate fringe*, the output spread of each mismatch group is in *Output spread by
+mismatch group*, and the crossings run is in *Crossings run*. Each design failure met so far has
+a short note in `doc/failures/` with its cause and fix.
