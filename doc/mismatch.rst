@@ -24,15 +24,24 @@ seed, and the same devices without it must give three. Each group is then run wi
 sign-off configuration only in the cells it reads and in holding the ``dc`` testbench alone.
 All the runs are made by one command.
 
+The error amplifier, the LTE buffer and the bias mirrors are taken from their sign-off
+extraction (``signoff extract``), as in every row, and the copies are handed to ``signoff
+sim`` as the cells' extracted netlists. The extraction gives every finger a device of its own
+under a new name, so each extracted device is put in the group of the schematic instance with
+the same model and nets (its gate, and its drain and source in either order). A device that
+matches no instance by its nets, such as a resistor strip between unnamed nets or a dummy,
+joins a group only where every instance of its model in the cell belongs to it. The other
+cells are schematics.
+
 ::
 
     make mismatch
 
 The figures are the standard deviation over 30 samples (with n - 1, as in the 3 sigma rows) of
 ``vout_min_v`` and ``vout_max_v`` from the ``dc`` testbench at tt, run as
-``signoff sim build/mismatch/GROUP.toml dc --corner tt --at vdd=1.62,1.98 --samples 30 -j 2``.
+``signoff sim build/mismatch/GROUP.toml dc --corner tt --at vdd=1.62,1.98 --samples 30 -j 4``.
 The last row is the sign-off configuration itself, run as
-``signoff sim signoff/citron_rail.toml dc --corner tt --at vdd=1.62,1.98 --samples 30 -j 2``.
+``signoff sim signoff/citron_rail.toml dc --corner tt --at vdd=1.62,1.98 --samples 30 -j 4``.
 
 The groups are listed below.
 
@@ -70,8 +79,9 @@ band centred, so the output sigma at one corner must stay under 6.2 mV. The divi
 3. Present circuit
 ------------------
 
-The table below is written by ``make mismatch`` from the schematic of the present cells.
-Sigma is given in mV.
+The table below is written by ``make mismatch`` at commit 2311cac (the circuit of commit
+357789f), with the three drawn blocks extracted. Sigma is given in mV, and the devices are
+counted as extracted, one a finger.
 
 .. mismatch table begins
 
@@ -85,23 +95,23 @@ Sigma is given in mV.
      - min, 1.98 V (mV)
      - max, 1.98 V (mV)
    * - Input pair M1, M2
-     - 2
-     - 3.26
-     - 3.26
-     - 3.26
-     - 3.26
+     - 8
+     - 2.73
+     - 2.73
+     - 2.73
+     - 2.73
    * - Fold mirror M8, M9
-     - 2
-     - 2.85
-     - 2.87
-     - 2.86
-     - 2.87
-   * - NMOS mirrors M3, M4, M6, M7
      - 16
-     - 0.85
-     - 0.85
-     - 0.85
-     - 0.85
+     - 3.06
+     - 3.08
+     - 3.07
+     - 3.08
+   * - NMOS mirrors M3, M4, M6, M7
+     - 40
+     - 0.98
+     - 0.97
+     - 0.98
+     - 0.97
    * - Tail M5
      - 6
      - 0.03
@@ -109,57 +119,59 @@ Sigma is given in mV.
      - 0.03
      - 0.01
    * - Bias mirrors
-     - 15
+     - 35
      - 0.14
      - 0.09
      - 0.13
      - 0.08
    * - LTE buffer M11 to M15
-     - 5
-     - 0.33
-     - 0.29
-     - 0.27
-     - 0.27
+     - 82
+     - 0.35
+     - 0.31
+     - 0.28
+     - 0.31
    * - Divider resistors
      - 121
+     - 1.98
      - 2.01
-     - 2.04
-     - 2.02
-     - 2.04
+     - 1.99
+     - 2.01
    * - Other devices
-     - 92
+     - 195
      - 0.00
      - 0.00
      - 0.00
      - 0.00
    * - All devices
-     - 259
-     - 5.68
-     - 5.68
-     - 5.66
-     - 5.69
+     - 503
+     - 4.20
+     - 4.22
+     - 4.20
+     - 4.23
    * - Root sum of squares
      - 
-     - 4.86
-     - 4.88
-     - 4.86
-     - 4.88
+     - 4.67
+     - 4.69
+     - 4.67
+     - 4.69
    * - Sign-off configuration
      - 
-     - 5.68
-     - 5.68
-     - 5.66
-     - 5.69
+     - 4.20
+     - 4.22
+     - 4.20
+     - 4.23
 
 .. mismatch table ends
 
-The output sigma is 5.7 mV at both supplies, a 3 sigma spread of 17.0 mV against the budget
-of 18.6 mV. The pair (86 um2 each, 1.6 mV input-referred) is the largest term, the fold mirror
-(134 um2 each) the second and the divider the third. The divider's units were halved in length
-to double its current for the high end of the gate window, which raised its term from 1.24 to
-2.02 mV. The root sum of squares of the groups is 14 % under the whole, about the uncertainty of
-a sigma from 30 samples (13 %). With the amplifier's output ratio at 5/3 the fold mirror's term
-is 2.86 mV, against 1.73 mV with the ratio of 2 on the first-cut buffer.
+The output sigma is 4.2 mV at both supplies, a 3 sigma spread of 12.6 mV against the budget
+of 18.6 mV. The fold mirror (134 um2 each) is now the largest term at 3.1 mV, the pair (86 um2
+each) the second at 2.7 mV and the divider the third at 2.0 mV. The root sum of squares of the
+groups is 11 % over the whole, about the uncertainty of a sigma from 30 samples (13 %). The
+copies with every group drawn give exactly the sign-off configuration's figures, so the copies
+and the mapping of extracted devices to groups change nothing else. With the blocks extracted
+the whole is 4.2 mV, where the same script on the schematic before the layout gave 5.7 mV, and
+the pair reads 2.7 against 3.3 mV. Part of that move can be the uncertainty of a sigma from 30
+samples, and this run alone does not separate it from the layout's effect.
 
 4. First cut
 ------------

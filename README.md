@@ -156,7 +156,12 @@ into a document.
 | `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
 | `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
 
-MISMATCH_CROSSINGS_RUNS
+Both were last run on the circuit of commit 357789f with the three drawn blocks extracted. The
+mismatch run (commit 2311cac) gives an output sigma of 4.2 mV at tt, and the crossings run
+(commit 357789f, its two block testbenches again at 2311cac) finds every block working at every
+crossing, with the zout ratio over 0.25 at the two hot crossings with low resistors, as the
+pending list records. On the 8-core machine, beside other runs, the mismatch run took about
+20 minutes with four simulations at a time and the crossings run about 30 minutes with two.
 
 ## 4. Tools
 
