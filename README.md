@@ -187,7 +187,8 @@ and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 On a fresh clone with an empty HOME, `make sim` took 1 min 52 s of wall time on the 8-core
 machine that the project is built on, most of it in the one 760 us transient (commit 3f4b78b,
 with other runs sharing the machine). The whole of `.ci/run` on a fresh clone took
-12 min 32 s at commit 357789f. The regulator's run spent 541 s in its `spec` check, the model
+12 min 32 s at commit 357789f, and 12 min 53 s at commit 697e8ee, whose sign-off figures were
+the same to the last digit. The regulator's run spent 541 s in its `spec` check, the model
 testbench among them, and 122 s in its `faults` check, and the three block configurations
 about one minute together. The lte_loop testbench now finds its feedback input by false position
 from the operating points it has already solved, in about 7 s a run where the two sweeps took
