@@ -64,13 +64,16 @@ build/pex/%.spice: build/gds/%.gds layout/extract_c.tcl
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_c.tcl < /dev/null > build/pex/$*.log 2>&1
 	test -s $@
 
+# kept for the DRC count that follows its extraction
+.SECONDARY: build/gds/pass_segment.gds build/gds/mim_unit.gds build/gds/mim_plates.gds
+
 # gate fringe of one pass segment, per um of width
 .PHONY: pass-fringe
 pass-fringe:
 	rm -f build/gds/pass_segment.gds build/pex/pass_segment.spice
 	$(MAKE) --no-print-directory build/pex/pass_segment.spice
 	@CELL=pass_segment magic -dnull -noconsole -rcfile $(MAGICRC) layout/drc_count.tcl < /dev/null \
-	  | grep 'Magic DRC errors'
+	  | grep 'Magic DRC errors$$'
 	$(PYTHON) scripts/gen_pass_device.py --fringe build/pex/pass_segment.spice
 
 # plate-to-plate capacitance of a lone MIM unit and of its plates alone

@@ -8,12 +8,15 @@ load pass_segment
 set pmos   sky130_fd_pr__pfet_01v8
 set nf     60
 set finger 10
-set l      0.22
+set l      0.18
+# Finger pitch of the generator: at L 0.18 its contacted poly heads, at
+# alternate ends, set it at 0.48 um, 0.01 um more than L plus a 0.29 um strip.
+set pitch  0.48
 
 # Source/drain strip i, centred on the origin
 proc strip {i} {
-    global nf l
-    expr {-($nf * $l + ($nf + 1) * 0.29) / 2.0 + 0.145 + $i * ($l + 0.29)}
+    global nf pitch
+    expr {-($nf * $pitch + 0.29) / 2.0 + 0.145 + $i * $pitch}
 }
 
 # ----------------------------------------------------------------------------
