@@ -9,13 +9,17 @@ Pass gate fringe
 ---------
 
 The pass device has no layout yet, so its schematic carries the gate wiring capacitance of
-one drawn segment, scaled by width. ``layout/pass_segment.tcl`` draws one of the 75 segments
+one drawn segment, scaled by width. ``layout/pass_segment.tcl`` draws one of the 61 segments
 that ``scripts/gen_pass_device.py`` types out: pfet_01v8, W 600 um as 60 fingers of 10 um,
-L 0.22, from the PDK's generator. The generator contacts the fingers at alternate ends, so the
+L 0.18, from the PDK's generator. At L 0.18 the generator places its fingers at a pitch of
+0.48 um, 0.01 um more than L and a 0.29 um strip, because the contacted poly heads at the
+ends of adjacent fingers set it. The generator contacts the fingers at alternate ends, so the
 gate is strapped on metal 1 above and below the fingers and closed by a bar at each side.
 Every source strip goes up through two via1 to a metal 2 strap on vin over the upper half of
 the fingers, and every drain strip down to a metal 2 strap on vout over the lower half. The
-n-well is tapped by an n-tap ring on vin. The segment passes Magic's full DRC with no error.
+n-well is tapped by an n-tap ring on vin. The segment passes Magic's full DRC, counted on
+the flattened cell, with no error. Checked alone, the generator's cell flags the metal 1 pads
+of its gate contacts as under the minimum area, and the straps drawn over them enlarge them.
 The ports are labelled on metal 2 in the top cell, as listed in the table below.
 
 .. list-table::
@@ -43,7 +47,7 @@ PDK's model. ``make pass-fringe`` rebuilds and extracts the segment and prints t
 ----------
 
 The table below gives the gate's capacitance to each net from ``make pass-fringe`` at commit
-a83ca27 (extracted layout of the segment).
+3cb3e30 (extracted layout of the L 0.18 segment).
 
 .. list-table::
    :header-rows: 1
@@ -51,36 +55,38 @@ a83ca27 (extracted layout of the segment).
    * - Gate to
      - Per segment (fF)
      - Per um of width (fF)
-     - At 45 mm (pF)
+     - At 36.6 mm (pF)
    * - ``vin`` (sources, n-well, tap ring)
-     - 30.08
-     - 0.0501
-     - 2.256
+     - 27.37
+     - 0.0456
+     - 1.670
    * - ``vout`` (drains)
-     - 15.48
-     - 0.0258
-     - 1.161
+     - 13.43
+     - 0.0224
+     - 0.819
    * - p-substrate
-     - 0.70
-     - 0.0012
-     - 0.052
+     - 0.67
+     - 0.0011
+     - 0.041
 
-The gate sees vin more than vout because the n-well is on vin. With the tap ring removed and
-the well left floating, the same segment gives 17.8 fF to vin, 15.5 fF to vout and 8.6 fF to
-the well, so about 12 fF of the vin figure is the gate straps over the well and beside the
-ring. The capacitance to the p-substrate comes from the gate port's metal 2 outside the
-well.
+The earlier segment at L 0.22 (commit a83ca27) gave 0.0501 fF/um to vin and 0.0258 fF/um to
+vout. The gate sees vin more than vout because the n-well is on vin. With the tap ring removed
+and the well left floating, the L 0.22 segment gave 17.8 fF to vin, 15.5 fF to vout and
+8.6 fF to the well, so about 12 fF of the vin figure is the gate straps over the well and
+beside the ring. The capacitance to the p-substrate comes from the gate port's metal 2 outside
+the well.
 
-The pass device's netlist now holds the two figures as lumped capacitors between its ports
-(``Cfs`` gate to vin, 2.256 pF, and ``Cfd`` gate to vout, 1.161 pF). The segment contains
+The pass device's netlist holds the two figures as lumped capacitors between its ports
+(``Cfs`` gate to vin, 1.670 pF, and ``Cfd`` gate to vout, 0.819 pF). The segment contains
 only its own wiring, so the estimates of the gate bus and the output bus between the segments
-(``Cwg`` 0.4 pF and ``Cwd`` 0.6 pF to ground) are kept. The segment's 0.70 fF to the
+(``Cwg`` 0.4 pF and ``Cwd`` 0.6 pF to ground) are kept. The segment's 0.67 fF to the
 p-substrate is left out, since it belongs to the gate bus that ``Cwg`` stands for.
 
 3. Effect on the regulator
 --------------------------
 
-The table below gives the outer loop at ff_cold, 50 mA and ESR 0 (``signoff sim
+This section records the runs made on the 45 mm pass device at L 0.22, when the fringe was
+first added. The table below gives the outer loop at ff_cold, 50 mA and ESR 0 (``signoff sim
 signoff/citron_rail.toml loop --corner ff_cold --at iload=0.05 --at esr=0``) and the load
 step at ff_hot and ESR 0 (``signoff sim signoff/citron_rail.toml load_step --corner ff_hot
 --at esr=0``). The three drawn blocks are extracted, either as the sign-off extraction gives
