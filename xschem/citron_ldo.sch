@@ -48,7 +48,7 @@ C {divider.sym} 1000 240 0 0 {name=xdiv}
 C {soft_start.sym} 0 240 0 0 {name=xsoft}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l1 lab=ibp}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l2 lab=ibn}
-C {devices/lab_pin.sym} 100 20 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 100 20 0 1 {name=l3 lab=ibf}
 C {devices/lab_pin.sym} 0 80 3 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 0 180 1 0 {name=l5 lab=vin}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=fb}
@@ -62,3 +62,10 @@ C {devices/lab_wire.sym} 170 240 0 0 {name=l13 lab=target}
 C {devices/lab_wire.sym} 600 0 0 0 {name=l14 lab=ea}
 C {devices/lab_wire.sym} 1040 0 0 0 {name=l15 lab=gate}
 C {devices/lab_wire.sym} 920 50 1 0 {name=l16 lab=n2}
+C {ceiling_clamp.sym} 1000 -400 0 0 {name=xclamp}
+C {devices/lab_pin.sym} 1000 -480 1 0 {name=l17 lab=vin}
+C {devices/lab_pin.sym} 1000 -320 3 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 900 -400 0 0 {name=l19 lab=ea}
+C {devices/lab_pin.sym} 900 -360 0 0 {name=l20 lab=ibf}
+C {devices/lab_pin.sym} 1100 -400 0 1 {name=l21 lab=gate}
+C {devices/lab_pin.sym} 1100 -360 0 1 {name=l22 lab=vout}

@@ -1,0 +1,92 @@
+* ----------------------------------------------------------------------------
+* ceiling_clamp.spice  output shunt and gate pull-up near ea's ceiling
+* ----------------------------------------------------------------------------
+
+.subckt ceiling_clamp vin vss ea gate vout ib
+
+* ----------------------------------------------------------------------------
+* Detector
+* ----------------------------------------------------------------------------
+* The reference side has its gate on VIN and RD in its source, so the sink
+* times RD holds the steering point under VIN and the two NMOS thresholds
+* cancel. W 4 L 2 keeps the offset near 2 mV. One 41.7 kOhm strip puts the
+* trip near 0.25 V under VIN, clear of ss_hot's no-load ea at 0.41 V.
+XMD1  vin  vin  sref vss  sky130_fd_pr__nfet_01v8     w=4    l=2     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMD2  x    ea   ib   vss  sky130_fd_pr__nfet_01v8     w=4    l=2     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRD   sref ib   vss  sky130_fd_pr__res_high_po_0p35 l=37
+
+* ----------------------------------------------------------------------------
+* X load
+* ----------------------------------------------------------------------------
+* RX (4.5 MOhm, 40 strips) takes the first 0.1 uA of the detector's current
+* before MX conducts, so X has a gain near 10 at the trip and the copies
+* below stay off at every normal operating point. Once MX conducts it holds
+* X's pole above 1 MHz.
+XRX01 vin  rx1  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX02 rx1  rx2  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX03 rx2  rx3  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX04 rx3  rx4  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX05 rx4  rx5  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX06 rx5  rx6  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX07 rx6  rx7  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX08 rx7  rx8  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX09 rx8  rx9  vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX10 rx9  rx10 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX11 rx10 rx11 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX12 rx11 rx12 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX13 rx12 rx13 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX14 rx13 rx14 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX15 rx14 rx15 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX16 rx15 rx16 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX17 rx16 rx17 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX18 rx17 rx18 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX19 rx18 rx19 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX20 rx19 rx20 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX21 rx20 rx21 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX22 rx21 rx22 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX23 rx22 rx23 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX24 rx23 rx24 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX25 rx24 rx25 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX26 rx25 rx26 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX27 rx26 rx27 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX28 rx27 rx28 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX29 rx28 rx29 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX30 rx29 rx30 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX31 rx30 rx31 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX32 rx31 rx32 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX33 rx32 rx33 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX34 rx33 rx34 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX35 rx34 rx35 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX36 rx35 rx36 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX37 rx36 rx37 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX38 rx37 rx38 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX39 rx38 rx39 vss  sky130_fd_pr__res_high_po_0p35 l=100
+XRX40 rx39 x    vss  sky130_fd_pr__res_high_po_0p35 l=100
+XMX   x    x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=1    l=2     nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Gate pull-up
+* ----------------------------------------------------------------------------
+* Eight times MX gives about 8 uA with ea at VIN, which clears the false
+* state, while (I13 + 8 uA) through R3 stays far under any gate that trips.
+XMPU  gate x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=8    l=2     nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* ----------------------------------------------------------------------------
+* Output shunt
+* ----------------------------------------------------------------------------
+* L 2 on the PMOS copies keeps their off leakage, which MS multiplies by
+* 400, near 1 uA at ff_hot. MS (ratio 2000 to MX) sinks about 0.7 mA with ea
+* at the ceiling at ff_hot, twice the pass leakage with the gate at the trip.
+XMPS  y    x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=5    l=2     nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+XMY   y    y    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMS   vout y    vss  vss  sky130_fd_pr__nfet_01v8     w=400  l=0.5   nf=40 ad=58    as=59.45 pd=411.6 ps=422.18
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* MS is undrawn: its gate and drain buses are estimated at 400 um.
+CW1   x    vss  10f
+CW2   y    vss  60f
+CW3   vout vss  150f
+
+.ends ceiling_clamp
