@@ -25,6 +25,11 @@ Vshunt   vout   vout_c 0
 Vsink    ib_c   ibf    0
 Iload    vout   0      0
 
+* The currents over load take a minute or more of gmin stepping, so a row
+* that needs only the window sets loads = 0 and skips them.
+Vloads   loads_flag 0  {loads}
+Rloads   loads_flag 0  1meg
+
 * ----------------------------------------------------------------------------
 * Clamp alone, ea swept
 * ----------------------------------------------------------------------------
@@ -52,7 +57,7 @@ Vdiv3    top3   0      1.2
 
 .control
 set num_threads=1
-save vin ea ea2 vout xclamp.x xclamp2.x vpullup#branch vshunt#branch vsink#branch
+save vin ea ea2 vout loads_flag xclamp.x xclamp2.x vpullup#branch vshunt#branch vsink#branch
 + vgate2#branch vout3#branch vdiv3#branch
 
 * ----------------------------------------------------------------------------
@@ -64,6 +69,7 @@ let ceiling = vin_v - 0.12
 let leak = 1e6 * i(Vout3)
 let divider = -1e6 * i(Vdiv3)
 let ea_noload = v(ea)
+let loads = v(loads_flag)
 echo "ceiling_v = $&ceiling"
 echo "ceiling_leak_ua = $&leak"
 echo "divider_ua = $&divider"
@@ -71,6 +77,10 @@ echo "ea_noload_v = $&ea_noload"
 set vin_v = $&vin_v
 set ceiling = $&ceiling
 set ea_noload = $&ea_noload
+set loads = 0
+if loads > 0.5
+  set loads = 1
+end
 * Where the pass device leaks more than the divider draws even with ea at
 * the ceiling, the regulator has no no-load point of its own, and only the
 * upper side of the window applies.
@@ -127,6 +137,9 @@ echo "trip_under_ceiling_mv = $&upper"
 echo "trip_over_noload_mv = $&lower"
 echo "window_mv = $&window"
 set x_mid = $&x_mid
+if $loads = 0
+  quit 0
+end
 
 * ----------------------------------------------------------------------------
 * Clamp currents over load

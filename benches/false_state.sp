@@ -14,6 +14,10 @@ Xbias    vin 0 ibias vbp ibp ibn ibf bias_mirrors
 Xlte     vin 0 vin gate ibp ibn n2 n2 lte_buffer
 Vgate    gate   0      0
 
+* The clamp sees ea at VIN too, so its pull-up adds to M12. Its shunt is
+* tied to VIN, where the state leaves the output.
+Xclamp   vin 0 vin gate vin ibf ceiling_clamp
+
 * M13's current, through a copy of R3 held at the N2 voltage
 E13      r13   0 n2 0 1
 XR13     r13   r3_copy
@@ -23,7 +27,7 @@ set num_threads=1
 save supply vin gate n2 vgate#branch e13#branch
 op
 
-* M12 less M15 up to 0.1 V under VIN
+* M12 and the clamp's pull-up less M15, up to 0.1 V under VIN
 * The least value lies at the top of the sweep at every corner, so the gate
 * is swept coarsely up to it and finely over its last 50 mV.
 let top = v(supply) - 0.1

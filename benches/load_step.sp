@@ -93,5 +93,19 @@ echo "vout_load_v = $&vout_load"
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "vout_error_mv = $&vout_error"
+
+* release, back within 5 mV of the no-load level after the 50 to 0 mA edge
+let band_top = v_idle_b + 5m
+let v_end = vsentinel
+meas tran v_end find v(vout) at=759.9u
+if v_end < band_top
+  let t_back = vsentinel
+  meas tran t_back when v(vout)=$&band_top fall=last from=700u
+  let release = (t_back - 700u) * 1e6
+  echo "release_us = $&release"
+else
+  let over = (v_end - v_idle_b) * 1e3
+  echo "release: still $&over mV over the no-load level at 760 us"
+end
 .endc
 .end

@@ -67,9 +67,9 @@ XMX   x    x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=1    l=2     nf=1  ad=0.
 * ----------------------------------------------------------------------------
 * Gate pull-up
 * ----------------------------------------------------------------------------
-* Eight times MX gives about 8 uA with ea at VIN, which clears the false
-* state, while (I13 + 8 uA) through R3 stays far under any gate that trips.
-XMPU  gate x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=8    l=2     nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+* Ten times MX gives 5 to 10 uA with ea at VIN, which clears the false
+* state, while (I13 + 10 uA) through R3 stays far under any gate that trips.
+XMPU  gate x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=10   l=2     nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Output shunt
