@@ -95,17 +95,19 @@ echo "overshoot_mv = $&overshoot"
 echo "vout_error_mv = $&vout_error"
 
 * release, back within 5 mV of the no-load level after the 50 to 0 mA edge
-let band_top = v_idle_b + 5m
-let v_end = vsentinel
-meas tran v_end find v(vout) at=759.9u
-if v_end < band_top
-  let t_back = vsentinel
-  meas tran t_back when v(vout)=$&band_top fall=last from=700u
-  let release = (t_back - 700u) * 1e6
+* The last sample outside the band is found from the vectors, because a
+* measure that finds no crossing would void the run.
+let outside = (abs(v(vout) - v_idle_b) gt 5m) * (time ge 700u)
+let t_out = vecmax(outside * time)
+if t_out < 759u
+  let release = 0
+  if t_out > 0
+    let release = (t_out - 700u) * 1e6
+  end
   echo "release_us = $&release"
 else
-  let over = (v_end - v_idle_b) * 1e3
-  echo "release: still $&over mV over the no-load level at 760 us"
+  let over = (v(vout)[length(time) - 1] - v_idle_b) * 1e3
+  echo "release: still $&over mV from the no-load level at 760 us"
 end
 .endc
 .end

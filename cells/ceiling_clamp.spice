@@ -9,10 +9,11 @@
 * ----------------------------------------------------------------------------
 * The reference side has its gate on VIN and RD in its source, so the sink
 * times RD holds the steering point under VIN and the two NMOS thresholds
-* cancel. W 4 L 2 keeps the offset near 2 mV. One 41.7 kOhm strip puts the
-* trip near 0.25 V under VIN, clear of ss_hot's no-load ea at 0.41 V.
-XMD1  vin  vin  sref vss  sky130_fd_pr__nfet_01v8     w=4    l=2     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMD2  x    ea   ib   vss  sky130_fd_pr__nfet_01v8     w=4    l=2     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* cancel. One 41.7 kOhm strip puts the trip 0.12 to 0.25 V under VIN, clear
+* of ss_hot's no-load ea at 0.39 V. MD2 loads ea, where W 4 L 2 cost 0.6 deg
+* of outer margin at ff_cold, 50 mA, so the pair is W 2 L 1.
+XMD1  vin  vin  sref vss  sky130_fd_pr__nfet_01v8     w=2    l=1     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMD2  x    ea   ib   vss  sky130_fd_pr__nfet_01v8     w=2    l=1     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRD   sref ib   vss  sky130_fd_pr__res_high_po_0p35 l=37
 
 * ----------------------------------------------------------------------------
