@@ -94,11 +94,11 @@ end
 * ----------------------------------------------------------------------------
 * The trip is ea with X half-way between VIN and its level with ea at VIN.
 * A dc sweep solves the whole regulator again at every step, so ea is
-* ramped in a transient instead, 2 mV/us against X's pole above 1 MHz.
-tran 0.5u 310u
+* ramped in a transient instead, at 2 mV/us, which X follows within 2 mV.
+tran 2u 310u
 let points = 0
 let points = length(time)
-if points < 300
+if points < 100
   echo "error: ea ramp did not finish"
   quit 1
 end
@@ -113,10 +113,18 @@ if trip >= vsentinel
   echo "error: X never reached mid-swing"
   quit 1
 end
-let x_slope = deriv(v(xclamp2.x)) / deriv(v(ea2))
-let gain = vsentinel
-meas tran gain find x_slope when v(xclamp2.x)=$&x_mid cross=1
-let x_gain = abs(gain)
+* gain of X over 40 mV about mid-swing
+let x_above = x_mid + 20m
+let x_below = x_mid - 20m
+let ea_above = vsentinel
+let ea_below = vsentinel
+meas tran ea_above find v(ea2) when v(xclamp2.x)=$&x_above cross=1
+meas tran ea_below find v(ea2) when v(xclamp2.x)=$&x_below cross=1
+if ea_above >= vsentinel | ea_below >= vsentinel
+  echo "error: X did not swing 20 mV either side of mid-swing"
+  quit 1
+end
+let x_gain = 40m / (ea_below - ea_above)
 echo "trip_v = $&trip"
 echo "x_mid_v = $&x_mid"
 echo "x_gain = $&x_gain"
