@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * The reference side has its gate on VIN and RD in its source, so the sink
 * times RD holds the steering point under VIN and the two NMOS thresholds
-* cancel. One 41.7 kOhm strip puts the trip 0.12 to 0.25 V under VIN, clear
+* cancel. One 41.7 kOhm strip puts the trip 0.18 to 0.25 V under VIN, clear
 * of ss_hot's no-load ea at 0.39 V. MD2 loads ea, where W 4 L 2 cost 0.6 deg
 * of outer margin at ff_cold, 50 mA, so the pair is W 2 L 1.
 XMD1  vin  vin  sref vss  sky130_fd_pr__nfet_01v8     w=2    l=1     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -20,9 +20,8 @@ XRD   sref ib   vss  sky130_fd_pr__res_high_po_0p35 l=37
 * X load
 * ----------------------------------------------------------------------------
 * RX (4.5 MOhm, 40 strips) takes the first 0.1 uA of the detector's current
-* before MX conducts, so X has a gain near 10 at the trip and the copies
-* below stay off at every normal operating point. Once MX conducts it holds
-* X's pole above 1 MHz.
+* before MX conducts, so the copies below stay off at every normal operating
+* point. X's gain at the trip is 2 (ff_hot) to 9 (ss_cold).
 XRX01 vin  rx1  vss  sky130_fd_pr__res_high_po_0p35 l=100
 XRX02 rx1  rx2  vss  sky130_fd_pr__res_high_po_0p35 l=100
 XRX03 rx2  rx3  vss  sky130_fd_pr__res_high_po_0p35 l=100
@@ -77,7 +76,8 @@ XMPU  gate x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=10   l=2     nf=1  ad=2.
 * ----------------------------------------------------------------------------
 * L 2 on the PMOS copies keeps their off leakage, which MS multiplies by
 * 400, near 1 uA at ff_hot. MS (ratio 2000 to MX) sinks about 0.7 mA with ea
-* at the ceiling at ff_hot, twice the pass leakage with the gate at the trip.
+* at the ceiling at ff_hot, 1.98 V. That is four times the pass leakage with
+* the gate at the trip (about 175 uA), whose own sigma is near 25 %.
 XMPS  y    x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=5    l=2     nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
 XMY   y    y    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMS   vout y    vss  vss  sky130_fd_pr__nfet_01v8     w=400  l=0.5   nf=40 ad=58    as=59.45 pd=411.6 ps=422.18
