@@ -10,25 +10,37 @@
 * Follower
 * ----------------------------------------------------------------------------
 * n-well on ea, so the threshold falls with Vsg: about 80 mV more gate
-* window at ss_cold. W 200 keeps the Cgs and well capacitance through which
-* ea follows the gate small.
-XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35  nf=40 ad=29    as=30.45 pd=211.6 ps=222.18
-* R3 27.3 kOhm for the zout ratio. Any higher, N2 leaves M13 too little
-* source-drain voltage at the ss_cold gate window. Four strips of the
-* fixed-width 1.41 um device as drawn.
-XR3A  n2   r31  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
-XR3B  r31  r32  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
-XR3C  r32  r33  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
-XR3D  r33  vss  vss  sky130_fd_pr__res_high_po_1p41 l=28.5
+* window at ss_cold. W 300 (40 fingers of 7.5) lifts ea at ss_cold by about
+* 17 mV over W 200 for 0.014 of zout ratio. Wider costs more ratio than the
+* supply rejection it buys.
+XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35  nf=40 ad=43.5  as=45.675 pd=311.6 ps=327.18
+* R3 23.2 kOhm, so that N2 stays 4 Ut under the ss_cold gate with I13 at
+* its 3 sigma high. Four strips of the fixed-width 1.41 um device as drawn.
+XR3A  n2   r31  vss  sky130_fd_pr__res_high_po_1p41 l=24.2
+XR3B  r31  r32  vss  sky130_fd_pr__res_high_po_1p41 l=24.2
+XR3C  r32  r33  vss  sky130_fd_pr__res_high_po_1p41 l=24.2
+XR3D  r33  vss  vss  sky130_fd_pr__res_high_po_1p41 l=24.2
 
 * ----------------------------------------------------------------------------
 * Source mirror, 2 uA to 24 uA
 * ----------------------------------------------------------------------------
-XM11  ibp  ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=4.2  l=0.35  nf=2  ad=0.609 as=1.218 pd=4.78  ps=9.56
-* short and wide for gm/Id near 16 with a small gate load on N2. Ratio 12
-* (24 fingers) with M15 at 11.7 gives the coupling gain that the zout ratio
-* needs against M13's extracted gate couplings.
-XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=50.4 l=0.35  nf=24 ad=7.308 as=7.917 pd=57.36 ps=62.14
+* M11 is four strings of two M12 fingers in series, one 8-finger row in
+* the layout. Four times the area of two fingers halves its share of I13's
+* spread, and its gate sits behind Rc1, so the coupling does not see it.
+* The strings carry about 5 % more current for M12 at tt and 11 % more at
+* ss_cold than two single fingers would.
+XM11A1 m11a ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.609  pd=2.39  ps=4.78
+XM11A2 ibp  ibp  m11a vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.3045 pd=2.39  ps=2.39
+XM11B1 m11b ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.3045 pd=2.39  ps=2.39
+XM11B2 ibp  ibp  m11b vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.3045 pd=2.39  ps=2.39
+XM11C1 m11c ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.3045 pd=2.39  ps=2.39
+XM11C2 ibp  ibp  m11c vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.3045 pd=2.39  ps=2.39
+XM11D1 m11d ibp  vin  vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.609  pd=2.39  ps=4.78
+XM11D2 ibp  ibp  m11d vin  sky130_fd_pr__pfet_01v8     w=2.1  l=0.35  nf=1  ad=0.3045 as=0.3045 pd=2.39  ps=2.39
+* short and wide for gm/Id near 16 with a small gate load on N2. 23 fingers
+* against the strings of M11 set I12 near 24 uA at tt, as 24 fingers did
+* against two single ones, so the quiescent current stays where it was.
+XM12  out  gp   vin  vin  sky130_fd_pr__pfet_01v8     w=48.3 l=0.35  nf=23 ad=7.0035 as=7.6125 pd=54.97 ps=59.75
 * 1.46 MOhm with 2 pF puts the coupling corner at 54 kHz. Rc1 and Rc2 are
 * 35 strips each of the fixed-width 0.35 um device as drawn.
 XRc1_01 ibp  rp1  vss  sky130_fd_pr__res_high_po_0p35 l=37
@@ -77,10 +89,13 @@ XCc1d n2c  gp         sky130_fd_pr__cap_mim_m3_1  w=15.7 l=15.7
 * Shunt mirror, 1 uA to 11.7 uA
 * ----------------------------------------------------------------------------
 * L 0.75 keeps the gate load on N2 near half that of L 1, and holds the
-* shunt current against its drain voltage under M12's with M13 off.
-XM14  ibn  ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58
-* Ratio 11.7 (11 fingers) against M12's 12 leaves I13 near 12 uA for the
-* low end of the gate window.
+* shunt current against its drain voltage under M12's with M13 off. M14 is
+* two strings of two W 1.5 fingers in series, for four times the area.
+XM14A1 m14a ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.2175 as=0.435  pd=1.79  ps=3.58
+XM14A2 ibn  ibn  m14a vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.2175 as=0.2175 pd=1.79  ps=1.79
+XM14B1 m14b ibn  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.2175 as=0.435  pd=1.79  ps=3.58
+XM14B2 ibn  ibn  m14b vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.75  nf=1  ad=0.2175 as=0.2175 pd=1.79  ps=1.79
+* Ratio 11.7 (11 fingers) leaves I13 near 12 uA at tt for the zout ratio.
 XM15  out  gn   vss  vss  sky130_fd_pr__nfet_01v8     w=17.6 l=0.75  nf=11 ad=2.32  as=2.784 pd=18.9  ps=22.68
 XRc2_01 ibn  rn1  vss  sky130_fd_pr__res_high_po_0p35 l=37
 XRc2_02 rn1  rn2  vss  sky130_fd_pr__res_high_po_0p35 l=37

@@ -18,13 +18,28 @@ set yn  [expr {$ygn + 1.75}]
 set y13 [expr {($yp + $yn) / 2.0}]
 set xout 35.0
 
+# Centres of a row of devices, 0.6 um apart from diffusion edge to edge
+proc span {nf l} {
+    expr {$nf * $l + ($nf + 1) * 0.29}
+}
+proc row {x0 l widths} {
+    set x $x0
+    set centres {}
+    foreach nf $widths {
+        lappend centres [expr {$x + [span $nf $l] / 2.0}]
+        set x [expr {$x + [span $nf $l] + 0.6}]
+    }
+    return $centres
+}
+
 # ----------------------------------------------------------------------------
 # Source mirror, XM11 inside the two halves of XM12
 # ----------------------------------------------------------------------------
-# Row order: dummy, XM12a (12), XM11 (2), XM12b (12), dummy, fingers of
-# W 2.1, gate contacts on top. Each XM12 half has sources at both ends.
-set rowp {XMPD1 35.825 1 XM12A 40.875 12 XM11 46.245 2 XM12B 51.615 12 XMPD2 56.665 1}
-foreach {name x nf} $rowp {
+# Row order: dummy, XM12a (12), XM11 (8), XM12b (11), dummy, fingers of
+# W 2.1, gate contacts on top. XM12a has sources at both ends, XM12b a
+# source at its left end and a drain at its right.
+lassign [row 35.36 0.35 {1 12 8 11 1}] xpd1 x12a x11 x12b xpd2
+foreach {name x nf} [list XMPD1 $xpd1 1 XM12A $x12a 12 XM11 $x11 8 XM12B $x12b 11 XMPD2 $xpd2 1] {
     device $name $pmos $x $yp w 2.1 l 0.35 nf $nf guard 0 botc 0
 }
 
@@ -37,34 +52,40 @@ proc pdrain {x} {
     global yp
     via via1 $x $yp
 }
-for {set i 0} {$i <= 12} {incr i} {
-    foreach x {40.875 51.615} {
+foreach {x nf} [list $x12a 12 $x12b 11] {
+    for {set i 0} {$i <= $nf} {incr i} {
         if {$i % 2 == 0} {
-            psource [strip $x 12 0.35 $i]
+            psource [strip $x $nf 0.35 $i]
         } else {
-            pdrain [strip $x 12 0.35 $i]
+            pdrain [strip $x $nf 0.35 $i]
         }
     }
 }
-foreach i {0 2} {
-    psource [strip 46.245 2 0.35 $i]
+foreach i {0 4 8} {
+    psource [strip $x11 8 0.35 $i]
 }
-rect m2 [expr {$xout - 0.13}] [expr {$yp - 0.2}] [expr {[strip 51.615 12 0.35 11] + 0.13}] [expr {$yp + 0.2}]
+rect m2 [expr {$xout - 0.13}] [expr {$yp - 0.2}] [expr {[strip $x12b 11 0.35 11] + 0.13}] [expr {$yp + 0.2}]
 
 # gp across both halves of XM12, bridged over XM11
 set ybar1 [expr {$yp + 1.255}]
 set ybar2 [expr {$yp + 1.485}]
-gatestrap 40.875 12 0.35 $ybar1 [expr {$ygp + 0.15}]
-gatestrap 51.615 12 0.35 $ybar1 [expr {$ygp + 0.15}]
-rect m1 37.2 [expr {$ygp - 0.15}] 55.29 [expr {$ygp + 0.15}]
+gatestrap $x12a 12 0.35 $ybar1 [expr {$ygp + 0.15}]
+gatestrap $x12b 11 0.35 $ybar1 [expr {$ygp + 0.15}]
+rect m1 [expr {[finger $x12a 12 0.35 0] - 0.155}] [expr {$ygp - 0.15}] \
+    [expr {[finger $x12b 11 0.35 10] + 0.155}] [expr {$ygp + 0.15}]
 
-# XM11 is a diode: middle strip up to its own gate bars, then ibp on metal 2
-gatestrap 46.245 2 0.35 $ybar1 $ybar2
-stub 46.245 [expr {$yp + 1.0}] [expr {$yp + 1.3}]
-via via1 46.245 [expr {$yp + 1.37}] h
+# XM11 is four diode strings of two fingers: strips 0, 4 and 8 on vin,
+# strips 2 and 6 up to the gate bars, the odd strips left as the string
+# midpoints. ibp leaves on metal 2 above strip 2.
+gatestrap $x11 8 0.35 $ybar1 $ybar2
+foreach i {2 6} {
+    stub [strip $x11 8 0.35 $i] [expr {$yp + 1.0}] [expr {$yp + 1.3}]
+}
+set xibp [strip $x11 8 0.35 2]
+via via1 $xibp [expr {$yp + 1.37}] h
 
 # dummies, every terminal on vin
-foreach {x side} {35.825 0 56.665 1} {
+foreach {x side} [list $xpd1 0 $xpd2 1] {
     psource [strip $x 1 0.35 0]
     psource [strip $x 1 0.35 1]
     set xs [strip $x 1 0.35 $side]
@@ -72,8 +93,9 @@ foreach {x side} {35.825 0 56.665 1} {
     rect m1 [expr {min($xs - 0.115, $x - 0.155)}] $ybar1 [expr {max($xs + 0.115, $x + 0.155)}] $ybar2
 }
 
-rect nwell 33.46 [expr {$yp - 2.65}] 59.04 [expr {$yp + 3.8}]
-ring ntap nsc 33.96 [expr {$yp - 2.15}] 58.54 [expr {$yp + 3.3}]
+set xedge [expr {$xpd2 + [span 1 0.35] / 2.0}]
+rect nwell 33.46 [expr {$yp - 2.65}] [expr {$xedge + 1.91}] [expr {$yp + 3.8}]
+ring ntap nsc 33.96 [expr {$yp - 2.15}] [expr {$xedge + 1.41}] [expr {$yp + 3.3}]
 
 # ----------------------------------------------------------------------------
 # Follower M13 in its own n-well on ea
@@ -82,7 +104,9 @@ ring ntap nsc 33.96 [expr {$yp - 2.15}] 58.54 [expr {$yp + 3.3}]
 # to n2 in the lower half. The gate strap runs into the well ring, which
 # ties the n-well to ea.
 set x13 48.4
-device XM13 $plvt $x13 $y13 w 5 l 0.35 nf 40 guard 0 botc 0
+set w13 7.5
+set h13 [expr {$w13 / 2.0}]
+device XM13 $plvt $x13 $y13 w $w13 l 0.35 nf 40 guard 0 botc 0
 for {set i 0} {$i <= 40} {incr i} {
     set x [strip $x13 40 0.35 $i]
     if {$i % 2 == 0} {
@@ -91,12 +115,12 @@ for {set i 0} {$i <= 40} {incr i} {
         via via1 $x [expr {$y13 - 1.25}]
     }
 }
-gatestrap $x13 40 0.35 [expr {$y13 + 2.705}] [expr {$y13 + 3.5}]
+gatestrap $x13 40 0.35 [expr {$y13 + $h13 + 0.205}] [expr {$y13 + $h13 + 1.0}]
 rect m2 [expr {$xout - 0.13}] [expr {$y13 + 0.95}] [expr {[strip $x13 40 0.35 40] + 0.13}] [expr {$y13 + 1.55}]
 rect m2 [expr {[strip $x13 40 0.35 1] - 0.13}] [expr {$y13 - 1.55}] 63.93 [expr {$y13 - 0.95}]
 
-rect nwell 33.55 [expr {$y13 - 4.4}] 63.25 [expr {$y13 + 4.4}]
-ring ntap nsc 34.05 [expr {$y13 - 3.9}] 62.75 [expr {$y13 + 3.9}]
+rect nwell 33.55 [expr {$y13 - $h13 - 1.9}] 63.25 [expr {$y13 + $h13 + 1.9}]
+ring ntap nsc 34.05 [expr {$y13 - $h13 - 1.4}] 62.75 [expr {$y13 + $h13 + 1.4}]
 
 # out from the XM12 drains down past M13 to the XM15 drains
 riser $xout [expr {$yn - 0.2}] [expr {$yp + 0.2}]
@@ -104,9 +128,10 @@ riser $xout [expr {$yn - 0.2}] [expr {$yp + 0.2}]
 # ----------------------------------------------------------------------------
 # Shunt mirror, XM14 between the two parts of XM15
 # ----------------------------------------------------------------------------
-# Row order: dummy, XM15a (5), XM14 (1), XM15b (6), dummy, gate contacts
+# Row order: dummy, XM15a (5), XM14 (4), XM15b (6), dummy, gate contacts
 # below. Sources (even strips) go up to the p-tap ring.
-set rown {XMND1 35.625 1 1.6 XM15A 39.635 5 1.6 XM14 43.645 1 1.5 XM15B 48.175 6 1.6 XMND2 52.705 1 1.6}
+lassign [row 34.96 0.75 {1 5 4 6 1}] xnd1 x15a x14 x15b xnd2
+set rown [list XMND1 $xnd1 1 1.6 XM15A $x15a 5 1.6 XM14 $x14 4 1.5 XM15B $x15b 6 1.6 XMND2 $xnd2 1 1.6]
 foreach {name x nf w} $rown {
     device $name $nmos $x $yn w $w l 0.75 nf $nf guard 0 topc 0
 }
@@ -114,7 +139,7 @@ proc nsource {x} {
     global yn
     stub $x [expr {$yn + 0.7}] [expr {$yn + 1.5}]
 }
-foreach {x nf} {39.635 5 48.175 6} {
+foreach {x nf} [list $x15a 5 $x15b 6] {
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [strip $x $nf 0.75 $i]
         if {$i % 2 == 0} {
@@ -124,25 +149,29 @@ foreach {x nf} {39.635 5 48.175 6} {
         }
     }
 }
-rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {[strip 48.175 6 0.75 5] + 0.13}] [expr {$yn + 0.2}]
+rect m2 [expr {$xout - 0.13}] [expr {$yn - 0.2}] [expr {[strip $x15b 6 0.75 5] + 0.13}] [expr {$yn + 0.2}]
 
-# gn across both parts of XM15
+# gn across both parts of XM15. The coupling bus drops onto this bar near
+# x 50.9, which the bar covers wherever XM15b sits.
 set ybar1 [expr {$yn - 1.19}]
 set ybar2 [expr {$yn - 0.96}]
-gatestrap 39.635 5 0.75 [expr {$ygn - 0.15}] $ybar2
-gatestrap 48.175 6 0.75 [expr {$ygn - 0.15}] $ybar2
-rect m1 [expr {[finger 39.635 5 0.75 0] - 0.355}] [expr {$ygn - 0.15}] \
-    [expr {[finger 48.175 6 0.75 5] + 0.355}] [expr {$ygn + 0.15}]
+gatestrap $x15a 5 0.75 [expr {$ygn - 0.15}] $ybar2
+gatestrap $x15b 6 0.75 [expr {$ygn - 0.15}] $ybar2
+rect m1 [expr {[finger $x15a 5 0.75 0] - 0.355}] [expr {$ygn - 0.15}] \
+    [expr {[finger $x15b 6 0.75 5] + 0.355}] [expr {$ygn + 0.15}]
 
-# XM14 is a diode: drain strip down to its gate bar, then ibn on metal 2
-nsource [strip 43.645 1 0.75 0]
-set xd [strip 43.645 1 0.75 1]
-gatestrap 43.645 1 0.75 [expr {$yn - 1.14}] [expr {$yn - 0.91}]
-rect m1 [expr {$xd - 0.6}] [expr {$yn - 1.14}] [expr {$xd + 0.115}] [expr {$yn - 0.65}]
-via via1 43.645 [expr {$yn - 1.025}] h
+# XM14 is two diode strings of two fingers: strips 0 and 4 on vss, strip 2
+# down to the gate bar and out as ibn on metal 2, strips 1 and 3 left as
+# the string midpoints.
+nsource [strip $x14 4 0.75 0]
+nsource [strip $x14 4 0.75 4]
+set xd [strip $x14 4 0.75 2]
+gatestrap $x14 4 0.75 [expr {$yn - 1.14}] [expr {$yn - 0.91}]
+rect m1 [expr {$xd - 0.115}] [expr {$yn - 1.14}] [expr {$xd + 0.115}] [expr {$yn - 0.65}]
+via via1 $xd [expr {$yn - 1.025}] h
 
 # dummies, every terminal on vss
-foreach {x side} {35.625 0 52.705 1} {
+foreach {x side} [list $xnd1 0 $xnd2 1] {
     nsource [strip $x 1 0.75 0]
     nsource [strip $x 1 0.75 1]
     set xs [strip $x 1 0.75 $side]
@@ -150,7 +179,7 @@ foreach {x side} {35.625 0 52.705 1} {
     rect m1 [expr {min($xs - 0.115, $x - 0.355)}] $ybar1 [expr {max($xs + 0.115, $x + 0.355)}] $ybar2
 }
 
-ring ptap psc 33.9 [expr {$yn - 3.1}] 54.4 [expr {$yn + 1.95}]
+ring ptap psc 33.9 [expr {$yn - 3.1}] [expr {$xnd2 + [span 1 0.75] / 2.0 + 1.03}] [expr {$yn + 1.95}]
 
 # shunt ring down to the substrate ring
 rect m1 34.0 -1.4 34.4 [expr {$yn - 3.0}]
@@ -164,18 +193,19 @@ set hp sky130_fd_pr__res_high_po
 strips XRC1 ${hp}_0p35 16.8 74.9 37 35 0.83 0.125 bottom
 strips XRC2 ${hp}_0p35 16.8 25.8 37 35 0.83 0.125 top
 
-# R3 is four 28.5 um strips of the fixed-width 1.41 um device, both ends at
-# the bottom, 27.3 kOhm at tt.
+# R3 is four 24.2 um strips of the fixed-width 1.41 um device, both ends at
+# the bottom, 23.2 kOhm at tt.
 set yr [expr {($ygp + $ygn) / 2.0}]
-strips XR3 ${hp}_1p41 68.5 $yr 28.5 4 1.89 0.655 top
+set lr3 24.2
+strips XR3 ${hp}_1p41 68.5 $yr $lr3 4 1.89 0.655 top
 
 # Rc1 top left to XM11, ibp
 set xfirst [expr {16.8 - 17 * 0.83}]
 set xlast  [expr {16.8 + 17 * 0.83}]
 via via1 $xfirst 94.8
 riser $xfirst 94.64 99.5
-rect m2 [expr {$xfirst - 0.13}] 99.2 46.375 99.5
-rect m2 46.115 [expr {$yp + 1.24}] 46.375 99.5
+rect m2 [expr {$xfirst - 0.13}] 99.2 [expr {$xibp + 0.13}] 99.5
+rect m2 [expr {$xibp - 0.13}] [expr {$yp + 1.24}] [expr {$xibp + 0.13}] 99.5
 
 # Rc1 bottom right to the XM12 gates, gp
 via via1 $xlast 55.4
@@ -187,8 +217,8 @@ via via1 38.1 $ygp h
 # Rc2 bottom left to XM14, ibn
 via via1 $xfirst 6.3
 riser $xfirst 0.8 6.46
-rect m2 [expr {$xfirst - 0.13}] 0.8 43.775 1.1
-rect m2 43.515 0.8 43.775 [expr {$yn - 0.9}]
+rect m2 [expr {$xfirst - 0.13}] 0.8 [expr {$xd + 0.13}] 1.1
+rect m2 [expr {$xd - 0.13}] 0.8 [expr {$xd + 0.13}] [expr {$yn - 0.9}]
 
 # Rc2 top right to the XM15 gates, gn
 via via1 $xlast 45.3
@@ -201,7 +231,7 @@ via via1 $xgn $ygn h
 # R3: n2 on the left strip, vss on the right strip down to the outer ring
 set xr0 [expr {68.5 - 1.5 * 1.89}]
 set xr3 [expr {68.5 + 1.5 * 1.89}]
-set ypad [expr {$yr - 15.25}]
+set ypad [expr {$yr - $lr3 / 2.0 - 1.0}]
 rect m2 63.67 [expr {$ypad - 0.13}] 63.93 [expr {$y13 - 0.95}]
 rect m2 63.67 [expr {$ypad - 0.13}] [expr {$xr0 + 0.13}] [expr {$ypad + 0.13}]
 via via1 $xr0 $ypad h
@@ -257,7 +287,7 @@ ring ptap psc -0.5 -1.5 115.1 100.6
 
 pin vss  m1 0.0 -1.4 30.0 -1.0
 pin vin  m1 36.0 [expr {$yp + 2.8}] 56.5 [expr {$yp + 3.2}]
-pin ea   m1 36.0 [expr {$y13 - 3.8}] 60.0 [expr {$y13 - 3.4}]
+pin ea   m1 36.0 [expr {$y13 - $h13 - 1.3}] 60.0 [expr {$y13 - $h13 - 0.9}]
 pin out  m2 [expr {$xout - 0.13}] 30.0 [expr {$xout + 0.13}] 31.0
 pin n2   m2 63.67 28.0 63.93 29.0
 pin n2c  m4 112.5 10.0 113.5 11.0
