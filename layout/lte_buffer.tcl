@@ -100,27 +100,34 @@ ring ntap nsc 33.96 [expr {$yp - 2.15}] [expr {$xedge + 1.41}] [expr {$yp + 3.3}
 # ----------------------------------------------------------------------------
 # Follower M13 in its own n-well on ea
 # ----------------------------------------------------------------------------
-# Sources (even strips) to out on metal 2 in the upper half, drains (odd)
-# to n2 in the lower half. The gate strap runs into the well ring, which
-# ties the n-well to ea.
+# Two rows of 30 fingers of W 5, gate contacts on the outer sides. Fingers of
+# W 7.5 in one row gave 5 mV less ea at ss_cold. Sources (even strips) go to
+# out on metal 2 above each row's centre line, drains (odd) to n2 below it.
+# Each gate strap runs into the well ring, which ties the n-well to ea.
 set x13 48.4
-set w13 7.5
-set h13 [expr {$w13 / 2.0}]
-device XM13 $plvt $x13 $y13 w $w13 l 0.35 nf 40 guard 0 botc 0
-for {set i 0} {$i <= 40} {incr i} {
-    set x [strip $x13 40 0.35 $i]
-    if {$i % 2 == 0} {
-        via via1 $x [expr {$y13 + 1.25}]
-    } else {
-        via via1 $x [expr {$y13 - 1.25}]
+set y13lo [expr {$y13 - 3.25}]
+set y13hi [expr {$y13 + 3.25}]
+foreach {name y side} [list XM13A $y13lo topc XM13B $y13hi botc] {
+    device $name $plvt $x13 $y w 5 l 0.35 nf 30 guard 0 $side 0
+    for {set i 0} {$i <= 30} {incr i} {
+        set x [strip $x13 30 0.35 $i]
+        if {$i % 2 == 0} {
+            via via1 $x [expr {$y + 1.25}]
+        } else {
+            via via1 $x [expr {$y - 1.25}]
+        }
     }
+    if {$side eq "botc"} {
+        gatestrap $x13 30 0.35 [expr {$y + 2.705}] [expr {$y + 3.5}]
+    } else {
+        gatestrap $x13 30 0.35 [expr {$y - 3.5}] [expr {$y - 2.705}]
+    }
+    rect m2 [expr {$xout - 0.13}] [expr {$y + 0.95}] [expr {[strip $x13 30 0.35 30] + 0.13}] [expr {$y + 1.55}]
+    rect m2 [expr {[strip $x13 30 0.35 1] - 0.13}] [expr {$y - 1.55}] 63.93 [expr {$y - 0.95}]
 }
-gatestrap $x13 40 0.35 [expr {$y13 + $h13 + 0.205}] [expr {$y13 + $h13 + 1.0}]
-rect m2 [expr {$xout - 0.13}] [expr {$y13 + 0.95}] [expr {[strip $x13 40 0.35 40] + 0.13}] [expr {$y13 + 1.55}]
-rect m2 [expr {[strip $x13 40 0.35 1] - 0.13}] [expr {$y13 - 1.55}] 63.93 [expr {$y13 - 0.95}]
 
-rect nwell 33.55 [expr {$y13 - $h13 - 1.9}] 63.25 [expr {$y13 + $h13 + 1.9}]
-ring ntap nsc 34.05 [expr {$y13 - $h13 - 1.4}] 62.75 [expr {$y13 + $h13 + 1.4}]
+rect nwell 33.55 [expr {$y13lo - 4.4}] 63.25 [expr {$y13hi + 4.4}]
+ring ntap nsc 34.05 [expr {$y13lo - 3.9}] 62.75 [expr {$y13hi + 3.9}]
 
 # out from the XM12 drains down past M13 to the XM15 drains
 riser $xout [expr {$yn - 0.2}] [expr {$yp + 0.2}]
@@ -232,7 +239,7 @@ via via1 $xgn $ygn h
 set xr0 [expr {68.5 - 1.5 * 1.89}]
 set xr3 [expr {68.5 + 1.5 * 1.89}]
 set ypad [expr {$yr - $lr3 / 2.0 - 1.0}]
-rect m2 63.67 [expr {$ypad - 0.13}] 63.93 [expr {$y13 - 0.95}]
+rect m2 63.67 [expr {$ypad - 0.13}] 63.93 [expr {$y13hi - 0.95}]
 rect m2 63.67 [expr {$ypad - 0.13}] [expr {$xr0 + 0.13}] [expr {$ypad + 0.13}]
 via via1 $xr0 $ypad h
 rect m1 [expr {$xr3 - 0.45}] -1.4 [expr {$xr3 + 0.45}] [expr {$ypad + 0.3}]
@@ -287,7 +294,7 @@ ring ptap psc -0.5 -1.5 115.1 100.6
 
 pin vss  m1 0.0 -1.4 30.0 -1.0
 pin vin  m1 36.0 [expr {$yp + 2.8}] 56.5 [expr {$yp + 3.2}]
-pin ea   m1 36.0 [expr {$y13 - $h13 - 1.3}] 60.0 [expr {$y13 - $h13 - 0.9}]
+pin ea   m1 36.0 [expr {$y13lo - 3.8}] 60.0 [expr {$y13lo - 3.4}]
 pin out  m2 [expr {$xout - 0.13}] 30.0 [expr {$xout + 0.13}] 31.0
 pin n2   m2 63.67 28.0 63.93 29.0
 pin n2c  m4 112.5 10.0 113.5 11.0
