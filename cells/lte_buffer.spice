@@ -15,7 +15,7 @@
 * rejection it buys. Fingers stay at W 5, drawn as two rows of 30, because
 * W 7.5 fingers give 5 mV less ea.
 XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35  nf=60 ad=43.5  as=46.4   pd=317.4 ps=338.56
-* R3 23.2 kOhm, so that N2 stays 4 Ut under the ss_cold gate with I13 at
+* R3 23.4 kOhm, so that N2 stays 4 Ut under the ss_cold gate with I13 at
 * its 3 sigma high. Four strips of the fixed-width 1.41 um device as drawn.
 XR3A  n2   r31  vss  sky130_fd_pr__res_high_po_1p41 l=24.2
 XR3B  r31  r32  vss  sky130_fd_pr__res_high_po_1p41 l=24.2

@@ -13,23 +13,27 @@ with no load. The gate is the amplifier output ea plus M13's source-gate voltage
 of the window is held as one inequality.
 
 * Low end (ss_cold, 1.62 V, 50 mA): ea must stay at or above the amplifier's conductance floor
-  of 0.16 V while the gate is low enough for the pass device to carry 50 mA.
+  of 0.16 V while the gate is low enough for the pass device to carry 50 mA, and M13's drain
+  (N2, at I13 R3) must stay at least 4 Ut under its source, the gate. Both are judged with I13
+  at its 3 sigma high (section 6).
 * High end (ff_hot, 1.98 and 1.62 V, no load): the pass leakage at the gate ceiling must be at
   most a third of the divider current. The gate ceiling is ea at the amplifier's conductance
   ceiling (VIN - 0.12 V) plus M13's source-gate voltage at the current that M12 and M15 leave it
   there.
 
-The present circuit has M13 (W 200, L 0.35) with its n-well on ea, the pass device at 45 mm and
-L 0.22, the divider at about twice its first current (unit length 2.1 um, counts 61 over 60),
-M12 at a ratio of 12, M15 at a ratio of 11.7 and R3 at 27.3 kOhm. The ``dc`` testbench prints
-the low end, and the ``ceiling`` testbench the high end, from a buffer and pass device whose ea
-is held at VIN - 0.12 V and whose output is held at 1.2 V.
+The present circuit has M13 (W 300, L 0.35) with its n-well on ea, the pass device at 36.6 mm
+and L 0.18, the divider at about twice its first current (unit length 2.1 um, counts 61 over
+60), M12 at 23 fingers against M11's four strings of two fingers, M15 at 11 fingers against
+M14's two strings of two, and R3 at 23.4 kOhm. The ``dc`` testbench prints the low end, and
+the ``ceiling`` testbench the high end, from a buffer and pass device whose ea is held at
+VIN - 0.12 V and whose output is held at 1.2 V.
 
 2. Results
 ----------
 
-The table below gives both inequalities at every corner and supply for the joined regulator,
-with the error amplifier, LTE buffer and bias mirrors extracted and mean devices (``signoff
+The table below gives both inequalities at every corner and supply for the joined regulator
+with the 45 mm, L 0.22 pass device, M13 at W 200 and R3 at 27.3 kOhm, with the error amplifier,
+LTE buffer and bias mirrors extracted and mean devices (``signoff
 sim signoff/citron_rail.toml dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
 vdd=1.62,1.98 --samples 0`` and the same corners of ``ceiling``). The low end is ea at
 50 mA against the 0.16 V floor, and the high end is the pass leakage at the gate ceiling over

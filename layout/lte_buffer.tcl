@@ -201,7 +201,7 @@ strips XRC1 ${hp}_0p35 16.8 74.9 37 35 0.83 0.125 bottom
 strips XRC2 ${hp}_0p35 16.8 25.8 37 35 0.83 0.125 top
 
 # R3 is four 24.2 um strips of the fixed-width 1.41 um device, both ends at
-# the bottom, 23.2 kOhm at tt.
+# the bottom, 23.4 kOhm at tt.
 set yr [expr {($ygp + $ygn) / 2.0}]
 set lr3 24.2
 strips XR3 ${hp}_1p41 68.5 $yr $lr3 4 1.89 0.655 top
