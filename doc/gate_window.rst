@@ -256,3 +256,154 @@ loop keeps at least 47.6 deg (ss_hot, 50 mA, ESR 0), from ``signoff sim
 signoff/citron_rail.toml load_step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at esr=0,0.01``
 and the same for ``loop`` at 1, 10 and 50 mA. The false-state row holds every one of 30 samples
 at every corner and both supplies, least 2.06 uA at ss_cold and 1.98 V.
+
+6. Low end at I13's 3 sigma high
+--------------------------------
+
+With the pass device at L 0.18 the gate needed at ss_cold, 1.62 V and 50 mA is 0.564 V. The
+low end holds when both inequalities below hold with I13 at its mean plus 3 sigma over the 30
+samples of the ``dc`` testbench.
+
+* (a) ea = gate - Vsg13 at or above the amplifier's floor of 0.16 V, taken from a straight-line
+  fit of ea on I13 over the samples.
+* (b) gate at or above I13 x R3 + 4 Ut, with R3 at ss_cold taken as the mean of N2 over I13
+  and 4 Ut as 80.4 mV at -40 C.
+
+The table below gives both for main (commit 3cb3e30) and for the present buffer (commit
+a1ee63c), with the error amplifier, LTE buffer and bias mirrors simulated from their plain
+extraction (``make layout plain-mim``, then ``signoff sim signoff/citron_rail.toml dc --corner
+ss_cold --at vdd=1.62 --samples 30 -j 2 -D plain_error_amp=$PWD/build/extracted_plain/error_amp.spice
+-D plain_lte_buffer=$PWD/build/extracted_plain/lte_buffer.spice``). The changes and the levers
+priced on the way are in *Low end of the gate window at I13's 3 sigma high*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Main
+     - Present
+   * - I13, mean and sigma (uA)
+     - 12.30, 2.41
+     - 13.95, 1.64
+   * - I13 at 3 sigma high (uA)
+     - 19.53
+     - 18.87
+   * - R3 at ss_cold (kOhm)
+     - 30.06
+     - 25.71
+   * - Gate (V)
+     - 0.5639
+     - 0.5639
+   * - (a) ea at I13's 3 sigma high (V)
+     - 0.118
+     - 0.154
+   * - (a) against 0.16 V (mV)
+     - -42
+     - -6
+   * - (b) I13 x R3 + 4 Ut (V)
+     - 0.668
+     - 0.565
+   * - (b) against the gate (mV)
+     - -104
+     - -1
+   * - ``psr`` at 10 kHz, mean devices (dB)
+     - 32.8
+     - 35.3
+
+Both inequalities still miss by a few millivolts at the 3 sigma high, within the spread of a
+sigma taken from 30 samples (*Spread of a 30-sample sigma*). The mean ea of 0.182 V gives the
+supply rejection 35.3 dB at ss_cold, 2.7 dB short of the 38 dB aimed at.
+
+The table below gives the output band at every corner and supply from the same circuit and
+extraction (``dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 30
+-j 2``), with ea and I13 at 50 mA as mean and sigma of the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - ea (V)
+     - I13 (uA)
+     - vout_low, mean less 3 sigma (V)
+     - vout_high, mean plus 3 sigma (V)
+   * - tt, 1.62 V
+     - 0.578, 0.007
+     - 11.97, 1.31
+     - 1.1795
+     - 1.2227
+   * - tt, 1.98 V
+     - 0.977, 0.006
+     - 11.36, 1.33
+     - 1.1810
+     - 1.2237
+   * - ss_cold, 1.62 V
+     - 0.182, 0.009
+     - 13.95, 1.64
+     - 1.1725
+     - 1.2147
+   * - ss_cold, 1.98 V
+     - 0.583, 0.007
+     - 13.26, 1.65
+     - 1.1753
+     - 1.2158
+   * - ss_hot, 1.62 V
+     - 0.666, 0.006
+     - 11.13, 1.15
+     - 1.1817
+     - 1.2263
+   * - ss_hot, 1.98 V
+     - 1.060, 0.006
+     - 10.61, 1.16
+     - 1.1829
+     - 1.2273
+   * - ff_cold, 1.62 V
+     - 0.458, 0.007
+     - 13.66, 1.62
+     - 1.1773
+     - 1.2175
+   * - ff_cold, 1.98 V
+     - 0.869, 0.006
+     - 12.88, 1.63
+     - 1.1792
+     - 1.2189
+   * - ff_hot, 1.62 V
+     - 0.946, 0.006
+     - 10.76, 1.13
+     - 1.1842
+     - 1.2867
+   * - ff_hot, 1.98 V
+     - 1.353, 0.006
+     - 10.16, 1.14
+     - 1.1858
+     - 1.3670
+
+The table below gives the supply rejection at 10 kHz and 50 mA at each corner's own supply,
+with mean devices (``psr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0.05 -j 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - psr (dB)
+   * - tt, 1.8 V
+     - 58.1
+   * - ss_cold, 1.62 V
+     - 35.3
+   * - ss_hot, 1.62 V
+     - 55.6
+   * - ff_cold, 1.98 V
+     - 55.5
+   * - ff_hot, 1.98 V
+     - 59.9
+
+``vout_low`` is met at every corner and supply, least 1.1725 V at ss_cold and 1.62 V against
+1.164 V. ``vout_high`` misses at ff_hot with no load, where the pass device leaks more than the
+divider draws, and the ceiling clamp holds that end. The lower M13 shift raises that end: at
+ff_hot, 1.98 V with no load and mean devices ea rises to 48.7 mV under VIN (68.4 mV on main)
+and the output to 1.3255 V (1.2861 V), and at ss_hot, 1.62 V with no load ea sits 0.366 V under
+VIN (0.392 V).
+
+With M12 less M15 over 30 samples at every corner and both supplies, the false-state margin
+at mean less 3 sigma is at least 2.39 uA (ff_cold, 1.98 V), against -0.91 uA on main, because
+the strings in M11 and M14 narrow the mirrors' spread (``signoff sim signoff/citron_rail.toml
+false_state --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 30 -j 2``).

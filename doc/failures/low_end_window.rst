@@ -191,11 +191,16 @@ The sigma over 30 samples moves with the draw. The kept sizes gave 1.46, 1.85 an
 the trial netlist and the two drawn versions, whose devices draw in a different order
 (*Spread of a 30-sample sigma*). A margin of a few millivolts in (b) is within that spread.
 
-5. Not done
------------
+5. Other rows
+-------------
 
-``vout_low`` at every corner (``dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
-vdd=1.62,1.98 --samples 30 -j 2``) and ``psr`` at every corner are given in *Pass gate window*,
-section 2. The false-state rows, the high end at ff_hot with no load, the load step and the
-loop at the other corners, loads and ESR value were not rerun. The comparison follower of the
-``zout`` testbench still carries 24.65 uA against the buffer's 26.87 uA, as on main.
+The same circuit meets ``vout_low`` at every corner and supply (least 1.1725 V at ss_cold,
+1.62 V) and ``psr`` at every corner (least 35.3 dB at ss_cold), as *Pass gate window*,
+section 6, lists. The lower M13 shift raises the no-load end at ff_hot, 1.98 V, from 1.2861
+to 1.3255 V with mean devices, which the ceiling clamp must hold. The smaller spread of the
+mirrors also lifts the false-state margin (M12 less M15 with M13 off, mean less 3 sigma) to
+2.39 uA at worst (ff_cold, 1.98 V, mean 5.74 uA, sigma 1.12 uA), against -0.91 uA on main
+(``signoff sim signoff/citron_rail.toml false_state --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at vdd=1.62,1.98 --samples 30 -j 2``). The load step and the outer loop at the other
+corners, loads and ESR value were not rerun. The comparison follower of the ``zout``
+testbench still carries 24.65 uA against the buffer's 26.87 uA, as on main.
