@@ -282,37 +282,45 @@ priced on the way are in *Low end of the gate window at I13's 3 sigma high*.
    * - Figure
      - Main
      - Present
+     - Present, 300 samples
    * - I13, mean and sigma (uA)
      - 12.30, 2.41
      - 13.95, 1.64
+     - 13.73, 1.45
    * - I13 at 3 sigma high (uA)
      - 19.53
      - 18.87
+     - 18.09
    * - R3 at ss_cold (kOhm)
      - 30.06
      - 25.71
+     - 25.70
    * - Gate (V)
+     - 0.5639
      - 0.5639
      - 0.5639
    * - (a) ea at I13's 3 sigma high (V)
      - 0.118
      - 0.154
+     - 0.158
    * - (a) against 0.16 V (mV)
      - -42
      - -6
+     - -2
    * - (b) I13 x R3 + 4 Ut (V)
      - 0.668
      - 0.565
+     - 0.545
    * - (b) against the gate (mV)
      - -104
      - -1
-   * - ``psr`` at 10 kHz, mean devices (dB)
-     - 32.8
-     - 35.3
+     - +19
 
-Both inequalities still miss by a few millivolts at the 3 sigma high, within the spread of a
-sigma taken from 30 samples (*Spread of a 30-sample sigma*). The mean ea of 0.182 V gives the
-supply rejection 35.3 dB at ss_cold, 2.7 dB short of the 38 dB aimed at.
+The last column comes from the same run with ``--samples 300``. Over 30 samples both
+inequalities miss by a few millivolts at the 3 sigma high, within the spread of a sigma taken
+from 30 samples (*Spread of a 30-sample sigma*). Over 300 samples (b) holds with 19 mV to
+spare and (a) misses by 2 mV. The mean ea of 0.182 V gives a supply rejection of 35.3 dB at
+ss_cold with mean devices, against 32.8 dB on main and 2.7 dB short of the 38 dB aimed at.
 
 The table below gives the output band at every corner and supply from the same circuit and
 extraction (``dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 30

@@ -29,8 +29,8 @@ together (commits bc2bfc9 and a1ee63c).
   replaces, at the same bias current, and its gate sits behind Rc1, so the coupling does not
   see it.
 * M14 is two strings of two W 1.5 L 0.75 fingers, drawn the same way in a 4-finger row.
-* M12 has 23 fingers in place of 24, which holds I12 and the quiescent current at tt where
-  they were.
+* M12 has 23 fingers in place of 24, which keeps the buffer's current at tt within 0.2 uA
+  of main's.
 * M13 is W 300 (two rows of 30 fingers of W 5) in place of W 200, and R3 is four strips of
   24.2 um (23.4 kOhm at tt, 25.7 kOhm at ss_cold) in place of 28.5 um.
 
@@ -88,10 +88,13 @@ iload=0.05 --at esr=0``, ``iq --corner tt --at iload=0.05`` and ``lte_loop --cor
      - 86.51
 
 Ea at the 3 sigma high is read from a straight-line fit of ea on I13 over the 30 samples
-(slope -5.6 mV/uA), and R3 as the mean of N2 over I13. The supply rejection meets its 35 dB
+(slope -5.6 mV/uA), and R3 as the mean of N2 over I13. The same run with ``--samples 300``
+gives I13 13.73 uA with a sigma of 1.45 uA (10.6 %), (a) 0.158 V, short by 2 mV, and (b)
+0.545 V, 19 mV under the gate. The supply rejection meets its 35 dB
 limit, short of the 38 dB aimed at. The zout ratio meets its 0.25 limit and the outer margin
-its 45 deg limit, but both miss the room asked of them (0.23 and 48 deg), and both
-inequalities still miss by a few millivolts at the 3 sigma high.
+its 45 deg limit, but both miss the room asked of them (0.23 and 48 deg). Over 30 samples
+both inequalities miss by a few millivolts at the 3 sigma high, and over 300 samples (a)
+misses by 2 mV.
 
 3. Attempts
 -----------

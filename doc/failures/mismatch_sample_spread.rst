@@ -23,5 +23,6 @@ Fix
 ---
 
 None in the circuit. A change of 0.3 uA in the sigma moves (b) by about 23 mV (three times
-0.3 uA across R3), so margins of a few millivolts are within the spread. A 300-sample run
-would settle the sigma.
+0.3 uA across R3), so margins of a few millivolts are within the spread. The same run with
+``--samples 300`` on commit a1ee63c gives 1.45 uA (10.6 %) about 13.73 uA, and (b) 19 mV
+under the gate.
