@@ -80,6 +80,9 @@ iload=0.05 --at esr=0``, ``iq --corner tt --at iload=0.05`` and ``lte_loop --cor
    * - ``loop`` margin at ff_cold, 50 mA, ESR 0 (deg)
      - 50.27
      - 47.08
+   * - ``loop`` margin at ss_cold, 50 mA, ESR 0 (deg)
+     - 49.36
+     - 45.61
    * - ``lte_loop`` margin at ff_cold (deg)
      - 60.82
      - 62.52
@@ -168,7 +171,9 @@ fingers in each.
 The outer margin at ff_cold was split over the kept changes on the same trial netlists. The
 strings with M12 at 23 give 50.95 deg and a zout ratio of 0.204, so they cost nothing there.
 R3 at 0.85 takes 0.55 deg and adds 0.015 of ratio, and M13 at W 300 takes 1.85 deg and adds
-0.014 of ratio.
+0.014 of ratio. At ss_cold the same split gives +1.1, -0.9 and -3.3 deg, and the drawn
+circuit keeps 45.61 deg there, the least over the corners at 50 mA and ESR 0 (*Outer margin
+with M13 at W 300*).
 
 The kept sizes were then drawn. M13 as one row of 40 fingers of W 7.5 gave 5 mV less ea, a
 sigma of 1.85 uA (one sample at 19.3 uA) and psr 34.56 dB (commit bc2bfc9). Two rows of 30
@@ -204,6 +209,6 @@ to 1.3255 V with mean devices, which the ceiling clamp must hold. The smaller sp
 mirrors also lifts the false-state margin (M12 less M15 with M13 off, mean less 3 sigma) to
 2.39 uA at worst (ff_cold, 1.98 V, mean 5.74 uA, sigma 1.12 uA), against -0.91 uA on main
 (``signoff sim signoff/citron_rail.toml false_state --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---at vdd=1.62,1.98 --samples 30 -j 2``). The load step and the outer loop at the other
-corners, loads and ESR value were not rerun. The comparison follower of the ``zout``
+--at vdd=1.62,1.98 --samples 30 -j 2``). The load step and the outer loop at ff_cold, ff_hot
+and tt at loads under 50 mA and at ESR 10 mOhm were not rerun. The comparison follower of the ``zout``
 testbench still carries 24.65 uA against the buffer's 26.87 uA, as on main.
