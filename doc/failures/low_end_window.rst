@@ -209,6 +209,12 @@ to 1.3255 V with mean devices, which the ceiling clamp must hold. The smaller sp
 mirrors also lifts the false-state margin (M12 less M15 with M13 off, mean less 3 sigma) to
 2.39 uA at worst (ff_cold, 1.98 V, mean 5.74 uA, sigma 1.12 uA), against -0.91 uA on main
 (``signoff sim signoff/citron_rail.toml false_state --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---at vdd=1.62,1.98 --samples 30 -j 2``). The load step and the outer loop at ff_cold, ff_hot
-and tt at loads under 50 mA and at ESR 10 mOhm were not rerun. The comparison follower of the ``zout``
+--at vdd=1.62,1.98 --samples 30 -j 2``). The load step at ss_cold and ESR 0 gives an undershoot
+of 28.3 mV and a settled error of 12.3 mV. At ff_hot and ESR 0 it starts from the no-load
+output of 1.3255 V (1.2861 V on main), so it reads 141.6 mV of undershoot and 125.5 mV of
+settled error against 102.6 and 86.1 mV on main, both far over their limits until the
+ceiling clamp holds the no-load output (``signoff sim signoff/citron_rail.toml load_step
+--corner ss_cold --at esr=0`` and the same at ff_hot, main's buffer from a copy of its
+extraction). The load step at the other corners and ESR value, and the outer loop at ff_cold,
+ff_hot and tt at loads under 50 mA and at ESR 10 mOhm, were not rerun. The comparison follower of the ``zout``
 testbench still carries 24.65 uA against the buffer's 26.87 uA, as on main.
