@@ -10,11 +10,10 @@
 * Follower
 * ----------------------------------------------------------------------------
 * n-well on ea, so the threshold falls with Vsg: about 80 mV more gate
-* window at ss_cold. W 300 lifts ea at ss_cold by about 17 mV over W 200 for
-* 0.014 of zout ratio, and a wider M13 costs more ratio than the supply
-* rejection it buys. Fingers stay at W 5, drawn as two rows of 30, because
-* W 7.5 fingers give 5 mV less ea.
-XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35  nf=60 ad=43.5  as=46.4   pd=317.4 ps=338.56
+* window at ss_cold. W 300 lifts ea at ss_cold by about 17 mV, but against a
+* follower of its own width and current the zout ratio passes 0.25. Drawn as
+* two rows of 20 fingers of W 5.
+XM13  n2   ea   out  ea   sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35  nf=40 ad=29    as=31.9  pd=211.6 ps=232.76
 * R3 23.4 kOhm, so that N2 stays 4 Ut under the ss_cold gate with I13 at
 * its 3 sigma high. Four strips of the fixed-width 1.41 um device as drawn.
 XR3A  n2   r31  vss  sky130_fd_pr__res_high_po_1p41 l=24.2

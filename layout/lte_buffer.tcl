@@ -100,17 +100,19 @@ ring ntap nsc 33.96 [expr {$yp - 2.15}] [expr {$xedge + 1.41}] [expr {$yp + 3.3}
 # ----------------------------------------------------------------------------
 # Follower M13 in its own n-well on ea
 # ----------------------------------------------------------------------------
-# Two rows of 30 fingers of W 5, gate contacts on the outer sides. Fingers of
-# W 7.5 in one row gave 5 mV less ea at ss_cold. Sources (even strips) go to
+# Two rows of 20 fingers of W 5, gate contacts on the outer sides. W 300 gave
+# 17 mV more ea at ss_cold but a zout ratio over 0.25 against a follower of
+# the same width and current. Sources (even strips) go to
 # out on metal 2 above each row's centre line, drains (odd) to n2 below it.
 # Each gate strap runs into the well ring, which ties the n-well to ea.
 set x13 48.4
+set nf13 20
 set y13lo [expr {$y13 - 3.25}]
 set y13hi [expr {$y13 + 3.25}]
 foreach {name y side} [list XM13A $y13lo topc XM13B $y13hi botc] {
-    device $name $plvt $x13 $y w 5 l 0.35 nf 30 guard 0 $side 0
-    for {set i 0} {$i <= 30} {incr i} {
-        set x [strip $x13 30 0.35 $i]
+    device $name $plvt $x13 $y w 5 l 0.35 nf $nf13 guard 0 $side 0
+    for {set i 0} {$i <= $nf13} {incr i} {
+        set x [strip $x13 $nf13 0.35 $i]
         if {$i % 2 == 0} {
             via via1 $x [expr {$y + 1.25}]
         } else {
@@ -118,12 +120,12 @@ foreach {name y side} [list XM13A $y13lo topc XM13B $y13hi botc] {
         }
     }
     if {$side eq "botc"} {
-        gatestrap $x13 30 0.35 [expr {$y + 2.705}] [expr {$y + 3.5}]
+        gatestrap $x13 $nf13 0.35 [expr {$y + 2.705}] [expr {$y + 3.5}]
     } else {
-        gatestrap $x13 30 0.35 [expr {$y - 3.5}] [expr {$y - 2.705}]
+        gatestrap $x13 $nf13 0.35 [expr {$y - 3.5}] [expr {$y - 2.705}]
     }
-    rect m2 [expr {$xout - 0.13}] [expr {$y + 0.95}] [expr {[strip $x13 30 0.35 30] + 0.13}] [expr {$y + 1.55}]
-    rect m2 [expr {[strip $x13 30 0.35 1] - 0.13}] [expr {$y - 1.55}] 63.93 [expr {$y - 0.95}]
+    rect m2 [expr {$xout - 0.13}] [expr {$y + 0.95}] [expr {[strip $x13 $nf13 0.35 $nf13] + 0.13}] [expr {$y + 1.55}]
+    rect m2 [expr {[strip $x13 $nf13 0.35 1] - 0.13}] [expr {$y - 1.55}] 63.93 [expr {$y - 0.95}]
 }
 
 rect nwell 33.55 [expr {$y13lo - 4.4}] 63.25 [expr {$y13hi + 4.4}]

@@ -10,7 +10,8 @@ from pathlib import Path
 TOP_UNITS = 61          # one unit over the bottom string centres the load band
 BOTTOM_UNITS = 60
 WIDTH_UM = 1.41         # matched width of the kit's high-resistance poly
-LENGTH_UM = 2.1         # contacts hold 121 units near 92 kOhm, about 13 uA at tt
+LENGTH_UM = 4.6         # 121 units near 7 uA at tt, now that the clamp holds the high end
+SPEEDUP_UNITS = 2       # 15.7 um MIM units across the upper string
 
 
 def string(prefix, start, stop, count):
@@ -19,6 +20,15 @@ def string(prefix, start, stop, count):
         f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} vss "
         f"sky130_fd_pr__res_high_po w={WIDTH_UM:g} l={LENGTH_UM:g}"
         for index in range(count)
+    ]
+
+
+def speedup():
+    # About 1 pF against the input pair's gate capacitance makes the divider
+    # flat in frequency, which removes the input pole from the loop.
+    return [
+        f"XCff{index + 1} fb top sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"
+        for index in range(SPEEDUP_UNITS)
     ]
 
 
@@ -39,9 +49,12 @@ def netlist():
         "* lower string",
         *string("b", "fb", "vss", BOTTOM_UNITS),
         "",
-        "* wiring",
-        "Cwfb fb vss 20f",
-        "Cwtop top vss 30f",
+        "* speed-up capacitor, top plates on fb",
+        *speedup(),
+        "",
+        "* wiring, the MIM bottom plates on top",
+        "Cwfb fb vss 30f",
+        "Cwtop top vss 50f",
         ".ends divider",
         "",
     ]
