@@ -152,9 +152,9 @@ end
 * ----------------------------------------------------------------------------
 * Clamp currents over load
 * ----------------------------------------------------------------------------
-dc Iload 0 1m 100u
+dc Iload 0 5m 100u
 let points = length(v(vout))
-if points < 11
+if points < 51
   echo "error: light-load sweep did not finish"
   quit 1
 end
@@ -175,11 +175,12 @@ echo "vout_noload_v = $&vout_0"
 
 * load at which X is mid-swing, zero where X is above it at no load
 let midswing = 0
+let vsentinel = 1e9
 if v(xclamp.x)[0] < $x_mid
   let midswing = vsentinel
   meas dc midswing find i-sweep when v(xclamp.x)=$x_mid cross=1
   if midswing >= vsentinel
-    echo "error: X stays under mid-swing up to 1 mA"
+    echo "error: X stays under mid-swing up to 5 mA"
     quit 1
   end
   let midswing = 1e3 * midswing

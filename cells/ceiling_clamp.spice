@@ -10,7 +10,7 @@
 * The reference side has its gate on VIN and RD in its source, so the sink
 * times RD holds the steering point under VIN and the two NMOS thresholds
 * cancel. One 41.7 kOhm strip puts the trip 0.18 to 0.25 V under VIN, clear
-* of ss_hot's no-load ea at 0.39 V. MD2 loads ea, where W 4 L 2 cost 0.6 deg
+* of ss_hot's no-load ea at 0.29 V. MD2 loads ea, where W 4 L 2 cost 0.6 deg
 * of outer margin at ff_cold, 50 mA, so the pair is W 2 L 1.
 XMD1  vin  vin  sref vss  sky130_fd_pr__nfet_01v8     w=2    l=1     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMD2  x    ea   ib   vss  sky130_fd_pr__nfet_01v8     w=2    l=1     nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -75,19 +75,19 @@ XMPU  gate x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=10   l=2     nf=1  ad=2.
 * Output shunt
 * ----------------------------------------------------------------------------
 * L 2 on the PMOS copies keeps their off leakage, which MS multiplies by
-* 400, near 1 uA at ff_hot. MS (ratio 2000 to MX) sinks about 0.7 mA with ea
-* at the ceiling at ff_hot, 1.98 V. That is four times the pass leakage with
-* the gate at the trip (about 175 uA), whose own sigma is near 25 %.
+* 2000, under 0.3 uA at tt. MS (ratio 10000 to MX) sinks 1.56 mA at ff_hot,
+* 1.98 V, no load, where the L 0.15 pass device leaks 0.98 mA with ea at the
+* ceiling. At W 400 the shunt left the no-load output 3 mV over vout_high.
 XMPS  y    x    vin  vin  sky130_fd_pr__pfet_01v8_lvt w=5    l=2     nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
 XMY   y    y    vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMS   vout y    vss  vss  sky130_fd_pr__nfet_01v8     w=400  l=0.5   nf=40 ad=58    as=59.45 pd=411.6 ps=422.18
+XMS   vout y    vss  vss  sky130_fd_pr__nfet_01v8     w=2000 l=0.5   nf=200 ad=290 as=291.45 pd=2058 ps=2068.58
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* MS is undrawn: its gate and drain buses are estimated at 400 um.
+* MS is undrawn: its gate and drain buses are estimated at 2000 um.
 CW1   x    vss  10f
-CW2   y    vss  60f
-CW3   vout vss  150f
+CW2   y    vss  300f
+CW3   vout vss  750f
 
 .ends ceiling_clamp

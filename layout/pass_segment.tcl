@@ -8,9 +8,10 @@ load pass_segment
 set pmos   sky130_fd_pr__pfet_01v8
 set nf     60
 set finger 10
-set l      0.18
-# Finger pitch of the generator: at L 0.18 its contacted poly heads, at
-# alternate ends, set it at 0.48 um, 0.01 um more than L plus a 0.29 um strip.
+set l      0.15
+# Finger pitch of the generator: from L 0.15 to 0.18 its contacted poly
+# heads, at alternate ends, hold it at 0.48 um, more than L plus a 0.29 um
+# strip.
 set pitch  0.48
 
 # Source/drain strip i, centred on the origin

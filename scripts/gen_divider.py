@@ -7,10 +7,10 @@
 import sys
 from pathlib import Path
 
-TOP_UNITS = 61          # one unit over the bottom string centres the load band
-BOTTOM_UNITS = 60
+TOP_UNITS = 121         # one unit over the bottom string centres the load band
+BOTTOM_UNITS = 120
 WIDTH_UM = 1.41         # matched width of the kit's high-resistance poly
-LENGTH_UM = 4.6         # 121 units near 7 uA at tt, now that the clamp holds the high end
+LENGTH_UM = 1.72        # 241 units near 7 uA at tt, now that the clamp holds the high end
 SPEEDUP_UNITS = 2       # 15.7 um MIM units across the upper string
 
 
