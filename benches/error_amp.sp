@@ -11,15 +11,16 @@ VIDD  vin   vamp  0
 
 XBIAS vin 0 ibias vbp ibp ibn ibf bias_mirrors
 
-* ibf grounded as in the regulator
-VIBF ibf 0 0
+* ibf held near the ceiling clamp's tail node, so it sinks its 2 uA as in
+* the regulator
+VIBF ibf 0 0.9
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 * fb through the divider's source resistance, vref through its 1 kOhm
 VFB   fbsrc 0     dc 0.6 ac 1
-RFB   fbsrc inp   75k
+RFB   fbsrc inp   40k
 
 XDUT vamp 0 inp vref out vbp error_amp
 

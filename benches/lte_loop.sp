@@ -25,7 +25,7 @@ Lesl     hold   vout   1n
 
 * error amplifier, its feedback input set for the pass current
 Vfb      fbsrc  0      0.6
-Rfb      fbsrc  inp    75k
+Rfb      fbsrc  inp    40k
 Xamp     vin 0 inp vref ea vbp error_amp
 
 .control

@@ -18,7 +18,7 @@ Xlte         vin_lte 0 ea_lte gate_lte ibp ibn_lte n2_lte n2_lte lte_buffer
 Xpass_lte    vin_a gate_lte vout_lte pass_device
 Vout_lte     vout_lte 0 1.2
 Vfb_lte      fb_lte   0        0.6
-Rfb_lte      fb_lte   inp_lte  75k
+Rfb_lte      fb_lte   inp_lte  40k
 Xamp_lte     vin_a 0 inp_lte vref ea_lte vbp error_amp
 Iac_lte      0 gate_lte DC 0 AC 0
 
@@ -31,7 +31,7 @@ Vout_sf      vout_sf 0 1.2
 * The follower's input sits Voffset above the LTE half's, so one sweep of
 * Vfb_lte finds the set current of both halves.
 Voffset      fb_sf    fb_lte   0
-Rfb_sf       fb_sf    inp_sf   75k
+Rfb_sf       fb_sf    inp_sf   40k
 Xamp_sf      vin_b 0 inp_sf vref ea_sf vbp error_amp
 Iac_sf       0 gate_sf DC 0 AC 0
 

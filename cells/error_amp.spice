@@ -21,8 +21,8 @@ XM5F tail vbp vin vin sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd
 * Input pair
 * ----------------------------------------------------------------------------
 * 86 um2 a side for 1.5 mV of threshold sigma. W/L 60 keeps the pair in
-* saturation at ff_hot and the input pole with the divider's 75 kOhm near
-* 19 MHz. Four W 18 units a side for the common-centroid row.
+* saturation at ff_hot and the input pole with the divider's 40 kOhm near
+* 36 MHz. Four W 18 units a side for the common-centroid row.
 XM1A n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM1B n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM1C n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=18 l=1.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58

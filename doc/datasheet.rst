@@ -20,7 +20,14 @@ a shunt device (M15), whose gates are driven from M13's drain (N2) through two R
 the gate node's impedance is low and its slew is boosted at a fixed quiescent current. The gate
 pole therefore stays well above the loop's crossover.
 
-The regulator contains the six blocks shown below. The error amplifier compares the divided
+At the fast hot corner with little load the pass device leaks more than the divider draws, and
+the amplifier output ea climbs to its ceiling. A ceiling clamp then takes over: it compares ea
+with a level held a fixed voltage under VIN, and once ea passes it, the clamp sinks the leakage
+from the output and pulls the gate up. The same pull-up removes a false state in which M13 is
+off and the gate is held low. At the typical corner the clamp is off at every load and draws
+only its 2 uA bias.
+
+The regulator contains the seven blocks shown below. The error amplifier compares the divided
 output (fb) with the soft-started reference (target) and drives the buffer input (ea).
 
 ::
@@ -33,6 +40,7 @@ output (fb) with the soft-started reference (target) and drives the buffer input
                                            |                                             |
                                            +---fb--- divider <--- VSENSE <---------------+
                                                                   (joined at the load)
+   ea --> ceiling_clamp --> gate (pull-up) and VOUT (shunt to vss), biased from bias_mirrors ibf
 
 The blocks are listed in the table below.
 
@@ -46,16 +54,20 @@ The blocks are listed in the table below.
      - current-mirror OTA, pfet_01v8_lvt input pair in common centroid, 15.8 uA tail, output damper
      - extracted layout
    * - ``lte_buffer``
-     - M13 follower, M11/M12 mirror (ratio 12), M14/M15 mirror (ratio 11.7), Cc1 Rc1 Cc2 Rc2 R3
+     - M13 follower (W 200), M11 (four strings of two fingers) with M12 (23 fingers), M14 (two
+       strings of two) with M15 (11 fingers), Cc1 Rc1 Cc2 Rc2, R3 23.4 kOhm
      - extracted layout
    * - ``bias_mirrors``
      - cascode mirrors from the 2 uA bias current
      - extracted layout
    * - ``pass_device``
-     - pfet_01v8, 75 segments of 600 um at L 0.22 um (45 mm)
+     - pfet_01v8, 51 segments of 600 um at L 0.15 um (30.6 mm)
      - schematic, with the gate fringe of one extracted segment
    * - ``divider``
-     - res_high_po units, 61 over 60
+     - res_high_po units, 121 over 120, with about 1 pF across the upper string
+     - schematic
+   * - ``ceiling_clamp``
+     - NMOS pair against a level under VIN, gate pull-up, 2 mm output shunt
      - schematic
    * - ``soft_start``
      - RC filter on the reference (tau near 15 us) with a discharge switch held from the reference

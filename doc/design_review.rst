@@ -268,3 +268,83 @@ figures in the last column are from the runs named there, on the circuit that ho
      - ``loop`` at every corner, load and ESR on both extractions (least 46.87 and 46.39 deg at
        ff_cold, 50 mA, ESR 0); ``load_step`` at ff_hot, ESR 0 (38.47 and 38.22 mV); *Pass gate
        fringe*; *MIM plate-to-plate capacitance counted twice*
+
+5. Review of the revision after the drawn core
+==============================================
+
+The revision that holds the high end of the gate window apart, with a clamp at the
+amplifier's ceiling, was read by a second reviewer who had no part in it, against the
+specification, the plan and the landed records, by hand arithmetic only. The five cases below
+are its findings. The figures in the last column come from the sign-off run of ``.ci/run`` at
+the commit named in the README, on the circuit that holds the fix, unless a single ``signoff
+sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Low end with I13 at its 3 sigma high (19.8 uA) and R3 at ss_cold (30.2 kOhm): N2
+       reaches 0.60 V, above the 0.58 V gate that a shorter pass device needs, and M13's
+       source is the gate, so the gate cannot follow ea down. A landed sample collapsed this
+       way.
+     - blocks psr, risks vout_low at ss_cold
+     - A second low-end inequality, gate at or above I13 (3 sigma high) x R3 (ss_cold) + 4 Ut.
+       M11 and M14 are strings of fingers with four and two times the area, which takes the
+       sigma of I13 from 19 to 11 %, R3 is 23.4 kOhm at tt, and the pass device is 30.6 mm at
+       L 0.15, at the W/L of the former 45 mm at L 0.22, which lifts the gate at ss_cold,
+       1.62 V and 50 mA from 0.527 to 0.610 V.
+     - ``dc`` at ss_cold, 1.62 V, 30 samples, printing N2, gate, ea and I13 at 50 mA; both
+       inequalities in *Pass gate window*, section 6; ``psr`` and ``vout_low`` at every corner
+   * - 23
+     - A detector on one lvt threshold trips at a normal operating point: at ss_hot, 1.62 V
+       with no load the loop holds ea 0.2 to 0.3 V under VIN, and M13 and the detector move
+       together, so no setting is off at ss_hot and on at the ff_hot ceiling.
+     - risks phase margin at ss_hot, light load
+     - The ceiling clamp compares ea with a level a fixed voltage under VIN, set by its 2 uA
+       sink through a 41.7 kOhm res_high_po strip in the source of an NMOS pair whose other
+       gate is on VIN, so the two thresholds cancel. The window is one inequality at every
+       corner and supply, judged at mean less 3 sigma.
+     - project rows ``clamp_window`` (every corner and supply, 30 samples), ``clamp_idle`` at
+       tt and ``clamp_active`` at ff_hot, from the ``clamp`` testbench; ``phase_margin`` at 0
+       and 0.1 mA at every corner
+   * - 24
+     - A gate pull-up of a few times I15 (35 to 58 uA) returns through M13 and R3: at ss_hot,
+       1.62 V with no load N2 would reach 1.52 V, above the gate, and ea would lose the gate.
+       The false state needs only 0.9 uA.
+     - risks phase margin and the output rows at light load
+     - The pull-up is ten times the detector's diode and gives 8 to 10 uA with ea at VIN, so
+       (I13 at 3 sigma high + the pull-up) x R3 + 4 Ut stays far under the gate at every
+       point where the detector is on.
+     - ``clamp`` prints the full pull-up current; ``dc`` at ff_hot and ss_hot, both supplies,
+       no load, prints N2 and the gate; ``false_state`` at every corner, supply and sample
+   * - 25
+     - The detector's gain does not rise with its sink. With a 0.2 uA sink and 20 to 45 fF on
+       X the pole at X is near 100 kHz, against about 190 kHz of crossover of the clamp's path
+       at ff_hot, 1.98 V: about 17 deg of margin at a load between the listed ones.
+     - risks phase margin at ff_hot, 0 to 1 mA
+     - A 2 uA sink, and X loaded by a 4.5 MOhm resistor beside a PMOS diode, which keeps the
+       copies off until X has fallen by a threshold. Its gain at the trip is 2 to 4 at the hot
+       corners, under the 10 of the plan, and the margin is judged on the loop itself at the
+       load where the detector is mid-swing, found by the ``clamp`` testbench's sweep (1.4 mA
+       at ff_hot, 1.98 V).
+     - project row ``clamp_loop_margin`` (ff_hot, both supplies, 0, 0.1 and 1.4 mA, both ESR);
+       ``phase_margin`` at every corner
+   * - 26
+     - A shorter pass device at equal gate area raises W/L 1.49 times and gm at ff_cold, 50 mA
+       by about 13 %, which costs 3 to 4 deg of outer margin. A shunt sized at the ceiling
+       saturates, because the gate at the trip point leaks several hundred microamps.
+     - blocks phase margin, risks vout_high at ff_hot
+     - The pass device keeps the W/L of the former device at L 0.15. A speed-up capacitor of
+       about 1 pF across the divider's upper string cancels the divider's input pole, which
+       raises the least outer margin to about 56 deg. The shunt is sized against the leakage
+       that the L 0.15 device shows with ea at the ceiling at ff_hot, 1.98 V (0.98 mA), and
+       sinks 1.56 mA there with no load.
+     - ``loop`` at every corner, load and ESR (rows ``phase_margin`` and ``phase_margin_room``);
+       ``dc`` at ff_hot, 1.98 V, 30 samples (``vout_high``); ``clamp`` prints the shunt
+       current at every load

@@ -16,17 +16,19 @@ of the window is held as one inequality.
   of 0.16 V while the gate is low enough for the pass device to carry 50 mA, and M13's drain
   (N2, at I13 R3) must stay at least 4 Ut under its source, the gate. Both are judged with I13
   at its 3 sigma high (section 6).
-* High end (ff_hot, 1.98 and 1.62 V, no load): the pass leakage at the gate ceiling must be at
-  most a third of the divider current. The gate ceiling is ea at the amplifier's conductance
-  ceiling (VIN - 0.12 V) plus M13's source-gate voltage at the current that M12 and M15 leave it
-  there.
+* High end (ff_hot, 1.98 and 1.62 V, no load): the ceiling clamp must trip between every
+  normal operating point of ea and the amplifier's conductance ceiling (VIN - 0.12 V), and its
+  shunt must sink what the pass device leaks beyond the divider's current there (section 7).
+  Until the clamp was added, the pass leakage at the gate ceiling had to be at most a third of
+  the divider current, which sections 2 to 5 judge.
 
-The present circuit has M13 (W 300, L 0.35) with its n-well on ea, the pass device at 36.6 mm
-and L 0.18, the divider at about twice its first current (unit length 2.1 um, counts 61 over
-60), M12 at 23 fingers against M11's four strings of two fingers, M15 at 11 fingers against
-M14's two strings of two, and R3 at 23.4 kOhm. The ``dc`` testbench prints the low end, and
-the ``ceiling`` testbench the high end, from a buffer and pass device whose ea is held at
-VIN - 0.12 V and whose output is held at 1.2 V.
+The present circuit has M13 (W 200, L 0.35) with its n-well on ea, the pass device at 30.6 mm
+and L 0.15, the divider at 121 over 120 units of 1.72 um (7.4 uA at tt) with a speed-up
+capacitor of about 1 pF across its upper string, M12 at 23 fingers against M11's four strings
+of two fingers, M15 at 11 fingers against M14's two strings of two, R3 at 23.4 kOhm and the
+ceiling clamp. The ``dc`` testbench prints the low end, the ``clamp`` testbench the clamp's trip
+window and currents, and the ``ceiling`` testbench the pass leakage from a buffer and pass
+device whose ea is held at VIN - 0.12 V and whose output is held at 1.2 V.
 
 2. Results
 ----------

@@ -9,10 +9,10 @@ Pass gate fringe
 ---------
 
 The pass device has no layout yet, so its schematic carries the gate wiring capacitance of
-one drawn segment, scaled by width. ``layout/pass_segment.tcl`` draws one of the 61 segments
+one drawn segment, scaled by width. ``layout/pass_segment.tcl`` draws one of the 51 segments
 that ``scripts/gen_pass_device.py`` types out: pfet_01v8, W 600 um as 60 fingers of 10 um,
-L 0.18, from the PDK's generator. At L 0.18 the generator places its fingers at a pitch of
-0.48 um, 0.01 um more than L and a 0.29 um strip, because the contacted poly heads at the
+L 0.15, from the PDK's generator. From L 0.15 to 0.18 the generator places its fingers at a
+pitch of 0.48 um, more than L and a 0.29 um strip, because the contacted poly heads at the
 ends of adjacent fingers set it. The generator contacts the fingers at alternate ends, so the
 gate is strapped on metal 1 above and below the fingers and closed by a bar at each side.
 Every source strip goes up through two via1 to a metal 2 strap on vin over the upper half of
@@ -47,7 +47,7 @@ PDK's model. ``make pass-fringe`` rebuilds and extracts the segment and prints t
 ----------
 
 The table below gives the gate's capacitance to each net from ``make pass-fringe`` at commit
-3cb3e30 (extracted layout of the L 0.18 segment).
+1c0a52c (extracted layout of the L 0.15 segment).
 
 .. list-table::
    :header-rows: 1
@@ -55,31 +55,31 @@ The table below gives the gate's capacitance to each net from ``make pass-fringe
    * - Gate to
      - Per segment (fF)
      - Per um of width (fF)
-     - At 36.6 mm (pF)
+     - At 30.6 mm (pF)
    * - ``vin`` (sources, n-well, tap ring)
-     - 27.37
-     - 0.0456
-     - 1.670
+     - 25.75
+     - 0.0429
+     - 1.313
    * - ``vout`` (drains)
-     - 13.43
-     - 0.0224
-     - 0.819
+     - 11.82
+     - 0.0197
+     - 0.603
    * - p-substrate
-     - 0.67
+     - 0.66
      - 0.0011
-     - 0.041
+     - 0.034
 
-The earlier segment at L 0.22 (commit a83ca27) gave 0.0501 fF/um to vin and 0.0258 fF/um to
-vout. The gate sees vin more than vout because the n-well is on vin. With the tap ring removed
+The earlier segments gave 0.0501 and 0.0258 fF/um at L 0.22 (commit a83ca27) and 0.0456 and
+0.0224 fF/um at L 0.18 (commit 3cb3e30), to vin and vout. The gate sees vin more than vout because the n-well is on vin. With the tap ring removed
 and the well left floating, the L 0.22 segment gave 17.8 fF to vin, 15.5 fF to vout and
 8.6 fF to the well, so about 12 fF of the vin figure is the gate straps over the well and
 beside the ring. The capacitance to the p-substrate comes from the gate port's metal 2 outside
 the well.
 
 The pass device's netlist holds the two figures as lumped capacitors between its ports
-(``Cfs`` gate to vin, 1.670 pF, and ``Cfd`` gate to vout, 0.819 pF). The segment contains
+(``Cfs`` gate to vin, 1.313 pF, and ``Cfd`` gate to vout, 0.603 pF). The segment contains
 only its own wiring, so the estimates of the gate bus and the output bus between the segments
-(``Cwg`` 0.4 pF and ``Cwd`` 0.6 pF to ground) are kept. The segment's 0.67 fF to the
+(``Cwg`` 0.4 pF and ``Cwd`` 0.6 pF to ground) are kept. The segment's 0.66 fF to the
 p-substrate is left out, since it belongs to the gate bus that ``Cwg`` stands for.
 
 3. Effect on the regulator

@@ -11,7 +11,7 @@ TOP_UNITS = 121         # one unit over the bottom string centres the load band
 BOTTOM_UNITS = 120
 WIDTH_UM = 1.41         # matched width of the kit's high-resistance poly
 LENGTH_UM = 1.72        # 241 units near 7 uA at tt, now that the clamp holds the high end
-SPEEDUP_UNITS = 2       # 15.7 um MIM units across the upper string
+SPEEDUP_UNITS = 4       # 15.7 um MIM units across the upper string
 
 
 def string(prefix, start, stop, count):
@@ -24,8 +24,10 @@ def string(prefix, start, stop, count):
 
 
 def speedup():
-    # About 1 pF against the input pair's gate capacitance makes the divider
-    # flat in frequency, which removes the input pole from the loop.
+    # About 1 pF would make the divider flat in frequency against the input
+    # pair's gate capacitance and remove the input pole from the loop. Twice
+    # that lifts the loop gain near crossover, which takes about 2 mV off the
+    # undershoot at tt and ss_hot for 0.6 deg of margin.
     return [
         f"XCff{index + 1} fb top sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"
         for index in range(SPEEDUP_UNITS)
@@ -53,8 +55,8 @@ def netlist():
         *speedup(),
         "",
         "* wiring, the MIM bottom plates on top",
-        "Cwfb fb vss 30f",
-        "Cwtop top vss 50f",
+        "Cwfb fb vss 40f",
+        "Cwtop top vss 70f",
         ".ends divider",
         "",
     ]

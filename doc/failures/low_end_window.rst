@@ -218,3 +218,42 @@ ceiling clamp holds the no-load output (``signoff sim signoff/citron_rail.toml l
 extraction). The load step at the other corners and ESR value, and the outer loop at ff_cold,
 ff_hot and tt at loads under 50 mA and at ESR 10 mOhm, were not rerun. The comparison follower of the ``zout``
 testbench still carries 24.65 uA against the buffer's 26.87 uA, as on main.
+
+6. Kept circuit
+---------------
+
+The figures above compare the buffer with a plain follower at 24.65 uA while the buffer draws
+26.87 uA. At equal current, and with the follower at M13's width, the ratio for M13 at W 300
+is 0.267, over the 0.25 limit (*Buffer comparison at unequal current*). M13 went back to W 200,
+drawn as two rows of 20 fingers, and the low end was taken up by the pass device instead. At
+L 0.15 and 30.6 mm, the W/L of the former 45 mm at L 0.22, its gate at ss_cold, 1.62 V and
+50 mA is 0.610 V, 46 mV over the L 0.18 device, and the speed-up capacitor across the divider
+pays for the outer margin (*Outer margin lost to the divider's input pole*). The strings in M11
+and M14, M12 at 23 fingers and R3 at 23.4 kOhm are kept.
+
+The table below gives both inequalities for the kept circuit at commit 1c0a52c, from the same
+``dc`` run over 30 samples (plain extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Kept circuit
+   * - I13, mean and sigma (uA)
+     - 13.41, 1.51 (11.3 %)
+   * - I13 at 3 sigma high (uA)
+     - 17.94
+   * - R3 at ss_cold (kOhm)
+     - 25.69
+   * - Gate (V)
+     - 0.6101
+   * - (a) ea at I13's 3 sigma high (V)
+     - 0.196, 36 mV over 0.16 V
+   * - (b) I13 x R3 + 4 Ut (V)
+     - 0.541, 69 mV under the gate
+   * - ``psr`` at ss_cold, 50 mA (dB)
+     - 38.2
+   * - ``zout`` ratio at tt, follower at equal current and width
+     - 0.228
+
+Both inequalities now hold with room, and the supply rejection reaches the 38 dB aimed at.

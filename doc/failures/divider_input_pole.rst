@@ -1,0 +1,26 @@
+.. ----------------------------------------------------------------------------
+.. divider_input_pole.rst  outer margin lost to the divider's input pole
+.. ----------------------------------------------------------------------------
+
+Outer margin lost to the divider's input pole
+=============================================
+
+With the low end's LTE buffer (M13 at W 300) and the ceiling clamp, the outer loop's least
+margin at 50 mA and ESR 0 fell to 45.61 deg at ss_cold and 46.9 deg at ff_cold. Doubling the
+divider's unit length to save 5.6 uA of quiescent current took it to 43.6 and 45.3 deg
+(``signoff sim signoff/citron_rail.toml loop --corner ss_cold --at iload=0.05 --at esr=0``).
+
+Cause
+-----
+
+The divider's Thevenin resistance and the input pair's gate capacitance form a pole inside the
+loop, near 3 MHz with the longer units, about twice the crossover at 50 mA. It moves down as
+the divider's current falls.
+
+Fix
+---
+
+Two 15.7 um MIM units (about 1 pF) across the divider's upper string, with their top plates on
+fb, cancel that pole. One unit gave 53.3 and 52.9 deg at ss_cold and ff_cold, and two give
+57.3 and 58.1 deg with the longer divider. Over every corner, load and ESR value the least
+margin is 56.5 deg, and the divider draws 7.4 uA at tt in place of 13 uA.

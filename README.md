@@ -6,13 +6,16 @@ devices only, and is stabilised by a 1 uF off-chip capacitor. The pass gate is d
 low-impedance transient-current enhanced (LTE) buffer, a source follower whose mirror load and
 shunt device are driven from its drain through two RC couplings. The buffer lowers the gate
 node's impedance at fixed quiescent current, so the gate pole stays well above crossover and
-the output capacitor sets the dominant pole at every load.
+the output capacitor sets the dominant pole at every load. A ceiling clamp holds the light-load
+end at the fast hot corner, where the pass device leaks more than the divider draws: once the
+amplifier output nears its ceiling, it sinks the leakage from the output and pulls the gate up.
 
 ## 1. Blocks
 
-The regulator is built from six blocks, shown below, and the LTE buffer is measured against a
+The regulator is built from seven blocks, shown below, and the LTE buffer is measured against a
 plain comparison follower. The soft start filters the reference that the amplifier compares
-against, so the output rises with it at power-up.
+against, so the output rises with it at power-up. The ceiling clamp watches `ea` and acts on the
+gate and the output.
 
 ```
  VIN ──┬────────────────┬────────────────────────┬────────────────┐
@@ -24,6 +27,7 @@ against, so the output rises with it at power-up.
   │ soft_start ├─────┘     │ fb       ┌─────────┐                 │
   └─────▲──────┘           └──────────┤ divider ├─ VSENSE ◀───────┘
        VREF                           └─────────┘
+                    ea ──▶ ceiling_clamp ──▶ gate (pull-up), VOUT (shunt to vss)
 ```
 
 The blocks are listed in the table below. Each is one hand-written SPICE subcircuit in `cells/`,
@@ -37,12 +41,13 @@ simulates their extracted netlists.
 | Cell | Ports | Content |
 |---|---|---|
 | `error_amp` | `vin vss inp inn out vbp` | current-mirror OTA, pfet_01v8_lvt pair, 15.8 uA tail, output damper |
-| `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower with its n-well on `ea`, M11/M12 (ratio 12) and M14/M15 (ratio 11.7) mirrors, Cc1 Rc1 Cc2 Rc2 R3 |
-| `pass_device` | `vin gate vout` | pfet_01v8, 75 segments of 600 um, L 0.22 (45 mm), gate fringe from one extracted segment |
-| `divider` | `top fb vss` | res_high_po units, 61 over 60 |
+| `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower (W 200) with its n-well on `ea`, M11 (four strings of two fingers) and M12 (23 fingers), M14 (two strings of two) and M15 (11 fingers), Cc1 Rc1 Cc2 Rc2, R3 23.4 kOhm |
+| `pass_device` | `vin gate vout` | pfet_01v8, 51 segments of 600 um, L 0.15 (30.6 mm), gate fringe from one extracted segment |
+| `divider` | `top fb vss` | res_high_po units, 121 over 120, with a speed-up capacitor of about 1 pF across the upper string |
 | `bias_mirrors` | `vin vss ibias vbp ibp ibn ibf` | cascode mirrors from the 2 uA bench current |
+| `ceiling_clamp` | `vin vss ea gate vout ib` | NMOS pair comparing `ea` with a level 0.18 to 0.25 V under VIN, gate pull-up (8 to 10 uA) and output shunt, on the 2 uA `ibf` sink |
 | `soft_start` | `vin vss ref out` | RC filter on the reference, discharge switch held from the reference while VIN is low |
-| `source_follower` | `vin vss ea out ib` | comparison cell, plain follower at the buffer's whole current |
+| `source_follower` | `vin vss ea out ib` | comparison cell, M13's twin at the buffer's whole current |
 
 ## 2. Results
 
