@@ -64,7 +64,7 @@ The blocks are listed in the table below.
      - pfet_01v8, 51 segments of 600 um at L 0.15 um (30.6 mm)
      - schematic, with the gate fringe of one extracted segment
    * - ``divider``
-     - res_high_po units, 121 over 120, with about 1 pF across the upper string
+     - res_high_po units, 121 over 120, with about 2 pF across the upper string
      - schematic
    * - ``ceiling_clamp``
      - NMOS pair against a level under VIN, gate pull-up, 2 mm output shunt
@@ -198,14 +198,15 @@ The corners are listed below.
 -----------------------------
 
 Every figure in this section comes from the sign-off run ``signoff run
-signoff/citron_rail.toml`` made by ``.ci/run`` on a fresh clone at commit 357789f. In that run
+signoff/citron_rail.toml`` made by ``.ci/run`` on a fresh clone at commit 574574a. In that run
 the error amplifier, the LTE buffer and the bias mirrors are simulated from their extracted
-layouts (capacitance only), and the pass device, divider, soft start and top level from their
-schematics. The pass device's schematic carries the gate fringe taken from one extracted
-segment (*Pass gate fringe*). This is written "extracted" below. Each entry is the row's own figure at one corner,
-already the worst over the loads, ESR values and supplies that the row lists. Min and Max are
-taken over the five corners from the figures that the run recorded at each corner, and Typ is
-the figure at tt. The Limit column gives the specification's limit.
+layouts (capacitance only), and the pass device, divider, soft start, ceiling clamp and top
+level from their schematics. The pass device's schematic carries the gate fringe taken from
+one extracted segment (*Pass gate fringe*). This is written "extracted" below. Each entry is
+the row's own figure at one corner, already the worst over the loads, ESR values and supplies
+that the row lists. Min and Max are taken over the five corners from the figures that the run
+recorded at each corner, and Typ is the figure at tt. The Limit column gives the
+specification's limit.
 
 The rows of the specification are listed below.
 
@@ -222,56 +223,56 @@ The rows of the specification are listed below.
      - Source
    * - Settled output error, abs(VOUT - 1.2 V)
      - load step run, at 0 and 50 mA, ESR 0 and 10 mOhm
-     - 7.7
-     - 7.7
-     - 18.3
+     - 7.9
+     - 12.1
+     - 17.8
      - at most 36
      - mV
      - extracted
    * - Undershoot
      - 0 to 50 mA in 100 ns, ESR 0 and 10 mOhm
-     - 25.7
-     - 30.6
-     - 38.5
+     - 26.0
+     - 34.0
+     - 34.0
      - at most 40
      - mV
      - extracted
    * - Overshoot
      - 50 to 0 mA in 100 ns, ESR 0 and 10 mOhm
-     - 11.7
-     - 13.9
-     - 16.7
+     - 12.4
+     - 15.7
+     - 18.8
      - at most 40
      - mV
      - extracted
    * - Phase margin
      - Tian injection, least over 0, 0.1, 1, 10 and 50 mA, ESR 0 and 10 mOhm
-     - 46.9
-     - 48.2
-     - 57.2
+     - 56.0
+     - 64.7
+     - 66.4
      - at least 45
      - deg
      - extracted
    * - Start-up time
      - VIN 0 to its corner value in 10 us, 1.2 kOhm load, from VIN at 1.62 V to VOUT within 3 %
-     - 36.8
+     - 35.7
      - 48.1
-     - 61.7
+     - 63.1
      - at most 100
      - us
      - extracted
    * - Start-up peak
      - as above, from every node at 0 V and from a settled reference
-     - 1.193
+     - 1.191
      - 1.201
-     - 1.206
+     - 1.215
      - at most 1.26
      - V
      - extracted
    * - Quiescent current, no load
      - tt only, from a transient, IBIAS included
      -
-     - 84.8
+     - 80.0
      -
      - at most 90
      - uA
@@ -279,66 +280,68 @@ The rows of the specification are listed below.
    * - Quiescent current, 50 mA
      - tt only, from a transient, IBIAS included
      -
-     - 86.5
+     - 82.5
      -
      - at most 90
      - uA
      - extracted
    * - Lowest output over 0 to 50 mA
      - mean less 3 sigma of 30 mismatch samples, VIN 1.62 and 1.98 V
-     - 1.1662
-     - 1.1787
-     - 1.1828
+     - 1.1698
+     - 1.1774
+     - 1.1837
      - at least 1.164
      - V
      - extracted
    * - Highest output over 0 to 50 mA
      - mean plus 3 sigma of 30 mismatch samples, VIN 1.62 and 1.98 V
-     - 1.2136
-     - 1.2200
-     - 1.2307
+     - 1.2146
+     - 1.2260
+     - 1.2308
      - at most 1.236
      - V
      - extracted
    * - Supply rejection
      - 10 kHz, 50 mA
-     - 23.5
-     - 59.6
-     - 70.0
+     - 38.2
+     - 49.9
+     - 51.2
      - at least 35
      - dB
      - extracted
    * - LTE buffer output impedance over the plain follower's
      - 1 MHz, equal current, tt only
      -
-     - 0.226
+     - 0.228
      -
      - at most 0.25
      -
      - extracted
    * - Model undershoot against the transistors
      - ESR 0, magnitude of the difference
-     - 1.1
-     - 2.5
-     - 2.7
+     - 4.0
+     - 8.1
+     - 13.3
      - at most 20
      - %
      - model against extracted
    * - Output noise (stretch goal)
      - 10 Hz to 100 kHz, 50 mA, tt only, from .noise
      -
-     - 58.9
+     - 59.3
      -
      - at most 80
      - uVrms
      - extracted
 
-Note that the supply rejection at ss_cold misses its limit (section 9). The output noise
-counts no noise of the reference source itself. The sign-off extraction counts the MIM devices'
-plate-to-plate capacitance twice (*MIM plate-to-plate capacitance counted twice*). Without that
-share the least phase margin is 46.39 deg (ff_cold, 50 mA, ESR 0, over every corner, load and ESR value) and the largest undershoot 38.22 mV (ff_hot, ESR 0, over every corner and ESR value), against 46.87 deg and 38.47 mV on the sign-off extraction.
+The output noise counts no noise of the reference source itself. The sign-off extraction
+counts the MIM devices' plate-to-plate capacitance twice (*MIM plate-to-plate capacitance
+counted twice*). PLAINDS
 
-The project holds three further rows of its own in the same run, listed below.
+The project holds further rows of its own in the same run, listed below. Three more hold room
+under the locked rows: the undershoot at most 36 mV, the phase margin at least 48 deg at
+every corner, load and ESR value, and the buffer's output impedance ratio at most 0.23. All
+three are met with the figures of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -353,27 +356,59 @@ The project holds three further rows of its own in the same run, listed below.
      - Source
    * - Phase margin of the LTE buffer's own loop
      - probed between N2 and the coupling plates, least over 0 to 50 mA
-     - 60.6
-     - 60.8
-     - 63.2
-     - at least 45
+     - 63.4
+     - 65.1
+     - 67.9
+     - at least 50
      - deg
      - extracted
-   * - M12 current less M15 current with M13 off
+   * - M12 and the clamp pull-up less M15 with M13 off
      - gate swept to 0.1 V under VIN, mean less 3 sigma of 30 samples, VIN 1.62 and 1.98 V
-     - -0.91
-     - 0.93
-     - 2.02
+     - 7.19
+     - 7.81
+     - 8.05
      - at least 0
      - uA
      - extracted
    * - Output error after a start from the false state
-     - gate low, ``ea`` and VOUT at VIN, 1.2 kOhm load, 1.5 ms, VIN 1.62 and 1.98 V
-     - 0.002
-     - 0.003
-     - 0.007
+     - gate low, ``ea`` and VOUT at VIN, 1.2 kOhm load, 1.5 ms, VIN 1.62 and 1.98 V, every one of 30 samples
+     - 0.009
+     - 0.011
+     - 0.013
      - at most 5
      - mV
+     - extracted
+   * - Ceiling clamp's trip window
+     - the lesser of the trip under the ceiling and over the no-load ea, mean less 3 sigma of 30 samples, VIN 1.62 and 1.98 V
+     - 12.3
+     - 46.0
+     - 72.6
+     - at least 0
+     - mV
+     - extracted
+   * - Ceiling clamp's pull-up and shunt current
+     - 0 to 50 mA, tt only, VIN 1.62 and 1.98 V
+     -
+     - 0.27
+     -
+     - at most 1
+     - uA
+     - extracted
+   * - Ceiling clamp's shunt current, no load
+     - ff_hot only, VIN 1.98 V
+     -
+     -
+     - 1558
+     - at least 30
+     - uA
+     - extracted
+   * - Phase margin with the ceiling clamp active
+     - ff_hot only, 0, 0.1 and 1.4 mA, ESR 0 and 10 mOhm, VIN 1.62 and 1.98 V
+     - 74.8
+     -
+     -
+     - at least 48
+     - deg
      - extracted
 
 5. Typical performance curves
@@ -384,7 +419,7 @@ each run named below, reads the curve that the testbench writes into its run fol
 redraws the PNG in ``doc/``. Every run uses mean devices (``--samples 0``) with the error
 amplifier, LTE buffer and bias mirrors extracted, and every command is run from the project's
 root with ``-j 1 --out build/plots/BENCH.CORNER``. The curves below were drawn on the circuit of
-commit 357789f.
+commit 574574a.
 
 The output on the 0 to 50 mA load step and back, at tt and at ff_hot with ESR 0, is shown
 below (``signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0 --samples 0``,
@@ -438,6 +473,12 @@ netlists, with the three drawn blocks extracted, fits the model, runs the whole 
 same 0 to 50 mA step, and prints the model's figures beside the transistors'. The row
 ``model_undershoot_error`` holds the two undershoots within 20 % of each other at every corner
 with ESR 0.
+
+The model takes the divider's ratio as one number from its lowest AC frequency, so it leaves
+out the speed-up capacitor across the divider's upper string and the lift in loop gain that it
+gives near crossover. Its undershoot therefore reads high, by up to about 13 % at ss_cold, and
+its phase margin low. It also leaves out the ceiling clamp, which acts at ff_hot with no load
+and draws a little at ss_hot with no load.
 
 The block runs are listed below. They are plain decks in ``benches/model/``.
 
@@ -502,9 +543,9 @@ and the loop's DC gain, the line regulation over VIN 1.62 to 1.98 V, and 3 sigma
 samples' amplifier offset and divider ratio.
 
 The model's undershoot and the transistors' are compared below at each corner, with ESR 0,
-from the model testbench's runs in the sign-off run at commit 357789f (the same runs as
+from the model testbench's runs in the sign-off run at commit 574574a (the same runs as
 ``signoff sim signoff/citron_rail.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
-esr=0``). The model and the transistors agree within 2.7 %, against the limit of 20 %.
+esr=0``). The model and the transistors agree within 13.3 %, against the limit of 20 %.
 
 .. list-table::
    :header-rows: 1
@@ -514,29 +555,29 @@ esr=0``). The model and the transistors agree within 2.7 %, against the limit of
      - Transistors (mV)
      - Difference (%)
    * - tt
-     - 29.84
-     - 30.60
-     - 2.5
+     - 36.73
+     - 33.96
+     - 8.1
    * - ss_cold
-     - 28.78
-     - 28.48
-     - 1.1
+     - 29.67
+     - 26.20
+     - 13.3
    * - ss_hot
-     - 32.74
-     - 33.59
-     - 2.5
+     - 36.67
+     - 33.22
+     - 10.4
    * - ff_cold
-     - 25.01
-     - 25.71
-     - 2.7
+     - 28.35
+     - 26.53
+     - 6.9
    * - ff_hot
-     - 37.84
-     - 38.47
-     - 1.6
+     - 27.02
+     - 25.98
+     - 4.0
 
 The model's other figures are compared below with the transistor runs of the sign-off at the
-same corner. The margin is that at 50 mA and ESR 0, where both are least, and the model's lies
-2.1 to 3.2 deg under Tian's. The supply rejection and the noise are at 50 mA.
+same corner. The margin is that at 50 mA and ESR 0, and the model's lies 7.1 to 15.5 deg
+under Tian's. The supply rejection and the noise are at 50 mA.
 
 .. list-table::
    :header-rows: 1
@@ -550,99 +591,99 @@ same corner. The margin is that at 50 mA and ESR 0, where both are least, and th
      - ff_hot
    * - Phase margin at 50 mA (deg)
      - model
-     - 45.4
-     - 55.0
-     - 44.4
-     - 44.5
-     - 46.4
-   * -
+     - 51.9
+     - 48.9
+     - 51.2
+     - 51.8
+     - 52.8
+   * - 
      - transistors, Tian injection
-     - 48.2
-     - 57.2
-     - 47.5
-     - 46.9
-     - 49.0
+     - 64.7
+     - 56.0
+     - 60.9
+     - 66.4
+     - 68.2
    * - Crossover at 50 mA (MHz)
      - model
-     - 1.34
-     - 0.86
-     - 1.18
-     - 1.64
+     - 1.27
+     - 1.41
      - 1.13
+     - 1.52
+     - 0.99
    * - Supply rejection at 10 kHz (dB)
      - model
-     - 60.2
-     - 23.8
-     - 54.2
-     - 69.3
-     - 70.7
-   * -
+     - 50.1
+     - 38.3
+     - 51.4
+     - 46.5
+     - 47.5
+   * - 
      - transistors
-     - 59.6
-     - 23.5
-     - 53.7
-     - 68.5
-     - 70.0
+     - 49.9
+     - 38.2
+     - 51.2
+     - 46.5
+     - 47.4
    * - Output noise, 10 Hz to 100 kHz (uVrms)
      - model
-     - 60.6
-     - 53.8
-     - 63.5
-     - 55.6
-     - 66.7
+     - 60.9
+     - 53.3
+     - 64.3
+     - 55.1
+     - 66.8
    * -
      - transistors, ``.noise``
-     - 58.9
+     - 59.3
      -
      -
      -
      -
    * - Load regulation, 0 to 50 mA (mV)
      - model
-     - -14.7
-     - -16.7
+     - -19.5
      - -16.0
-     - -12.5
-     - -21.3
-   * -
+     - -19.0
+     - -14.7
+     - -17.5
+   * - 
      - transistors, operating points
+     - -19.3
+     - -16.0
+     - -18.9
      - -14.8
-     - -16.5
-     - -16.1
-     - -12.6
-     - -21.1
+     - -17.3
    * - Lowest output, 3 sigma (V)
      - model
-     - 1.176
-     - 1.170
-     - 1.178
+     - 1.174
+     - 1.169
      - 1.175
-     - 1.172
-   * -
+     - 1.174
+     - 1.161
+   * - 
      - transistors, ``dc`` with 30 samples
-     - 1.1787
-     - 1.1662
-     - 1.1813
-     - 1.1760
-     - 1.1828
+     - 1.1774
+     - 1.1698
+     - 1.1792
+     - 1.1750
+     - 1.1837
    * - Highest output, 3 sigma (V)
      - model
-     - 1.222
-     - 1.214
-     - 1.226
-     - 1.216
-     - 1.232
-   * -
+     - 1.227
+     - 1.215
+     - 1.229
+     - 1.221
+     - 1.229
+   * - 
      - transistors, ``dc`` with 30 samples
-     - 1.2200
-     - 1.2136
-     - 1.2236
-     - 1.2154
-     - 1.2307
+     - 1.2260
+     - 1.2146
+     - 1.2258
+     - 1.2195
+     - 1.2308
 
 The model's amplifier and stage poles at each corner are listed below, at no load and at
-50 mA. The output pole moves with the load from a few hertz to about 3 kHz, and every other
-pole stays above the crossover.
+50 mA. The output pole moves with the load from a few hertz to several kilohertz, and every
+other pole stays above the crossover.
 
 .. list-table::
    :header-rows: 1
@@ -654,42 +695,43 @@ pole stays above the crossover.
      - ff_cold
      - ff_hot
    * - Amplifier, f2 (kHz)
-     - 106 / 105
-     - 100 / 167
-     - 87 / 83
-     - 139 / 141
-     - 220 / 114
+     - 127 / 111
+     - 102 / 122
+     - 108 / 87
+     - 144 / 149
+     - 259 / 128
    * - ``ea`` node (MHz)
-     - 4.6 / 3.8
-     - 4.4 / 2.6
-     - 3.9 / 3.0
-     - 5.7 / 4.9
-     - 8.8 / 4.2
+     - 5.0 / 4.2
+     - 4.4 / 3.3
+     - 4.5 / 3.4
+     - 5.6 / 5.3
+     - 11.5 / 4.6
    * - NMOS mirror (MHz)
      - 8.0 / 8.0
-     - 9.2 / 8.5
+     - 9.2 / 9.0
      - 7.1 / 7.0
      - 9.4 / 9.3
-     - 7.2 / 7.2
+     - 7.3 / 7.2
    * - Gate (MHz)
-     - 11.6 / 8.4
-     - 16.2 / 7.9
-     - 10.2 / 7.3
-     - 13.4 / 9.7
-     - 8.1 / 7.1
+     - 14.5 / 14.3
+     - 27.4 / 18.2
+     - 12.9 / 12.3
+     - 18.9 / 17.5
+     - 10.1 / 9.7
    * - Output (Hz)
-     - 2.9 / 2972
-     - 2.9 / 3676
-     - 2.5 / 3125
-     - 3.5 / 3412
-     - 3.1 / 2718
+     - 4.0 / 14741
+     - 2.8 / 13130
+     - 7.1 / 9430
+     - 6.0 / 26288
+     - 598.4 / 17723
 
 The planted fault ``fault_tail_cut`` (the six tail units at W 2.5 in place of W 10) moves the
 model with the circuit. At tt it takes f2 from 106 to 56 kHz at no load and from 105 to 54 kHz
 at 50 mA, and the model's margin at 50 mA from 45.4 to 43.8 deg, while its undershoot stays
 within 0.4 % of the transistors' (55.19 against 55.42 mV), from ``signoff sim
 signoff/citron_rail.toml model --corner tt --at esr=0`` on a copy with the patch applied at
-commit 357789f.
+commit 357789f, before the pass device, the divider's speed-up capacitor and the ceiling clamp
+changed.
 
 7. Application information
 --------------------------
@@ -715,10 +757,22 @@ is attenuated, and noise below that reaches the output multiplied by about 2. Th
 also supplies the soft start's hold inverter, which loads it only while VIN is low.
 
 **Start-up.** With VIN rising from 0 to its final value in 10 us into a 1.2 kOhm load, the
-output follows the filtered reference and settles within 3 % of 1.2 V in 37 to 62 us after VIN
-passes 1.62 V, with a peak of at most 1.206 V. The soft start's capacitor is held discharged
-while VIN is low by a switch whose gate is fed from the reference, so the start is the same
-when the reference is present before VIN.
+output follows the filtered reference and settles within 3 % of 1.2 V in 36 to 63 us after VIN
+passes 1.62 V, with a peak of at most 1.215 V (sign-off run at commit 574574a). The soft
+start's capacitor is held discharged while VIN is low by a switch whose gate is fed from the
+reference, so the start is the same when the reference is present before VIN.
+
+**Light load at the fast hot corner.** At ff_hot with no load the 30.6 mm pass device leaks
+more than the divider draws (0.97 mA at 1.98 V with ``ea`` at the amplifier's ceiling, against
+8.3 uA), and the ceiling clamp holds the output. It then draws 1.56 mA from the output through
+its shunt at 1.98 V, beside 0.9 uA of pull-up and its 2 uA sink (``signoff sim
+signoff/citron_rail.toml clamp --corner ff_hot --at vdd=1.98 --at loads=1 --samples 0``), and
+the no-load output stays at or under 1.2308 V at mean plus 3 sigma. The shunt current falls as
+the load takes the leakage, to 1.0 mA at 1 mA of load, and the detector is mid-swing near
+1.4 mA. At tt the clamp is off at every load, its pull-up and shunt together under 0.3 uA, so
+the quiescent current holds only its sink. After the 50 to 0 mA step the output is back within
+5 mV of its no-load level 0.77 us after the edge at ff_hot, 3.1 to 6.3 us at ss_hot, ff_cold
+and ss_cold, and 26 us at tt, all with ESR 0 (``load_step``, sign-off run at commit 574574a).
 
 8. Layout
 ---------
@@ -727,7 +781,7 @@ The error amplifier, the LTE buffer and the bias mirrors are drawn in Magic, eac
 in ``layout/``, and ``make layout`` builds their GDS. Each drawn block has its own sign-off
 configuration of kind analog that runs DRC (the PDK's KLayout deck and Magic's full rules), LVS
 (Magic extraction and netgen) and one row on the extracted block alone. The status from the
-sign-off run at commit 357789f is given below.
+sign-off run at commit 574574a is given below.
 
 .. list-table::
    :header-rows: 1
@@ -746,7 +800,7 @@ sign-off run at commit 357789f is given below.
      - 8,784
      - clean
      - matched
-     - gain 33.98 dB at ff_hot against at least 35 dB (36.19 dB at tt), not met
+     - gain 34.10 dB at ff_hot against at least 35 dB (36.33 dB at best), not met
    * - ``lte_buffer``
      - 11,857
      - clean
@@ -775,8 +829,8 @@ The pictures below are generated by ``make layout-png`` from the built GDS.
 9. Rows not met
 ---------------
 
-The rows below are not met in the sign-off run at commit 357789f and stand on the project's
-pending list, each with the attempts recorded there.
+Every row of the regulator is met in the sign-off run at commit 574574a. The one row below is not
+met and stands on the project's pending list with the attempts recorded there.
 
 .. list-table::
    :header-rows: 1
@@ -785,35 +839,14 @@ pending list, each with the attempts recorded there.
      - Limit
      - Figure
      - Best figure so far
-   * - Supply rejection at 10 kHz and 50 mA, ss_cold
-     - at least 35 dB
-     - 23.5 dB, extracted
-     - 34.1 dB on the schematic, with M15 at ratio 12.8, at the cost of the buffer's output
-       impedance ratio (0.288) and the outer margin (40.3 deg)
    * - Error amplifier gain at ff_hot (the amplifier's own row)
      - at least 35 dB
-     - 33.98 dB, extracted
+     - 34.10 dB, extracted
      - 35.5 dB on the schematic with the fold mirror at L 1.8, at the cost of 4.2 deg of outer
        margin at ss_hot and 50 mA
-   * - M12 current less M15 current with M13 off, mean less 3 sigma (project row)
-     - at least 0 uA
-     - -0.91 uA at ff_cold, 1.98 V, extracted
-     - every sample above 0 (1.03 uA at least); the regulator leaves the state at every corner
 
-The supply rejection is lost at the low end of the pass gate window. At ss_cold, 1.62 V and
-50 mA the amplifier output sits at 0.123 V (mean of the 30 samples), under the floor of about
-0.16 V at which its output device keeps its full output resistance. Every change tried that
-raises it there also raises the buffer's output impedance ratio or lowers the outer margin (Pass
-gate window, section 3). The amplifier's tail current, raised to 15.8 uA for the outer margin,
-cost 1.4 dB there. The model, which closes the measured open-loop supply feed-through with its
-loop gain, gives 23.8 dB there and so reproduces the miss.
-
-The false state is held off by M12's current over M15's at the gate with M13 off. The spread of
-the two LTE mirrors takes that margin below zero at 3 sigma at ff_cold and ss_cold, and every
-mirror size tried for the spread costs the zout ratio, the quiescent current or the supply
-rejection (False state judged at mean less 3 sigma). A start from the state recovers at every
-corner, the gate in 4 to 9 us and the output into the 1.2 kOhm load within 0.6 ms.
-
-Beside these rows, the spread of M13's current over mismatch (a sigma of 19 % at ss_cold
-against a goal of under 5 % in the plan) is not mended, and stands on the pending list with its
-attempts. The output band that it sets is met at every corner.
+Beside it, the spread of M13's current over mismatch (a sigma of 11 % at ss_cold against a goal
+of under 5 % in the plan) stands on the pending list with its attempts. Both inequalities of
+the low end that it bears on hold at its 3 sigma high (*Pass gate window*, section 6). The
+ceiling clamp's detector has a voltage gain of 2 to 4 at its trip at the hot corners, under
+the 10 of the plan, and its path is judged on the loop at the load where it is mid-swing.

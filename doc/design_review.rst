@@ -85,13 +85,16 @@ single ``signoff sim`` run is named.
        would not be caught.
      - fault not caught
      - The fault is a 4x tail cut, aimed at the row that a run shows it fails.
-     - Planted fault ``fault_tail_cut`` (tail units XM5A to XM5F at W 2 in the schematic and
-       the layout) fails phase_margin at every corner at 50 mA and ESR 0, least 36.2 deg
-       at ff_hot, 10 mA, ESR 0, with the three blocks extracted (``signoff sim
-       signoff/citron_rail.toml loop --corner ff_hot --at iload=0.01 --at esr=0`` on the
-       patched copy). The model's amplifier pole f2 moves with it, from 102 to 54 kHz at tt
-       and no load and from 205 to 98 kHz at ff_hot (``signoff sim signoff/citron_rail.toml
-       model --corner tt,ff_hot`` on the healthy and the patched copy)
+     - Planted fault ``fault_tail_cut`` (tail units XM5A to XM5F at W 2.5 in the schematic
+       and the layout) fails undershoot at four corners with ESR 0: 61.5 mV at tt, 62.2 mV
+       at ss_hot, 51.6 mV at ss_cold and 48.4 mV at ff_cold, with 37.7 mV at ff_hot, with
+       the three blocks extracted (``signoff sim signoff/citron_rail.toml load_step --corner
+       CORNER --at esr=0`` on the patched copy at commit 574574a). With the divider's speed-up
+       capacitor the outer margin stays over 45 deg under the cut, so the fault is aimed at
+       the undershoot (*Tail-cut fault no longer fails the outer margin*). The model's
+       amplifier pole f2 moves with it, from 102 to 54 kHz at tt and no load and from 205 to
+       98 kHz at ff_hot (``signoff sim signoff/citron_rail.toml model --corner tt,ff_hot`` on
+       the healthy and the patched copy, before the speed-up capacitor)
    * - 9
      - Amplifier tail at ss_cold, 1.62 V. The pair leaves 0.13 to 0.38 V, so a stacked cascode
        tail does not fit.
@@ -341,8 +344,9 @@ sim`` run is named.
        saturates, because the gate at the trip point leaks several hundred microamps.
      - blocks phase margin, risks vout_high at ff_hot
      - The pass device keeps the W/L of the former device at L 0.15. A speed-up capacitor of
-       about 1 pF across the divider's upper string cancels the divider's input pole, which
-       raises the least outer margin to about 56 deg. The shunt is sized against the leakage
+       about 2 pF across the divider's upper string cancels the divider's input pole and
+       lifts the loop gain near crossover, which raises the least outer margin to about 56 deg
+       and takes about 2 mV off the undershoot. The shunt is sized against the leakage
        that the L 0.15 device shows with ea at the ceiling at ff_hot, 1.98 V (0.98 mA), and
        sinks 1.56 mA there with no load.
      - ``loop`` at every corner, load and ESR (rows ``phase_margin`` and ``phase_margin_room``);

@@ -24,7 +24,7 @@ of the window is held as one inequality.
 
 The present circuit has M13 (W 200, L 0.35) with its n-well on ea, the pass device at 30.6 mm
 and L 0.15, the divider at 121 over 120 units of 1.72 um (7.4 uA at tt) with a speed-up
-capacitor of about 1 pF across its upper string, M12 at 23 fingers against M11's four strings
+capacitor of about 2 pF across its upper string, M12 at 23 fingers against M11's four strings
 of two fingers, M15 at 11 fingers against M14's two strings of two, R3 at 23.4 kOhm and the
 ceiling clamp. The ``dc`` testbench prints the low end, the ``clamp`` testbench the clamp's trip
 window and currents, and the ``ceiling`` testbench the pass leakage from a buffer and pass
@@ -262,71 +262,40 @@ at every corner and both supplies, least 2.06 uA at ss_cold and 1.98 V.
 6. Low end at I13's 3 sigma high
 --------------------------------
 
-With the pass device at L 0.18 the gate needed at ss_cold, 1.62 V and 50 mA is 0.564 V. The
-low end holds when both inequalities below hold with I13 at its mean plus 3 sigma over the 30
-samples of the ``dc`` testbench.
+With the pass device at L 0.15 and 30.6 mm the gate needed at ss_cold, 1.62 V and 50 mA is
+0.610 V. The low end holds when both inequalities below hold with I13 at its mean plus 3 sigma
+over the 30 samples of the ``dc`` testbench.
 
 * (a) ea = gate - Vsg13 at or above the amplifier's floor of 0.16 V, taken from a straight-line
   fit of ea on I13 over the samples.
 * (b) gate at or above I13 x R3 + 4 Ut, with R3 at ss_cold taken as the mean of N2 over I13
   and 4 Ut as 80.4 mV at -40 C.
 
-The table below gives both for main (commit 3cb3e30) and for the present buffer (commit
-a1ee63c), with the error amplifier, LTE buffer and bias mirrors simulated from their plain
-extraction (``make layout plain-mim``, then ``signoff sim signoff/citron_rail.toml dc --corner
-ss_cold --at vdd=1.62 --samples 30 -j 2 -D plain_error_amp=$PWD/build/extracted_plain/error_amp.spice
--D plain_lte_buffer=$PWD/build/extracted_plain/lte_buffer.spice``). The changes and the levers
-priced on the way are in *Low end of the gate window at I13's 3 sigma high*.
+The table below gives both from the sign-off run at commit 574574a (``signoff run
+signoff/citron_rail.toml`` under ``.ci/run``), with the error amplifier, LTE buffer and bias
+mirrors extracted. The changes that brought them here, and the levers priced on the way, are in
+*Low end of the gate window at I13's 3 sigma high*.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Main
-     - Present
-     - Present, 300 samples
+     - Value
    * - I13, mean and sigma (uA)
-     - 12.30, 2.41
-     - 13.95, 1.64
-     - 13.73, 1.45
+     - 13.40, 1.51
    * - I13 at 3 sigma high (uA)
-     - 19.53
-     - 18.87
-     - 18.09
+     - 17.94
    * - R3 at ss_cold (kOhm)
-     - 30.06
-     - 25.71
      - 25.70
-   * - Gate (V)
-     - 0.5639
-     - 0.5639
-     - 0.5639
+   * - Gate, mean (V)
+     - 0.6101
    * - (a) ea at I13's 3 sigma high (V)
-     - 0.118
-     - 0.154
-     - 0.158
-   * - (a) against 0.16 V (mV)
-     - -42
-     - -6
-     - -2
+     - 0.196, 36 mV over 0.16 V
    * - (b) I13 x R3 + 4 Ut (V)
-     - 0.668
-     - 0.565
-     - 0.545
-   * - (b) against the gate (mV)
-     - -104
-     - -1
-     - +19
+     - 0.541, 69 mV under the gate
 
-The last column comes from the same run with ``--samples 300``. Over 30 samples both
-inequalities miss by a few millivolts at the 3 sigma high, within the spread of a sigma taken
-from 30 samples (*Spread of a 30-sample sigma*). Over 300 samples (b) holds with 19 mV to
-spare and (a) misses by 2 mV. The mean ea of 0.182 V gives a supply rejection of 35.3 dB at
-ss_cold with mean devices, against 32.8 dB on main and 2.7 dB short of the 38 dB aimed at.
-
-The table below gives the output band at every corner and supply from the same circuit and
-extraction (``dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 30
--j 2``), with ea and I13 at 50 mA as mean and sigma of the 30 samples.
+The table below gives the output band at every corner and supply from the same run, with ea
+and I13 at 50 mA as mean and sigma of the 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -337,58 +306,58 @@ extraction (``dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --
      - vout_low, mean less 3 sigma (V)
      - vout_high, mean plus 3 sigma (V)
    * - tt, 1.62 V
-     - 0.578, 0.007
-     - 11.97, 1.31
-     - 1.1795
-     - 1.2227
+     - 0.647, 0.006
+     - 11.29, 1.20
+     - 1.1776
+     - 1.2233
    * - tt, 1.98 V
-     - 0.977, 0.006
-     - 11.36, 1.33
-     - 1.1810
-     - 1.2237
+     - 1.075, 0.006
+     - 10.52, 1.20
+     - 1.1799
+     - 1.2258
    * - ss_cold, 1.62 V
-     - 0.182, 0.009
-     - 13.95, 1.64
-     - 1.1725
-     - 1.2147
+     - 0.219, 0.008
+     - 13.40, 1.51
+     - 1.1700
+     - 1.2128
    * - ss_cold, 1.98 V
-     - 0.583, 0.007
-     - 13.26, 1.65
-     - 1.1753
-     - 1.2158
+     - 0.639, 0.006
+     - 12.59, 1.51
+     - 1.1729
+     - 1.2144
    * - ss_hot, 1.62 V
-     - 0.666, 0.006
-     - 11.13, 1.15
-     - 1.1817
-     - 1.2263
+     - 0.726, 0.006
+     - 10.58, 1.04
+     - 1.1795
+     - 1.2250
    * - ss_hot, 1.98 V
-     - 1.060, 0.006
-     - 10.61, 1.16
-     - 1.1829
-     - 1.2273
+     - 1.139, 0.006
+     - 9.96, 1.04
+     - 1.1812
+     - 1.2256
    * - ff_cold, 1.62 V
-     - 0.458, 0.007
-     - 13.66, 1.62
-     - 1.1773
-     - 1.2175
+     - 0.518, 0.007
+     - 12.91, 1.51
+     - 1.1752
+     - 1.2166
    * - ff_cold, 1.98 V
-     - 0.869, 0.006
-     - 12.88, 1.63
-     - 1.1792
-     - 1.2189
+     - 0.972, 0.006
+     - 11.85, 1.50
+     - 1.1782
+     - 1.2193
    * - ff_hot, 1.62 V
-     - 0.946, 0.006
-     - 10.76, 1.13
-     - 1.1842
-     - 1.2867
+     - 1.067, 0.006
+     - 9.82, 1.03
+     - 1.1839
+     - 1.2262
    * - ff_hot, 1.98 V
-     - 1.353, 0.006
-     - 10.16, 1.14
-     - 1.1858
-     - 1.3670
+     - 1.515, 0.006
+     - 8.99, 1.02
+     - 1.1867
+     - 1.2306
 
 The table below gives the supply rejection at 10 kHz and 50 mA at each corner's own supply,
-with mean devices (``psr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0.05 -j 2``).
+with mean devices, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -396,24 +365,115 @@ with mean devices (``psr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0.
    * - Corner, VIN
      - psr (dB)
    * - tt, 1.8 V
-     - 58.1
+     - 49.9
    * - ss_cold, 1.62 V
-     - 35.3
+     - 38.2
    * - ss_hot, 1.62 V
-     - 55.6
+     - 51.2
    * - ff_cold, 1.98 V
-     - 55.5
+     - 46.5
    * - ff_hot, 1.98 V
-     - 59.9
+     - 47.4
 
-``vout_low`` is met at every corner and supply, least 1.1725 V at ss_cold and 1.62 V against
-1.164 V. ``vout_high`` misses at ff_hot with no load, where the pass device leaks more than the
-divider draws, and the ceiling clamp holds that end. The lower M13 shift raises that end: at
-ff_hot, 1.98 V with no load and mean devices ea rises to 48.7 mV under VIN (68.4 mV on main)
-and the output to 1.3255 V (1.2861 V), and at ss_hot, 1.62 V with no load ea sits 0.366 V under
-VIN (0.392 V).
+Both ends of the output band are met at every corner and supply: ``vout_low`` at least
+1.1698 V (ss_cold, 1.62 V) against 1.164 V, and ``vout_high`` at most 1.2308 V
+(ff_hot, 1.98 V) against 1.236 V, where the ceiling clamp holds the no-load end. The
+supply rejection is at least 38.2 dB, at ss_cold.
 
-With M12 less M15 over 30 samples at every corner and both supplies, the false-state margin
-at mean less 3 sigma is at least 2.39 uA (ff_cold, 1.98 V), against -0.91 uA on main, because
-the strings in M11 and M14 narrow the mirrors' spread (``signoff sim signoff/citron_rail.toml
-false_state --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.62,1.98 --samples 30 -j 2``).
+7. Ceiling clamp trip window
+----------------------------
+
+The ceiling clamp compares ea with a level set under VIN by its 2 uA sink through a 41.7 kOhm
+strip in the source of the reference side of an NMOS pair, whose gate is on VIN. The trip is
+ea at which the detector's output X is mid-swing. The window is one inequality at every corner
+and supply: the trip must lie under the amplifier's ceiling (VIN - 0.12 V), and over ea with no
+load wherever the pass device leaks less than the divider draws with ea at that ceiling. At
+ff_hot it leaks more, the clamp must act there, and the upper side alone applies. The
+``clamp`` testbench prints both sides, and the project row ``clamp_window`` holds the lesser at
+mean less 3 sigma over 30 samples.
+
+The table below gives the window from the same sign-off run: the trip under VIN, both sides as
+means of the 30 samples, the window at mean less 3 sigma, and the pass leakage with ea at the
+ceiling against the divider's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Trip under VIN (V)
+     - Under the ceiling (mV)
+     - Over no-load ea (mV)
+     - Window, mean less 3 sigma (mV)
+     - Leakage at the ceiling, divider (uA)
+   * - tt, 1.62 V
+     - 0.220
+     - 100.0
+     - 124.5
+     - 87.7
+     - 0.2, 7.39
+   * - tt, 1.98 V
+     - 0.218
+     - 97.5
+     - 67.8
+     - 46.3
+     - 0.7, 7.39
+   * - ss_cold, 1.62 V
+     - 0.210
+     - 90.4
+     - 668.8
+     - 75.8
+     - 2.4, 6.69
+   * - ss_cold, 1.98 V
+     - 0.207
+     - 87.4
+     - 624.2
+     - 72.8
+     - 4.7, 6.69
+   * - ss_hot, 1.62 V
+     - 0.250
+     - 130.3
+     - 39.4
+     - 20.3
+     - 2.1, 6.42
+   * - ss_hot, 1.98 V
+     - 0.247
+     - 126.5
+     - 31.7
+     - 12.6
+     - 4.7, 6.42
+   * - ff_cold, 1.62 V
+     - 0.188
+     - 67.6
+     - 396.3
+     - 54.5
+     - 0.0, 8.70
+   * - ff_cold, 1.98 V
+     - 0.186
+     - 65.8
+     - 312.9
+     - 52.9
+     - 0.0, 8.70
+   * - ff_hot, 1.62 V
+     - 0.200
+     - 80.1
+     - -2.4 (not applied)
+     - 69.1
+     - 372.9, 8.34
+   * - ff_hot, 1.98 V
+     - 0.199
+     - 78.3
+     - -27.7 (not applied)
+     - 67.4
+     - 968.7, 8.34
+
+The window is met at every corner and supply, least 12.3 mV at mean less 3 sigma
+(ss_hot, 1.98 V). At ss_hot the trip lies only 32 to 39 mV over the no-load ea, and there
+the shunt already sinks about 16 uA with no load (``signoff sim signoff/citron_rail.toml clamp
+--corner ss_hot --at vdd=1.62 --at loads=1 --samples 0``). The loop then crosses near 4 kHz
+with 56.6 deg of margin, which the ``phase_margin`` row holds.
+
+The gate pull-up returns through M13 and R3. With no load, where the detector can be on, the
+gate stands at least 0.50 V over (I13 at its 3 sigma high + the full pull-up) x R3 + 4 Ut at
+every corner and supply, least at ss_cold, 1.62 V (gate 1.090 V against 0.585 V). The
+pull-up, 5.4 to 9.6 uA with ea at VIN, keeps the false state away. M12 and the pull-up less
+M15, with M13 off, is at least 7.19 uA at mean less 3 sigma (ss_cold, 1.62 V).

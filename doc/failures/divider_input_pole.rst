@@ -20,7 +20,10 @@ the divider's current falls.
 Fix
 ---
 
-Two 15.7 um MIM units (about 1 pF) across the divider's upper string, with their top plates on
-fb, cancel that pole. One unit gave 53.3 and 52.9 deg at ss_cold and ff_cold, and two give
-57.3 and 58.1 deg with the longer divider. Over every corner, load and ESR value the least
-margin is 56.5 deg, and the divider draws 7.4 uA at tt in place of 13 uA.
+MIM units of 15.7 um across the divider's upper string, with their top plates on fb, cancel
+that pole. One unit (about 0.5 pF) gave 53.3 and 52.9 deg at ss_cold and ff_cold, and two gave
+57.3 and 58.1 deg with the longer divider. With two units the undershoot was 35.6 mV at tt in
+the sign-off run at commit 5e656ea, within 0.4 mV of the 36 mV held as room. Four units (about
+2 pF) lift the loop gain near crossover as well and take it to 33.7 mV at tt and 33.0 mV at
+ss_hot on the plain extraction, for 0.6 deg of margin. The divider draws 7.4 uA at tt in place
+of 13 uA.

@@ -43,7 +43,7 @@ simulates their extracted netlists.
 | `error_amp` | `vin vss inp inn out vbp` | current-mirror OTA, pfet_01v8_lvt pair, 15.8 uA tail, output damper |
 | `lte_buffer` | `vin vss ea out ibp ibn n2 n2c` | M13 lvt follower (W 200) with its n-well on `ea`, M11 (four strings of two fingers) and M12 (23 fingers), M14 (two strings of two) and M15 (11 fingers), Cc1 Rc1 Cc2 Rc2, R3 23.4 kOhm |
 | `pass_device` | `vin gate vout` | pfet_01v8, 51 segments of 600 um, L 0.15 (30.6 mm), gate fringe from one extracted segment |
-| `divider` | `top fb vss` | res_high_po units, 121 over 120, with a speed-up capacitor of about 1 pF across the upper string |
+| `divider` | `top fb vss` | res_high_po units, 121 over 120, with a speed-up capacitor of about 2 pF across the upper string |
 | `bias_mirrors` | `vin vss ibias vbp ibp ibn ibf` | cascode mirrors from the 2 uA bench current |
 | `ceiling_clamp` | `vin vss ea gate vout ib` | NMOS pair comparing `ea` with a level 0.18 to 0.25 V under VIN, gate pull-up (8 to 10 uA) and output shunt, on the 2 uA `ibf` sink |
 | `soft_start` | `vin vss ref out` | RC filter on the reference, discharge switch held from the reference while VIN is low |
@@ -53,70 +53,81 @@ simulates their extracted netlists.
 
 The table below gives the worst figure over the corners that each row names. Every figure comes
 from the sign-off run `signoff run signoff/citron_rail.toml` that `make test` made under
-`.ci/run` on a fresh clone at commit 357789f. The commits after it change only comments,
-documents, the pending list and a fault patch's context. A figure marked extracted comes from
-the whole regulator with the error amplifier, the LTE buffer and the bias mirrors simulated from
-their extracted layouts (capacitance only), and the pass device, divider, soft start and top
-level from their schematics. The pass device's schematic carries the gate fringe of one
+`.ci/run` on a fresh clone at commit 574574a. A figure marked extracted comes from the whole
+regulator with the error amplifier, the LTE buffer and the bias mirrors simulated from their
+extracted layouts (capacitance only), and the pass device, divider, soft start, ceiling clamp
+and top level from their schematics. The pass device's schematic carries the gate fringe of one
 extracted segment. The model's row compares the model (section 6 of the datasheet) with the
-extracted transistors at the same corner. Rows that miss are listed in `signoff/pending` with
-their attempts.
+extracted transistors at the same corner. The project's own rows add room under the locked
+rows, the ceiling clamp and the false state.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| `regulation_typical`, settled error in the load step | at most 36 mV | 7.7 mV | tt | extracted | met |
-| `regulation`, settled error, both ESR values | at most 36 mV | 18.3 mV | ff_hot, ESR 0 | extracted | met |
-| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 38.5 mV | ff_hot, ESR 0 | extracted | met |
-| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 16.7 mV | ff_hot, ESR 0 | extracted | met |
-| `phase_margin`, every load and ESR | at least 45 deg | 46.9 deg | ff_cold, 50 mA, ESR 0 | extracted | met |
-| `startup_time` | at most 100 us | 61.7 us | ss_cold | extracted | met |
-| `startup_peak`, both initial states | at most 1.26 V | 1.206 V | ff_hot | extracted | met |
-| `quiescent_current`, every load | at most 90 uA | 86.5 uA | tt, 50 mA | extracted | met |
-| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1662 V | ss_cold, 1.62 V | extracted | met |
-| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2307 V | ff_hot, 1.98 V | extracted | met |
-| `psr` at 10 kHz, 50 mA | at least 35 dB | 23.5 dB | ss_cold | extracted | missed (70.0 dB at best) |
-| `buffer_zout_ratio` at 1 MHz | at most 0.25 | 0.226 | tt | extracted | met |
-| `model_undershoot_error`, ESR 0 | at most 20 % | 2.7 % | ff_cold | model against extracted | met |
-| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 58.9 uVrms | tt, 50 mA | extracted | met |
-| `lte_loop_margin`, the buffer's own loop (project row) | at least 45 deg | 60.6 deg | ss_cold, no load | extracted | met |
-| `false_state_margin`, M12 over M15 with M13 off, mean less 3 sigma (project row) | at least 0 uA | -0.91 uA | ff_cold, 1.98 V | extracted | missed |
-| `false_state_recovery`, output error 1.5 ms after a start from the false state (project row) | at most 5 mV | 0.007 mV | ff_cold, 1.98 V | extracted | met |
+| `regulation_typical`, settled error in the load step | at most 36 mV | 12.1 mV | tt | extracted | met |
+| `regulation`, settled error, both ESR values | at most 36 mV | 17.8 mV | ff_hot, ESR 10 mOhm | extracted | met |
+| `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 34.0 mV | tt, ESR 0 | extracted | met |
+| `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 18.8 mV | ff_hot, ESR 0 | extracted | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 56.0 deg | ss_cold, ESR 0, 50 mA | extracted | met |
+| `startup_time` | at most 100 us | 63.1 us | ss_cold | extracted | met |
+| `startup_peak`, both initial states | at most 1.26 V | 1.215 V | ff_hot | extracted | met |
+| `quiescent_current`, every load | at most 90 uA | 82.5 uA | tt, 50 mA | extracted | met |
+| `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1698 V | ss_cold, 1.62 V | extracted | met |
+| `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2308 V | ff_hot, 1.98 V | extracted | met |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 38.2 dB | ss_cold, 50 mA | extracted | met |
+| `buffer_zout_ratio` at 1 MHz, equal current | at most 0.25 | 0.228 | tt | extracted | met |
+| `model_undershoot_error`, ESR 0 | at most 20 % | 13.3 % | ss_cold, ESR 0 | model against extracted | met |
+| `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 59.3 uVrms | tt, 50 mA | extracted | met |
+| `lte_loop_margin`, the buffer's own loop (project row) | at least 50 deg | 63.4 deg | ss_hot, no load | extracted | met |
+| `false_state_margin`, M12 and the pull-up over M15 with M13 off, mean less 3 sigma (project row) | at least 0 uA | 7.19 uA | ss_cold, 1.62 V | extracted | met |
+| `false_state_recovery`, output error 1.5 ms after a start from the false state, every sample (project row) | at most 5 mV | 0.013 mV | ss_hot, 1.62 V | extracted | met |
+| `clamp_window`, the clamp's trip between no-load ea and the ceiling, mean less 3 sigma (project row) | at least 0 mV | 12.3 mV | ss_hot, 1.98 V | extracted | met |
+| `clamp_idle`, the clamp's pull-up and shunt current at every load (project row) | at most 1 uA | 0.27 uA | tt, 1.98 V | extracted | met |
+| `clamp_active`, the clamp's shunt current with no load (project row) | at least 30 uA | 1558 uA | ff_hot, 1.98 V | extracted | met |
+| `clamp_loop_margin`, 0, 0.1 and 1.4 mA, both supplies (project row) | at least 48 deg | 74.8 deg | ff_hot, ESR 0, 1.4 mA, 1.62 V | extracted | met |
+| `undershoot_room` (project row) | at most 36 mV | 34.0 mV | tt, ESR 0 | extracted | met |
+| `phase_margin_room` (project row) | at least 48 deg | 56.0 deg | ss_cold, ESR 0, 50 mA | extracted | met |
+| `buffer_zout_room` (project row) | at most 0.23 | 0.228 | tt | extracted | met |
 
-The sign-off extraction counts the MIM devices' plate-to-plate capacitance twice, which the
-pending list records as a fault of the tool. Without it (`make plain-mim`, then `signoff sim
-... loop` and `load_step` on those netlists at commit 357789f) the least phase margin is
-46.39 deg (ff_cold, 50 mA, ESR 0, over every corner, load and ESR value) and the largest undershoot 38.22 mV (ff_hot, ESR 0, over every corner and ESR value), against 46.87 deg and 38.47 mV on the sign-off extraction.
+Every row is met. The sign-off extraction counts the MIM devices' plate-to-plate capacitance
+twice, which the pending list records as a fault of the tool. Without it (`make plain-mim`,
+then `signoff sim ... loop` and `load_step` on those netlists at commit 574574a) the least
+phase margin is 55.90 deg (ss_cold, 50 mA, ESR 0, over every corner, load and ESR value) and
+the largest undershoot 33.73 mV (tt, ESR 0, over every corner and ESR value), against
+56.02 deg and 33.96 mV on the sign-off extraction. The figures of the table were made at commit
+574574a, whose run failed only its faults check, because the tail-cut fault no longer moved
+the row it was aimed at. The commits after it aim that fault at the undershoot and change only
+documents and the pending list.
 
 The model takes its parameters from block runs at each corner and predicts the undershoot
-within 1.1 to 2.7 % of the transistors. The same run gives its phase margin at 50 mA 2.1 to
-3.2 deg under Tian's, the supply rejection within 0.4 dB (23.8 dB at ss_cold against 23.5 dB),
-the noise at tt as 60.6 against 58.9 uVrms, and an output band of 1.170 to 1.232 V over the
-corners against the transistors' 1.1662 to 1.2307 V.
+within 4.0 to 13.3 % of the transistors. It leaves out the speed-up capacitor across the
+divider, so its undershoot reads high (datasheet, section 6).
 
-Two rows miss. The supply rejection misses at the low end of the pass gate window, at ss_cold
-and 1.62 V. There the mean circuit leaves the amplifier output at about 0.12 V at 50 mA, under
-the floor near 0.16 V at which its output device keeps its full output resistance, so the
-rejection falls to 23.5 dB. The same corner sets `vout_low`, which is met with 2.2 mV to spare.
-The false state (M13 off, the gate held low by M15 against M12, the output near VIN) is now
-judged at mean less 3 sigma over 30 samples, and the spread of the LTE mirrors takes it below
-zero at ff_cold and ss_cold. Every sample of the run still holds M12 above M15 (1.03 uA at
-least), and the recovery row shows the regulator leaving the state at every corner and both
-supplies into the start-up load.
+The supply rejection at ss_cold, 1.62 V and 50 mA, missed by 10 dB before, is met with 3.2 dB
+to spare. The pass device moved to L 0.15 at the W/L of the former 45 mm at L 0.22, which lifts
+its gate there from 0.527 to 0.610 V and the amplifier output to 0.219 V, over the floor near
+0.16 V at which the output device keeps its output resistance. The shorter channel leaks about
+1 mA at ff_hot with the gate near its ceiling, far more than the divider draws, so a ceiling
+clamp now holds that end: once `ea` nears its ceiling, the clamp sinks the leakage from the
+output and pulls the gate up (*Pass gate window*, section 7). The same pull-up removes the
+false state, which missed at 3 sigma before. The LTE buffer's reference devices are strings of
+fingers that cut the spread of M13's current from 19 to 11 %, so that the gate holds over
+M13's drain at its 3 sigma high. A speed-up capacitor of about 2 pF across the divider's upper
+string cancels the divider's input pole, which lifts the least outer margin from 46.4 to
+56.0 deg and lets the divider run at 7.4 uA in place of 13 uA. The quiescent current falls
+from 86.5 to 82.5 uA.
 
-With the pass gate's fringe (2.256 pF to vin and 1.161 pF to vout at 45 mm, from one extracted
-segment) and without the doubled MIM capacitance, the landed circuit's margin at ff_cold,
-50 mA, ESR 0 fell from 45.87 to 44.74 deg. The amplifier's tail now runs at 15.8 uA at tt (six
-units of W 10), with the damper at 223 kOhm and 2.5 pF, which restores the margin and lowers
-the undershoot at the cost of 8.5 uA of quiescent current and 1.4 dB of supply rejection at
-ss_cold (Outer margin with the pass gate fringe and plain MIMs).
+The zout testbench now compares the buffer with a plain follower of M13's width at the
+buffer's whole current (25.26 against 25.13 uA). Its follower had been left at 24.65 uA while
+the buffer drew 26.87 uA, which flattered the ratio by about 6 % (*Buffer comparison at unequal
+current*).
 
 The planted faults are caught. `fault_cc1_plate` (Cc1's top plates on vss in the schematic and
-the layout) takes the zout ratio to 0.556 at tt, and `fault_mim_swapped` fails LVS of the LTE
-buffer. `fault_tail_cut` (the six amplifier tail units at W 2.5 in place of W 10, in the
-schematic and the layout) fails phase_margin at 12 of its 50 points, least 37.5 deg at ff_hot,
-10 mA, ESR 0, with the three blocks extracted. It also moves the model's amplifier pole f2 at tt
-and 50 mA from 105 to 54 kHz (`signoff sim signoff/citron_rail.toml model --corner tt --at esr=0`
-on a copy with the patch applied, commit 357789f).
+the layout) takes the zout ratio to 0.515 at tt, and `fault_mim_swapped` fails LVS of the LTE buffer.
+`fault_tail_cut` (the six amplifier tail units at W 2.5 in place of W 10, in the schematic and
+the layout) no longer takes the outer margin under 45 deg with the speed-up capacitor in
+place, so it is aimed at the undershoot, which it fails at four corners (61.5 mV at tt with
+ESR 0, `signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0` on a copy with
+the patch applied, commit 574574a).
 
 ## 3. Use
 
@@ -161,12 +172,14 @@ into a document.
 | `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
 | `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
 
-Both were last run on the circuit of commit 357789f with the three drawn blocks extracted. The
-mismatch run (commit 2311cac) gives an output sigma of 4.2 mV at tt, and the crossings run
-(commit 357789f, its two block testbenches again at 2311cac) finds every block working at every
-crossing, with the zout ratio over 0.25 at the two hot crossings with low resistors, as the
-pending list records. On the 8-core machine, beside other runs, the mismatch run took about
-20 minutes with four simulations at a time and the crossings run about 30 minutes with two.
+Neither was rerun on the present circuit. Both were last run on the circuit of commit 357789f
+with the three drawn blocks extracted, before the pass device went to L 0.15 and the ceiling
+clamp, the speed-up capacitor and the LTE buffer's strings were added. The mismatch run
+(commit 2311cac) gave an output sigma of 4.2 mV at tt, and the crossings run (commit 357789f,
+its two block testbenches again at 2311cac) found every block working at every crossing, with
+the zout ratio over 0.25 at the two hot crossings with low resistors, as the pending list
+records. On the 8-core machine, beside other runs, the mismatch run took about 20 minutes with
+four simulations at a time and the crossings run about 30 minutes with two.
 
 ## 4. Tools
 
@@ -189,15 +202,15 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 failure is on the pending list. `.ci/run` installs the Python packages and calls `make test`,
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-On a fresh clone with an empty HOME, `make sim` took 1 min 52 s of wall time on the 8-core
-machine that the project is built on, most of it in the one 760 us transient (commit 3f4b78b,
-with other runs sharing the machine). The whole of `.ci/run` on a fresh clone took
-12 min 32 s at commit 357789f, and 12 min 53 s at commit 697e8ee, whose sign-off figures were
-the same to the last digit. The regulator's run spent 541 s in its `spec` check, the model
-testbench among them, and 122 s in its `faults` check, and the three block configurations
-about one minute together. The lte_loop testbench now finds its feedback input by false position
-from the operating points it has already solved, in about 7 s a run where the two sweeps took
-up to 5 minutes (LTE loop search for the set current too slow).
+On a fresh clone with an empty HOME, `make sim` took MAKESIM of wall time on the 8-core
+machine that the project is built on, most of it in the one 760 us transient. The whole of
+`.ci/run` on a fresh clone took 17 min 54 s at commit 5e656ea and 18 min 31 s at commit
+574574a, whose faults check failed (section 2). The regulator's
+run spent 965 s in its `spec` check at 574574a, the model testbench and the 300 runs each of
+the false state, its recovery and the clamp's window among them, and the three block
+configurations about two minutes together. The lte_loop testbench finds its feedback input by
+false position from the operating points it has already solved, in about 7 s a run (LTE loop
+search for the set current too slow).
 
 ## 5. Layout
 
@@ -207,20 +220,20 @@ generators and a few shared helpers in `layout/common.tcl`. `make layout` writes
 Each block has its own sign-off configuration of kind analog, which runs DRC in the PDK's
 KLayout deck and in Magic's full rules, LVS (Magic extraction, netgen) and one row on the
 extracted block alone. The table below gives the status from the run of `.ci/run` at commit
-357789f.
+5e656ea. The drawn blocks have not changed since.
 
 | Block | Area (um2) | DRC | LVS | Own row | Verdict |
 |---|---|---|---|---|---|
 | `bias_mirrors` | 2,099 | clean | matched | `ibp_current`, 2.001 to 2.007 uA (1.8 to 2.2 uA) | PASS |
-| `error_amp` | 8,784 | clean | matched | `amp_gain`, 33.98 dB at ff_hot against at least 35 dB (36.19 dB at tt), listed | OPEN |
-| `lte_buffer` | 11,857 | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, 0.124 at worst (at most 0.25) | PASS |
+| `error_amp` | 8,784 | clean | matched | `amp_gain`, 34.10 dB at ff_hot against at least 35 dB (36.33 dB at best), listed | OPEN |
+| `lte_buffer` | 11,857 | clean | matched | `zout_coupling_ratio`, the buffer against itself with its couplings open, 0.140 at worst (at most 0.25) | PASS |
 
 The matching in each block is as follows. The amplifier's input pair is eight W 18 units in a
 common centroid (A B B A B A A B) with end dummies, in its own n-well on `tail`. Its NMOS
 mirror units sit in two rows of one pattern, the fold mirror in the order 8 9 9 8 8 9 9 8 and
-the tail units in one row, each with end dummies. In the LTE buffer, XM11 sits between the
-two halves of XM12 and XM14 between the two parts of XM15, M13 has its own n-well tied to
-`ea`, and the couplings and their 1.46 MOhm resistors sit beside the gates they serve. The
+the tail units in one row, each with end dummies. In the LTE buffer, XM11 (four strings of two
+fingers in one row) sits between the two halves of XM12 and XM14 between the two parts of
+XM15, M13 has its own n-well tied to `ea` and is drawn as two rows of 20 fingers, and the couplings and their 1.46 MOhm resistors sit beside the gates they serve. The
 bias mirrors' units stand in one row under their cascodes. Every block has guard rings on
 `vss` and on its wells, and every port is labelled on metal in the top cell.
 
