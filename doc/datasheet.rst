@@ -336,7 +336,11 @@ The rows of the specification are listed below.
 
 The output noise counts no noise of the reference source itself. The sign-off extraction
 counts the MIM devices' plate-to-plate capacitance twice (*MIM plate-to-plate capacitance
-counted twice*). PLAINDS
+counted twice*). Without that share the least phase margin is 55.90 deg (ss_cold, 50 mA,
+ESR 0, over every corner, load and ESR value) and the largest undershoot 33.73 mV (tt, ESR 0,
+over every corner and ESR value), against 56.02 deg and 33.96 mV on the sign-off extraction,
+from ``signoff sim`` runs of ``loop`` and ``load_step`` on the plain netlists at commit
+574574a.
 
 The project holds further rows of its own in the same run, listed below. Three more hold room
 under the locked rows: the undershoot at most 36 mV, the phase margin at least 48 deg at

@@ -202,8 +202,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 failure is on the pending list. `.ci/run` installs the Python packages and calls `make test`,
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-On a fresh clone with an empty HOME, `make sim` took MAKESIM of wall time on the 8-core
-machine that the project is built on, most of it in the one 760 us transient. The whole of
+On a fresh clone with an empty HOME, `make sim` took 2 min 1 s of wall time on the 8-core
+machine that the project is built on (commit ec30563), most of it in the one 760 us transient. The whole of
 `.ci/run` on a fresh clone took 17 min 54 s at commit 5e656ea and 18 min 31 s at commit
 574574a, whose faults check failed (section 2). The regulator's
 run spent 965 s in its `spec` check at 574574a, the model testbench and the 300 runs each of
