@@ -336,8 +336,11 @@ sim`` run is named.
        corners, under the 10 of the plan, and the margin is judged on the loop itself at the
        load where the detector is mid-swing, found by the ``clamp`` testbench's sweep (1.4 mA
        at ff_hot, 1.98 V).
-     - project row ``clamp_loop_margin`` (ff_hot, both supplies, 0, 0.1 and 1.4 mA, both ESR);
-       ``phase_margin`` at every corner
+     - project row ``clamp_loop_margin`` (ff_hot, both supplies, 0, 0.1 and 1.4 mA, both ESR,
+       least 74.8 deg); ``phase_margin`` at every corner. By hand from the device sizes, not
+       from a run, X's pole lies near 0.5 MHz with MX just conducting and the shunt's gate
+       node's near 0.4 MHz at 1.56 mA, against 40 to 60 kHz of crossover with the clamp
+       active at ff_hot, so both sit at least six times above it
    * - 26
      - A shorter pass device at equal gate area raises W/L 1.49 times and gm at ff_cold, 50 mA
        by about 13 %, which costs 3 to 4 deg of outer margin. A shunt sized at the ceiling

@@ -96,7 +96,8 @@ the largest undershoot 33.73 mV (tt, ESR 0, over every corner and ESR value), ag
 56.02 deg and 33.96 mV on the sign-off extraction. The figures of the table were made at commit
 574574a, whose run failed only its faults check, because the tail-cut fault no longer moved
 the row it was aimed at. The commits after it aim that fault at the undershoot and change only
-documents and the pending list.
+documents and the pending list. The run at commit b9618fe passed every check of the regulator
+with the same figures to the last digit.
 
 The model takes its parameters from block runs at each corner and predicts the undershoot
 within 4.0 to 13.3 % of the transistors. It leaves out the speed-up capacitor across the
@@ -203,14 +204,15 @@ failure is on the pending list. `.ci/run` installs the Python packages and calls
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 On a fresh clone with an empty HOME, `make sim` took 2 min 1 s of wall time on the 8-core
-machine that the project is built on (commit ec30563), most of it in the one 760 us transient. The whole of
-`.ci/run` on a fresh clone took 17 min 54 s at commit 5e656ea and 18 min 31 s at commit
-574574a, whose faults check failed (section 2). The regulator's
-run spent 965 s in its `spec` check at 574574a, the model testbench and the 300 runs each of
-the false state, its recovery and the clamp's window among them, and the three block
-configurations about two minutes together. The lte_loop testbench finds its feedback input by
-false position from the operating points it has already solved, in about 7 s a run (LTE loop
-search for the set current too slow).
+machine that the project is built on (commit ec30563), most of it in the one 760 us transient.
+The whole of `.ci/run` on a fresh clone took 17 min 54 s at commit 5e656ea, 18 min 31 s at
+commit 574574a, whose faults check failed (section 2), and 22 min 18 s at commit b9618fe,
+which passed with the same row figures to the last digit. At b9618fe the regulator's `spec`
+check took 875 s, with the model testbench and the 300 runs each of the false state, its
+recovery and the clamp's window among its runs. Its `faults` check took 380 s, and the three
+block configurations about two minutes together. The lte_loop testbench finds its feedback
+input by false position from the operating points it has already solved, in about 7 s a run
+(LTE loop search for the set current too slow).
 
 ## 5. Layout
 
