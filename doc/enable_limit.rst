@@ -120,22 +120,35 @@ low end of the gate window, which set L 0.15.
 3.1 Sense and comparison
 ------------------------
 
-MSN is a pfet_01v8 at L 0.15, one finger beside the pass device with the same gate and source,
-near 1/25000 of its width. Its drain feeds a PMOS cascode whose gate is at ``vss``, so the sense
-drain sits one Vsg above ground and the sense device stays in saturation at every output
-voltage. The cascode's drain is the comparison node ``vc``, where an NMOS mirror sinks the
-reference current IREF (about 4 uA, copied from ``vbp``). Below the set point ``vc`` is held
-near 0 V. Above it ``vc`` rises, charging CL.
+MSN is one pfet_01v8 finger at L 0.15 beside the pass device, W 10 against the pass device's
+30.6 mm, with the same gate. Its drain is on ``vout``, so its current goes to the load and
+costs no quiescent current, and its source reaches VIN through a small sense resistor RSN. The
+sense current Is drops a few tens of millivolts across RSN, so the sense device sees the pass
+device's drain-source voltage less that drop at every output voltage, a short included. At
+L 0.15 that matters, because drain-induced barrier lowering is strong. Single-device operating
+points give a copy ratio of 1/2250 to 1/2455 over the five corners with both drains at the same
+voltage, but with the sense drain held 0.6 V above the pass device's drain (a ground-referenced
+sense node) a W 1.2 device moves from 1/17000 to 1/24700 to 1/27000 to 1/92000.
 
-At 50 mA the sense current is about 2 uA, half of IREF, and it returns to ``vss``. The sense
-branch and the reference branch add about 4 uA to the quiescent current at 50 mA and about
-2 uA at no load, against the 7.5 uA left under the 90 uA row.
+The set point is compared on the VIN side. A second resistor RO of the same kind runs from VIN
+to a node ``ref`` and carries a bias current Ib. A small PMOS pair compares the two drops. Its
+diode side sits on the sense node, its other side has its source on ``ref`` and its drain on
+the limiter node ``vc``, and each side is loaded by an NMOS sink of Ib copied from ``vbp``
+through one diode branch. Below the set point ``vc`` is held at 0 V by its sink. Once Is RSN
+passes Ib RO, the second device carries more than its sink and ``vc`` rises, charging CL. The
+limit is therefore set by a resistor ratio and a bias current,
+
+    I_lim = N Ib RO / RSN
+
+with N near 2300 and a correction for the sense device's degeneration by Is RSN. The sinks and
+the diode branch are the limiter's whole quiescent cost, about 2 to 3 uA at every load, against
+the 7.5 uA left under the 90 uA row.
 
 3.2 Clamp onto ea
 -----------------
 
 MCL is an NMOS source follower from VIN whose gate is ``vc`` and whose source is ``ea``. While
-the limiter is off its gate is near 0 V, so it is off at every value of ``ea``. Above the set
+the limiter is off its gate is at 0 V, so it is off at every value of ``ea``. Above the set
 point it lifts ``ea``, against the amplifier's output sink (about 26 uA, since the amplifier
 sees a low output and saturates), and the LTE buffer lifts the gate with it. The follower makes
 ``ea`` a low-impedance node during the limit, so ``ea`` does not add a second slow pole.
@@ -145,23 +158,24 @@ sees a low output and saturates), and the LTE buffer lifts the gate with it. The
 
 In a short the output capacitor no longer sets a pole, and the amplifier is saturated, so the
 loop is the limiter's own: ``vc`` to ``ea`` (follower, gain near 0.9), ``ea`` to the gate (M13,
-near 0.9), the gate to the pass current (gm of the pass device, about 1 A/V at 100 mA and
-VIN across it), the pass current to the sense current (1/N) and back onto ``vc``, where CL
-integrates. The crossover is
+near 0.9), the gate to the pass current (gm of the pass device, about 1 A/V at 100 mA with VIN
+across it), the pass current to the sense current (1/N), the sense current to the pair's
+current (RSN times the pair's gm) and back onto ``vc``, where CL integrates. The crossover is
 
-    fu = gm_pass / (N 2 pi CL) x 0.8
+    fu = (gm_pass / N) RSN gm_pair 0.8 / (2 pi CL)
 
-which is about 1 MHz with N = 25000 and CL = 5 pF. The other poles are the gate (the LTE
-buffer's output impedance against the pass gate), well above 5 MHz, and the sense and mirror
-nodes, above 50 MHz. CL is a MIM capacitor.
+which is near 1 MHz with N = 2300, RSN = 1 kOhm, gm_pair = 60 uS and CL = 4 pF. The other poles
+are the gate (the LTE buffer's output impedance against the pass gate), well above 5 MHz, and
+the sense and mirror nodes, above 50 MHz. CL is a MIM capacitor.
 
 3.4 Set point
 -------------
 
 The short-circuit current must lie between 75 and 200 mA at every corner and supply. The set
-point is N times IREF, corrected by the sense device's lower drain-source voltage (VIN less one
-Vsg against VIN across the pass device) and by the amplifier's sink divided by the follower's
-gain, which is small. It is aimed at about 120 mA, the geometric middle of the range.
+point is aimed at about 120 mA, the geometric middle of the range, and the trip with the output
+in regulation at no less than 1.3 times the rated 50 mA. The spread comes from the copy ratio
+(about 4 %), the resistor ratio, the pair's offset against Ib RO, and the degeneration of the
+sense device, which moves with its overdrive and so with the corner.
 
 4. Start-up and recovery
 ========================
@@ -173,7 +187,7 @@ rising reference and then follows it up.
 
 When a short is removed, the output rises at the limit current less the load, about 0.1 V/us.
 As it nears 1.2 V the amplifier leaves its low rail and takes ``ea`` back from the follower,
-and ``vc`` falls at (IREF less the sense current)/CL. The peak is held to 1.26 V.
+and ``vc`` falls as its sink discharges CL. The peak is held to 1.26 V.
 
 5. Checks
 =========
