@@ -4,7 +4,7 @@
 
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := bias_mirrors error_amp lte_buffer pass_device divider soft_start source_follower ceiling_clamp
+CELLS    := bias_mirrors error_amp lte_buffer pass_device divider soft_start source_follower ceiling_clamp enable
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS        := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ss_hot_low_rc \
@@ -101,7 +101,7 @@ build/citron_ldo.spice: xschem/citron_ldo.sch $(wildcard xschem/*.sym) $(CELLS:%
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
 	  -o build --netlist_filename citron_ldo.top.spice xschem/citron_ldo.sch
-	grep -q '^\.subckt citron_ldo vin vout vsense vref ibias vss' build/citron_ldo.top.spice
+	grep -q '^\.subckt citron_ldo vin vout vsense vref ibias en vss' build/citron_ldo.top.spice
 	cat build/citron_ldo.top.spice $(CELLS:%=cells/%.spice) > $@
 
 # typical performance curves for the datasheet, committed

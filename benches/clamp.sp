@@ -13,13 +13,14 @@ clamp testbench: trip window and currents of the ceiling clamp
 * ----------------------------------------------------------------------------
 * The blocks are joined as in citron_ldo, with a probe in series with each
 * clamp port that carries current.
-Xbias    vin vss ibias vbp ibp ibn ibf bias_mirrors
+Xbias    vin vss ibin vbp ibp ibn ibf bias_mirrors
 Xamp     vin vss fb target ea vbp error_amp
 Xbuf     vin vss ea gate ibp ibn n2 n2 lte_buffer
 Xpass    vin gate vout pass_device
 Xdiv     vout fb vss divider
-Xsoft    vin vss vref target soft_start
+Xsoft    vin vss vref target off soft_start
 Xclamp   vin vss ea gate_c vout_c ib_c ceiling_clamp
+Xen      vin vss en off ibias ibin vbp ea gate vout enable
 Vpullup  gate_c gate   0
 Vshunt   vout   vout_c 0
 Vsink    ib_c   ibf    0

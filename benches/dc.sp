@@ -9,7 +9,7 @@
 .include $ROOT/benches/supply.spice
 
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 Iload vout 0 0
 
 * M13's current, through a copy of R3 held at the N2 voltage

@@ -8,7 +8,7 @@
 .include $ROOT/benches/supply.spice
 
 * regulator, its sense line broken by the probe
-Xreg vin vout sense vref ibias vss citron_ldo
+Xreg vin vout sense vref ibias en vss citron_ldo
 Vtian sense vout DC 0 AC 0
 Itian 0     sense DC 0 AC 0
 

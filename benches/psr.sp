@@ -9,7 +9,7 @@
 .param supply_ac = 1
 
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 
 * off-chip capacitor and load
 .include $ROOT/benches/capacitor.spice

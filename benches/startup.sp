@@ -15,8 +15,11 @@ Rref  vrefs vref  1k
 Ibias vin   ibias PWL(0 0 3u 2u)
 Vret  vss   0     0
 
+* en tied to VIN, so the regulator starts with the supply
+Ren   vin   en    1k
+
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 
 * off-chip capacitor and load
 .include $ROOT/benches/capacitor.spice

@@ -12,3 +12,6 @@ Vrefs    vrefs   0      DC 0.6 AC {reference_ac}
 Rref     vrefs   vref   1k
 Ibias    vin     ibias  2u
 Vret     vss     0      0
+
+* en held high, as an integrator ties it to VIN
+Ren      vin     en     1k

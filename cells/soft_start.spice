@@ -2,7 +2,7 @@
 * soft_start.spice  RC soft start on the reference
 * ----------------------------------------------------------------------------
 
-.subckt soft_start vin vss ref out
+.subckt soft_start vin vss ref out off
 
 * ----------------------------------------------------------------------------
 * Reference filter
@@ -28,6 +28,10 @@ XMD   out  hold vss  vss  sky130_fd_pr__nfet_01v8     w=20   l=0.5   nf=4  ad=2.
 * inverter supplied from the reference, input VIN
 XMP   hold vin  ref  ref  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMR   hold vin  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* MDE empties the filter within a few hundred ns while the regulator is
+* disabled. MD alone, on 0.6 V of gate, leaves 0.38 V after 2 us at ss_cold.
+XMDE  out  off  vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5   nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -77,8 +77,8 @@ capacitance are negligible on that net.
      - Reason
    * - MTN, MTP
      - ``ibias`` to the bias block's input
-     - open transmission gate
-     - the bench current source is no longer drawn from VIN
+     - open transmission gate (W 4, L 0.15, under 10 mV of drop while enabled)
+     - the pin is open, so a bias source with compliance to VIN stops
    * - MBN
      - bias input to ``vss``
      - on
@@ -86,7 +86,7 @@ capacitance are negligible on that net.
    * - MBP
      - ``vbp`` to VIN
      - on
-     - every PMOS mirror (the amplifier tail, ibn, the limiter's reference) is off
+     - every PMOS mirror (the amplifier tail, ibn, the limiter's sinks) is off
    * - MEA
      - ``ea`` to VIN
      - on
@@ -97,12 +97,21 @@ capacitance are negligible on that net.
      - the pass device off
    * - MDS
      - ``vout`` to ``vss``
+     - on (W 24, L 0.18)
+     - output discharge, sized against the pass device's leakage at ff_hot (1.5 mA), so the
+       open output rests near 50 mV there
+   * - MDE (in ``soft_start``)
+     - reference filter to ``vss``
      - on
-     - output discharge, a few mA at 1.2 V, so 1 uF empties in about a millisecond
+     - the soft start is empty within a few hundred ns of ``en`` falling
 
-The soft start's reset inverter takes ``on`` in place of VIN. Its discharge switch therefore
-holds the reference filter at 0 V whenever the regulator is disabled, and while VIN is low as
-before, because ``on`` cannot rise above VIN.
+The soft start keeps its own discharge switch, whose gate is driven from the reference while
+VIN is low. With 0.6 V of gate that switch alone leaves 0.38 V on the filter 2 us after a
+disable at ss_cold, so MDE, driven from ``off`` at VIN level, empties it while disabled.
+
+The ``ibias`` pin is left open while disabled. A bias source with compliance to VIN (a PMOS
+mirror output, as the testbenches model it) then runs out of drain voltage and stops. An
+ideal current source would instead lift the pin above VIN into a junction.
 
 2.3 Shutdown current
 --------------------
@@ -111,8 +120,9 @@ With ``en`` low and the output at 0 V, every block is unbiased and the current f
 leakage. The pass device dominates. With its gate at VIN and 1.8 V across it, the 30.6 mm
 device at L 0.15 leaks 3.3 uA at tt, 27 C, 1.3 mA at ff, 85 C, 1.98 V, and 1.1 nA at ss,
 -40 C (single-device operating points). The 1 uA asked for at tt is therefore not reachable
-with this pass device and no supply above VIN. A longer channel would meet it but gives up the
-low end of the gate window, which set L 0.15.
+with this pass device and no supply above VIN. At L 0.18 and equal W/L the device leaks 9.3 nA
+at tt, but that length gave up 46 mV of the gate at ss_cold, and with it the supply rejection
+there (Pass gate window, section 6). The shutdown row stands open with its figures.
 
 3. Current limit
 ================

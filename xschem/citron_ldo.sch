@@ -16,7 +16,6 @@ N 0 -160 0 -80 {lab=vin}
 N 400 -160 400 -80 {lab=vin}
 N 800 -160 800 -80 {lab=vin}
 N 1200 -160 1200 -60 {lab=vin}
-N -300 0 -100 0 {lab=ibias}
 N -300 240 -100 240 {lab=vref}
 N 100 -40 300 -40 {lab=vbp}
 N 100 240 240 240 {lab=target}
@@ -39,6 +38,7 @@ C {devices/iopin.sym} 1400 0 0 0 {name=p2 lab=vout}
 C {devices/iopin.sym} 1400 120 0 0 {name=p3 lab=vsense}
 C {devices/iopin.sym} -300 240 0 1 {name=p4 lab=vref}
 C {devices/iopin.sym} -300 0 0 1 {name=p5 lab=ibias}
+C {devices/iopin.sym} -300 480 0 1 {name=p7 lab=en}
 C {devices/iopin.sym} -300 360 0 1 {name=p6 lab=vss}
 C {bias_mirrors.sym} 0 0 0 0 {name=xbias}
 C {error_amp.sym} 400 0 0 0 {name=xamp}
@@ -46,6 +46,7 @@ C {lte_buffer.sym} 800 0 0 0 {name=xbuf}
 C {pass_device.sym} 1200 0 0 0 {name=xpass}
 C {divider.sym} 1000 240 0 0 {name=xdiv}
 C {soft_start.sym} 0 240 0 0 {name=xsoft}
+C {devices/lab_pin.sym} 100 260 0 1 {name=l23 lab=off}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l1 lab=ibp}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l2 lab=ibn}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l3 lab=ibf}
@@ -69,3 +70,15 @@ C {devices/lab_pin.sym} 900 -400 0 0 {name=l19 lab=ea}
 C {devices/lab_pin.sym} 900 -360 0 0 {name=l20 lab=ibf}
 C {devices/lab_pin.sym} 1100 -400 0 1 {name=l21 lab=gate}
 C {devices/lab_pin.sym} 1100 -360 0 1 {name=l22 lab=vout}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l24 lab=ibin}
+C {enable.sym} -200 600 0 0 {name=xen}
+C {devices/lab_pin.sym} -200 500 1 0 {name=l25 lab=vin}
+C {devices/lab_pin.sym} -200 760 3 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} -300 560 0 0 {name=l27 lab=en}
+C {devices/lab_pin.sym} -300 600 0 0 {name=l28 lab=ibias}
+C {devices/lab_pin.sym} -100 540 0 1 {name=l29 lab=off}
+C {devices/lab_pin.sym} -100 560 0 1 {name=l30 lab=ibin}
+C {devices/lab_pin.sym} -100 600 0 1 {name=l31 lab=vbp}
+C {devices/lab_pin.sym} -100 640 0 1 {name=l32 lab=ea}
+C {devices/lab_pin.sym} -100 680 0 1 {name=l33 lab=gate}
+C {devices/lab_pin.sym} -100 720 0 1 {name=l34 lab=vout}

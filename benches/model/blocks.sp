@@ -11,7 +11,7 @@ Model block runs: stage gains and node impedances
 .include $ROOT/benches/supply.spice
 
 * regulator with its sense line closed for DC and opened for AC
-Xreg  vin vout sense vref ibias vss citron_ldo
+Xreg  vin vout sense vref ibias en vss citron_ldo
 Vdiv  vout  open  0
 Lopen open  sense 1g
 Copen sense drive 1

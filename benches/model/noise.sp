@@ -11,7 +11,7 @@ Model block runs: noise at the pass gate with the loop open
 .include $ROOT/benches/supply.spice
 
 * regulator with its sense line closed for DC and opened for AC
-Xreg  vin vout sense vref ibias vss citron_ldo
+Xreg  vin vout sense vref ibias en vss citron_ldo
 Lopen vout  sense 1g
 Copen sense drive 1
 Vdrive drive 0    DC 0 AC 1

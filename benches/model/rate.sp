@@ -17,7 +17,7 @@ Model block runs: amplifier rate and buffer slew
 * ----------------------------------------------------------------------------
 * The regulator at no load with its sense line opened, stepped 0.2 V low so
 * that the pair is fully steered.
-Xreg  vin vout sense vref ibias vss citron_ldo
+Xreg  vin vout sense vref ibias en vss citron_ldo
 Lopen vout  sense 1g
 Copen sense drive 1
 Vdrive drive 0    PWL(0 0 1u 0 1.1u -0.2)

@@ -11,7 +11,7 @@ Model block runs: the transistor load step, 0 to 50 mA
 .include $ROOT/benches/supply.spice
 
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 
 * off-chip capacitor
 .include $ROOT/benches/capacitor.spice
