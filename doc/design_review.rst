@@ -355,3 +355,124 @@ sim`` run is named.
      - ``loop`` at every corner, load and ESR (rows ``phase_margin`` and ``phase_margin_room``);
        ``dc`` at ff_hot, 1.98 V, 30 samples (``vout_high``); ``clamp`` prints the shunt
        current at every load
+
+6. Review of the enable and current-limit plan
+==============================================
+
+The plan for the enable input and the current limit (Enable and current limit) was read by a
+reviewer who had no part in it, against the requirements, before either block was built. A
+second reviewer read the revised section 3 (the sense device on its source side) in the same
+way. Both worked their cases on scratch decks of the schematic blocks with assumed sizes
+where the plan gave none. Findings 27 to 34 are the first reading's, 35 to 40 the second's. The
+figures in the last column come from the sign-off run of ``.ci/run`` at the commit named in
+the README unless a single ``signoff sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A W 1.2 sense device with its drain on a cascode at one Vsg over ground carries 4.0 to
+       5.5 uA at 50 mA (ratio 9100 to 12600, not 25000), so a 4 uA reference trips the
+       limiter at 29.8 to 50.4 mA with the output in regulation.
+     - blocks the limiter off at 50 mA, and every 50 mA row
+     - Sense device's drain on ``vout``, its source on VIN through a sense resistor, ratio
+       taken from runs (Ground-referenced current sense at L 0.15).
+     - LIMIT_TRIP
+   * - 28
+     - With the comparison node also driving the follower, the sense drain is pushed near VIN
+       in a short and the sense device falls into triode. Short current 230 mA to 1.6 A over
+       the corners, and a spread of 2.88 even with the drain pinned, wider than the 2.67 that
+       75 to 200 mA allows.
+     - blocks the short-circuit current
+     - Sensing apart from the drive, on the source side.
+     - LIMIT_SHORT
+   * - 29
+     - The reference branch flows at every load, so the limiter adds 4 uA at no load and 9 uA
+       at 50 mA with the real sense current, 91.5 uA at tt.
+     - blocks quiescent_current
+     - The sense current goes to the load. Only the limiter's bias branches reach ``vss``.
+     - LIMIT_IQ
+   * - 30
+     - Shutdown current at tt is 3.34 uA against 1 uA, the pass device's leakage with its gate
+       at VIN.
+     - blocks shutdown_current
+     - None within the gate window: a longer pass device meets it but loses the supply
+       rejection at ss_cold. Listed with three attempts.
+     - ``shutdown_current`` at tt (3.56 uA, listed), ``shutdown_current_corners`` printed at
+       every corner
+   * - 31
+     - At ff_hot the pass device leaks 1.36 mA with its gate at VIN, so a discharge device
+       near 1 to 3 mA at 1.2 V leaves the open output at 0.11 to 0.33 V.
+     - blocks the output discharge at ff_hot
+     - MDS at W 24, L 0.18, sized against that leakage.
+     - ``shutdown_output`` at every corner (53.4 mV at ff_hot, ``signoff sim
+       signoff/citron_rail.toml shutdown --corner ff_hot``)
+   * - 32
+     - With the transmission gate open an ideal bias source lifts the ``ibias`` pin 0.76 V
+       over VIN into MTP's drain junction, and the source keeps flowing. A W 1, L 1 gate
+       drops 0.47 V while enabled at ss_cold.
+     - risks the pin range and the shutdown figure
+     - The testbenches model the bias source as a PMOS mirror output, whose current stops
+       when the pin opens (pin at VIN, 0.46 nA at tt). Gate at W 4, L 0.15.
+     - ``shutdown`` prints the pin's voltage and current; ``enable`` starts from the same
+       source
+   * - 33
+     - The soft start's discharge switch, on 0.6 V of gate, leaves 0.38 V on the filter 2 us
+       after a disable at ss_cold.
+     - risks the reset on a short toggle
+     - MDE, driven from ``off`` at VIN level (Soft start only partly reset by a short
+       disable).
+     - ``enable_toggle_time`` and ``enable_toggle_peak`` at every corner
+   * - 34
+     - At the real short-circuit currents the pass device's gm is 2.3 to 4.4 A/V, not 1 A/V,
+       which would move the limiter's crossover past the gate pole.
+     - risks the limiter's stability in a short
+     - CL sized from the sense device's gm at the short's operating point.
+     - LIMIT_LOOP
+   * - 35
+     - An NMOS follower from ``vc`` onto ``ea`` cannot lift ``ea`` far enough at ff_hot, where
+       the short needs ``ea`` at 1.13 to 1.69 V, so ``vc`` would have to exceed VIN. Short
+       current 584 mA at 1.62 V and 864 mA at 1.98 V.
+     - blocks the short-circuit current at ff_hot
+     - LIMIT_DRIVE
+     - LIMIT_SHORT
+   * - 36
+     - A one-finger W 10 sense device copies at 1/3028 to 1/3096 with equal drains, and the
+       sense resistor's drop cuts its current by 30 to 75 %, so the plan's 52 mV set point
+       trips at 261 to 314 mA.
+     - blocks the short-circuit current as sized
+     - Set point sized from runs with the drop included.
+     - LIMIT_SHORT
+   * - 37
+     - A W 4, L 1 comparison pair has an offset sigma of 4.0 mV at tt, which moves a 27 mV set
+       point by about 45 % at 3 sigma.
+     - risks the short-circuit window and the 50 mA margin under mismatch
+     - LIMIT_PAIR
+     - LIMIT_MISMATCH
+   * - 38
+     - The pair's gm on a 1 uA sink is near 16 to 30 uS, not 60, so the limiter crosses at 0.1
+       to 0.2 MHz and engages slowly: above 200 mA for 4 to 5 us after a hard short.
+     - risks the short-circuit current read at every instant
+     - The short-circuit rows read the current over a stated settled window, and the time
+       above 200 mA is printed.
+     - LIMIT_SETTLE
+   * - 39
+     - The sense device's source sits Is RSN under VIN (16 mV at 50 mA, 28 mV at the limit),
+       so it does not share the pass device's source exactly.
+     - departs from the wording of the requirement
+     - Kept. A sense device with its source on VIN would need its drain held at the output's
+       voltage from 0 to 1.2 V, which has no headroom at VIN 1.62 V (finding 27 and Ground-
+       referenced current sense at L 0.15). Its gate is the pass device's.
+     - this table
+   * - 40
+     - ``vc`` is not reset in shutdown and leaks up to 1.5 to 1.7 V, so the limiter holds
+       ``ea`` for 3 to 7 us after ``en`` rises.
+     - low, risks start-up from ``en``
+     - LIMIT_RESET
+     - ``enable_startup_time`` and ``enable_startup_peak`` at every corner
