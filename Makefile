@@ -4,7 +4,7 @@
 
 PYTHON   ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := bias_mirrors error_amp lte_buffer pass_device divider soft_start source_follower ceiling_clamp
+CELLS    := bias_mirrors error_amp lte_buffer pass_device divider soft_start source_follower ceiling_clamp current_limit
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS        := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ss_hot_low_rc \

@@ -69,3 +69,10 @@ C {devices/lab_pin.sym} 900 -400 0 0 {name=l19 lab=ea}
 C {devices/lab_pin.sym} 900 -360 0 0 {name=l20 lab=ibf}
 C {devices/lab_pin.sym} 1100 -400 0 1 {name=l21 lab=gate}
 C {devices/lab_pin.sym} 1100 -360 0 1 {name=l22 lab=vout}
+C {current_limit.sym} 1400 -400 0 0 {name=xlim}
+C {devices/lab_pin.sym} 1400 -480 1 0 {name=l23 lab=vin}
+C {devices/lab_pin.sym} 1400 -320 3 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 1300 -400 0 0 {name=l25 lab=ea}
+C {devices/lab_pin.sym} 1300 -360 0 0 {name=l26 lab=vbp}
+C {devices/lab_pin.sym} 1500 -400 0 1 {name=l27 lab=gate}
+C {devices/lab_pin.sym} 1500 -360 0 1 {name=l28 lab=vout}
