@@ -17,7 +17,7 @@ Xreg vin vout vout vref ibias vss citron_ldo
 * Short
 * ----------------------------------------------------------------------------
 .param short_on   = 5u
-.param short_off  = 30u
+.param short_off  = 65u
 .param short_edge = 100n
 
 * The switch's resistance moves on a log scale from 1 GOhm to 10 mOhm over
@@ -41,7 +41,7 @@ Bload   vout  0  I = v(iset) * (1 - exp(-max(v(vout), 0) / 0.05))
 set num_threads=1
 save v(vout) i(Vsw) v(xreg.xlim.vc) v(xreg.ea) v(xreg.gate) v(iset)
 
-tran 10n 150u
+tran 50n 180u
 let points = 0
 let points = length(time)
 if points < 10
@@ -58,10 +58,10 @@ let peak = vsentinel
 let v_end = vsentinel
 let t_low = vsentinel
 let t_high = -vsentinel
-meas tran i_min min i(Vsw) from=20u to=30u
-meas tran i_max max i(Vsw) from=20u to=30u
-meas tran peak max v(vout) from=30u to=150u
-meas tran v_end find v(vout) at=150u
+meas tran i_min min i(Vsw) from=55u to=65u
+meas tran i_max max i(Vsw) from=55u to=65u
+meas tran peak max v(vout) from=65u to=180u
+meas tran v_end find v(vout) at=180u
 meas tran t_low when v(vout)=1.164 cross=last
 meas tran t_high when v(vout)=1.236 cross=last
 if i_min >= vsentinel | i_max >= vsentinel | peak >= vsentinel | v_end >= vsentinel | t_low >= vsentinel
@@ -84,13 +84,27 @@ let t_settle = t_low
 if t_high > t_low
   let t_settle = t_high
 end
-let settle = (t_settle - 30u) * 1e6
+let settle = (t_settle - 65u) * 1e6
 echo "recovery_settle_us = $&settle"
 
 * ----------------------------------------------------------------------------
 * Trip
 * ----------------------------------------------------------------------------
-dc Vset 0 300m 5m
+* coarse, then 1 mA steps about the first crossing
+dc Vset 0 300m 10m
+let vsentinel = 1e9
+let coarse = vsentinel
+meas dc coarse when v(xreg.xlim.vc)=0.3 rise=1
+if coarse >= vsentinel
+  echo "error: the limiter never tripped"
+  quit 1
+end
+let low = coarse - 10m
+if low < 0
+  let low = 0
+end
+let high = coarse + 10m
+dc Vset $&low $&high 1m
 let vsentinel = 1e9
 let trip = vsentinel
 meas dc trip when v(xreg.xlim.vc)=0.3 rise=1
