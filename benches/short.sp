@@ -36,7 +36,10 @@ Ashort  %v(ctrl) (swn 0) short_switch
 Vset    iset  0  0
 Bload   vout  0  I = v(iset) * (1 - exp(-max(v(vout), 0) / 0.05))
 
-.options reltol=1e-4 vntol=1e-7 abstol=1e-12 method=gear
+* With the iq testbench's vntol 1e-7 and abstol 1e-12 the first steps
+* failed on the inductor's current with the sense finger at W 100, so the
+* tolerances are eased to what a mA-level testbench needs.
+.options reltol=1e-4 vntol=1e-6 abstol=1e-10 method=gear
 .control
 set num_threads=1
 save v(vout) i(Vsw) v(xreg.xlim.vc) v(xreg.ea) v(xreg.gate) v(iset)
