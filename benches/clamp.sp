@@ -21,6 +21,7 @@ Xdiv     vout fb vss divider
 Xsoft    vin vss vref target off soft_start
 Xclamp   vin vss ea gate_c vout_c ib_c ceiling_clamp
 Xen      vin vss en off ibias ibin vbp ea gate vout enable
+Xlim     vin vss gate vout ea vbp current_limit
 Vpullup  gate_c gate   0
 Vshunt   vout   vout_c 0
 Vsink    ib_c   ibf    0

@@ -82,3 +82,10 @@ C {devices/lab_pin.sym} -100 600 0 1 {name=l31 lab=vbp}
 C {devices/lab_pin.sym} -100 640 0 1 {name=l32 lab=ea}
 C {devices/lab_pin.sym} -100 680 0 1 {name=l33 lab=gate}
 C {devices/lab_pin.sym} -100 720 0 1 {name=l34 lab=vout}
+C {current_limit.sym} 1400 -400 0 0 {name=xlim}
+C {devices/lab_pin.sym} 1400 -480 1 0 {name=l43 lab=vin}
+C {devices/lab_pin.sym} 1400 -320 3 0 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 1300 -400 0 0 {name=l45 lab=ea}
+C {devices/lab_pin.sym} 1300 -360 0 0 {name=l46 lab=vbp}
+C {devices/lab_pin.sym} 1500 -400 0 1 {name=l47 lab=gate}
+C {devices/lab_pin.sym} 1500 -360 0 1 {name=l48 lab=vout}
