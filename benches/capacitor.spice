@@ -2,7 +2,8 @@
 * capacitor.spice  off-chip output capacitor with its ESR and ESL
 * ----------------------------------------------------------------------------
 * The ESR is held at 1 uOhm or more, because ngspice refuses a resistor of
-* zero. A bench whose rows set no ESR takes esr = 0 from defaults.spice.
-Cout  vout  cesr  1u
+* zero. The capacitance, ESR and ESL default to 1 uF, 0 and 1 nH in
+* defaults.spice.
+Cout  vout  cesr  {cout}
 Resr  cesr  cesl  {max(esr, 1e-6)}
-Lesl  cesl  0     1n
+Lesl  cesl  0     {esl}

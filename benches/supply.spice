@@ -9,6 +9,6 @@
 Vsupply  supply  0      DC {vdd} AC {supply_ac}
 Rsupply  supply  vin    0.1
 Vrefs    vrefs   0      DC 0.6 AC {reference_ac}
-Rref     vrefs   vref   1k
-Ibias    vin     ibias  2u
+Rref     vrefs   vref   {vref_resistance}
+Ibias    vin     ibias  {ibias_current}
 Vret     vss     0      0
