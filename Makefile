@@ -11,7 +11,7 @@ CROSSINGS        := ss_cold_high_vin ff_hot_low_vin ss_cold_low_rc ss_hot_low_rc
                     ff_cold_high_rc ff_hot_high_rc
 CROSSING_BENCHES := error_amp bias_mirrors lte_loop zout dc startup
 
-.PHONY: netlist layout sim test crossings clean
+.PHONY: netlist layout sim test crossings application cap-range clean
 
 # ----------------------------------------------------------------------------
 # tools and PDK
@@ -155,6 +155,61 @@ build/crossings/%.rc: build/citron_ldo.spice $(DRAWN:%=build/gds/%.gds) benches/
 	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 $$at \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	echo $$? > $@
+
+# ----------------------------------------------------------------------------
+# application limits, outside CI
+# ----------------------------------------------------------------------------
+# Every run is one signoff sim on two cores, one after the other, and keeps
+# its log and exit status, so a failed run is recorded and the rest still run.
+# The sweeps sit in variables because call splits its arguments at commas.
+# vdd is given wherever a row of the bench lists both supplies, so that each
+# corner runs on its own VIN alone.
+ALL_CORNERS     := tt,ss_cold,ss_hot,ff_cold,ff_hot
+BOTH_LOADS      := --at iload=0,0.05
+STARTUP_CASES   := --at startup_load=24,1200 --at source_delay=0,60e-6
+IBIAS_RANGE     := --at ibias_current=1.6e-6,2e-6,2.4e-6
+REFERENCE_RANGE := --at vref_resistance=1e3,1e4,1e5
+TEMPERATURES    := --at temp=-40,85
+
+define signoff_run
+	@echo "signoff sim signoff/citron_rail.toml $(3) --samples 0 -j 2 --out $(1)/$(2)"
+	@signoff sim signoff/citron_rail.toml $(3) --samples 0 -j 2 --out $(1)/$(2) \
+	  > $(1)/$(2).log 2>&1; echo $$? > $(1)/$(2).rc
+endef
+
+application: $(BUILT)
+	rm -rf build/application
+	mkdir -p build/application
+	$(call signoff_run,build/application,dropout,dropout --corner $(ALL_CORNERS) --at iload=0.05)
+	$(call signoff_run,build/application,line_transient,line_transient --corner $(ALL_CORNERS) $(BOTH_LOADS))
+	$(call signoff_run,build/application,startup_app,startup_app --corner $(ALL_CORNERS) $(STARTUP_CASES))
+	$(call signoff_run,build/application,ibias_dc,dc --corner tt $(IBIAS_RANGE))
+	$(call signoff_run,build/application,ibias_load_step,load_step --corner tt --at esr=0 $(IBIAS_RANGE))
+	$(call signoff_run,build/application,ibias_loop,loop --corner tt --at iload=0.05 --at esr=0 --at vdd=1.8 $(IBIAS_RANGE))
+	$(call signoff_run,build/application,ibias_psr,psr --corner tt --at iload=0.05 $(IBIAS_RANGE))
+	$(call signoff_run,build/application,ibias_iq,iq --corner tt $(BOTH_LOADS) $(IBIAS_RANGE))
+	$(call signoff_run,build/application,reference_dc,dc --corner tt $(REFERENCE_RANGE))
+	$(call signoff_run,build/application,reference_startup,startup_app --corner tt --at startup_load=1200 $(REFERENCE_RANGE))
+	$(call signoff_run,build/application,iq_corners,iq --corner $(ALL_CORNERS) $(BOTH_LOADS))
+	$(call signoff_run,build/application,iq_temperature,iq --corner tt $(TEMPERATURES) $(BOTH_LOADS))
+	$(call signoff_run,build/application,clamp_tt,clamp --corner tt --at loads=1 --at vdd=1.8)
+	$(call signoff_run,build/application,clamp_ss_cold,clamp --corner ss_cold --at loads=1 --at vdd=1.62)
+	$(call signoff_run,build/application,clamp_ss_hot,clamp --corner ss_hot --at loads=1 --at vdd=1.62)
+	$(call signoff_run,build/application,clamp_ff_cold,clamp --corner ff_cold --at loads=1 --at vdd=1.98)
+	$(call signoff_run,build/application,clamp_ff_hot,clamp --corner ff_hot --at loads=1 --at vdd=1.98)
+	$(call signoff_run,build/application,clamp_temperature,clamp --corner tt --at loads=1 --at vdd=1.8 $(TEMPERATURES))
+	$(PYTHON) scripts/application_tables.py application build/application
+
+# loop over the output capacitor's range at the two ends of the loop's speed
+CAP_RANGE := --at iload=0,0.001,0.05 --at cout=0.47e-6,1e-6,2.2e-6,4.7e-6 \
+             --at esr=0,0.05,0.1,0.2 --at esl=0.5e-9,1e-9,3e-9
+
+cap-range: $(BUILT)
+	rm -rf build/cap_range
+	mkdir -p build/cap_range
+	$(call signoff_run,build/cap_range,loop_ff_cold,loop --corner ff_cold --at vdd=1.98 $(CAP_RANGE))
+	$(call signoff_run,build/cap_range,loop_ss_hot,loop --corner ss_hot --at vdd=1.62 $(CAP_RANGE))
+	$(PYTHON) scripts/application_tables.py cap-range build/cap_range
 
 clean:
 	rm -rf build .pytest_cache
