@@ -39,10 +39,12 @@ set level_3 = $&level_3
 * ----------------------------------------------------------------------------
 * VIN swept down
 * ----------------------------------------------------------------------------
+* The sweep goes on to 1.0 V, because at ff_hot with 50 mA the output is
+* still within 3 % of its reference with VIN at 1.2 V.
 let points = 0
-dc Vsupply $&vstart 1.2 -5m
+dc Vsupply $&vstart 1.0 -5m
 let points = length(v(vout))
-if points < 20
+if points < 60
   echo "error: supply sweep did not finish"
   quit 1
 end

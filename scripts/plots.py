@@ -93,8 +93,9 @@ def curve(bench, corner, name, figure, count, *settings):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def save(figure, name):
+def save(figure, name, conditions):
     path = DOC / name
+    figure.suptitle(conditions, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -119,7 +120,8 @@ def load_step():
         axes.set_xlabel("Time (us)")
         axes.grid(True, alpha=0.3)
     fall.legend()
-    save(figure, "curve_load_step.png")
+    save(figure, "curve_load_step.png",
+         "tt and ff_hot, 1 uF, ESR 0, ESL 1 nH, 100 ns edges, core extracted")
 
 
 def loop():
@@ -142,7 +144,7 @@ def loop():
     for axes in (magnitude, phase):
         axes.grid(True, which="both", alpha=0.3)
     magnitude.legend(fontsize=8)
-    save(figure, "curve_loop_gain.png")
+    save(figure, "curve_loop_gain.png", "tt, 0 and 50 mA, 1 uF, ESR 0, ESL 1 nH, core extracted")
 
 
 def psr():
@@ -154,7 +156,7 @@ def psr():
     axes.set_ylabel("PSR (dB)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    save(figure, "curve_psr.png")
+    save(figure, "curve_psr.png", "tt and ss_cold, 50 mA, 1 uF, ESR 0, ESL 1 nH, core extracted")
 
 
 def noise():
@@ -164,7 +166,7 @@ def noise():
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
-    save(figure, "curve_noise.png")
+    save(figure, "curve_noise.png", "tt, 50 mA, 1 uF, ESR 0, ESL 1 nH, core extracted")
 
 
 def startup():
@@ -179,7 +181,8 @@ def startup():
     axes.set_ylabel("Voltage (V)")
     axes.grid(True, alpha=0.3)
     axes.legend()
-    save(figure, "curve_startup.png")
+    save(figure, "curve_startup.png",
+         "tt, 1.2 kOhm load, 1 uF, ESR 0, ESL 1 nH, VIN ramp 10 us, core extracted")
 
 
 def load_regulation():
@@ -191,7 +194,8 @@ def load_regulation():
     axes.set_ylabel("VOUT (V)")
     axes.grid(True, alpha=0.3)
     axes.legend()
-    save(figure, "curve_load_regulation.png")
+    save(figure, "curve_load_regulation.png",
+         "every corner on its own VIN, DC sweep 0 to 50 mA (no capacitor), core extracted")
 
 
 def model_step():
@@ -210,7 +214,8 @@ def model_step():
     axes.set_ylabel("VOUT change (mV)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, "curve_model_step.png")
+    save(figure, "curve_model_step.png",
+         "tt and ff_hot, 0 to 50 mA in 100 ns, 1 uF, ESR 0, ESL 1 nH, core extracted")
 
 
 def main():
