@@ -4,9 +4,11 @@
 # ----------------------------------------------------------------------------
 """Gather the figures of make application and make cap-range into tables.
 
-Each run folder holds NAME.log, what one signoff sim printed, and NAME.rc,
-its exit status. The figures are read from signoff's own summary line of
-each point (BENCH CORNER NAME=VALUE ...: FIGURE=VALUE, ...).
+Each run folder holds NAME.log, what one signoff sim printed, NAME.rc, its
+exit status, and NAME/, its --out folder. signoff's summary line of each
+point (BENCH CORNER NAME=VALUE ...: FIGURE=VALUE, ...) names the point and
+says whether it ran. It lists only the first figures of a long run, so the
+figures are then taken from the point's own run.log.
 """
 
 import argparse
@@ -19,6 +21,8 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 POINT = re.compile(r"^(\w+) (\w+)((?: \w+=[^\s:]+)*): (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
+ECHO = re.compile(r"^(\w+) = (\S+)$")
+MORE = re.compile(r" and \d+ more$")
 
 
 class RunError(Exception):
@@ -38,8 +42,20 @@ def number(text, where):
     return value
 
 
-def parse_log(text, name, bench):
-    """Points of one log, each (corner, conditions, figures or message)."""
+def read_echoes(path, where):
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = ECHO.match(line)
+        if match:
+            figures[match.group(1)] = number(match.group(2), where)
+    return figures
+
+
+def parse_log(text, name, bench, spec=None):
+    """Points of one log, each (corner, conditions, figures or message).
+
+    spec is the run's spec folder, which holds each point's run.log.
+    """
     points = []
     for line in text.splitlines():
         match = POINT.match(line)
@@ -51,7 +67,7 @@ def parse_log(text, name, bench):
         for item in match.group(3).split():
             key, _, value = item.partition("=")
             conditions[key] = number(value, where)
-        items = match.group(4).split(", ")
+        items = MORE.sub("", match.group(4)).split(", ")
         pairs = [PAIR.match(item) for item in items]
         if not all(pairs):
             points.append((corner, conditions, match.group(4)))
@@ -60,6 +76,13 @@ def parse_log(text, name, bench):
         for pair in pairs:
             key, value = pair.groups()
             figures[key] = None if value == "none" else number(value, where)
+        if spec is not None:
+            point_name = corner + "".join(f"_{item.replace('=', '_')}"
+                                          for item in match.group(3).split())
+            log = spec / bench / point_name / "run.log"
+            if not log.is_file():
+                raise RunError(f"{where}: no {log}")
+            figures.update(read_echoes(log, where))
         points.append((corner, conditions, figures))
     return points
 
@@ -69,7 +92,7 @@ def read_run(folder, name, bench):
     status = folder / f"{name}.rc"
     if not log.exists() or not status.exists():
         raise RunError(f"{name}: not run (no {log.name} or {status.name})")
-    points = parse_log(log.read_text(), name, bench)
+    points = parse_log(log.read_text(), name, bench, folder / name / "spec")
     if not points:
         raise RunError(f"{name}: no {bench} point in {log.name}")
     return points

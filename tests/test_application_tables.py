@@ -16,8 +16,19 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def write_run(folder, name, lines, code=0):
+    """The log of one signoff sim, and a run.log for each point that ran."""
     (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
     (folder / f"{name}.rc").write_text(f"{code}\n")
+    for line in lines:
+        head, _, figures = line.partition(": ")
+        words = head.split()
+        if len(words) < 2 or "=" not in figures:
+            continue
+        point = words[1] + "".join(f"_{word.replace('=', '_')}" for word in words[2:])
+        run = folder / name / "spec" / words[0] / point
+        run.mkdir(parents=True, exist_ok=True)
+        echoes = [pair.replace("=", " = ") for pair in figures.split(", ")]
+        (run / "run.log").write_text("\n".join(echoes) + "\n")
 
 
 def dropout_line(corner, dropout):
@@ -61,6 +72,20 @@ def test_missing_or_repeated_point_fails(tmp_path):
         application_tables.dropout_table(tmp_path)
     with pytest.raises(SystemExit):
         application_tables.main(["application", str(tmp_path / "absent")])
+
+
+def test_figures_past_the_summary_come_from_the_run_log(tmp_path):
+    lines = [dropout_line(corner, 320) for corner in CORNERS]
+    lines[1] = lines[1].split(", dropout_1pct_mv")[0] + " and 2 more"
+    write_run(tmp_path, "dropout", lines)
+    log = tmp_path / "dropout/spec/dropout/ss_cold_iload_0.05/run.log"
+    log.write_text(log.read_text() + "dropout_1pct_mv = 321.4\ndropout_3pct_mv = 330\n")
+    lines = application_tables.dropout_table(tmp_path)
+    start = lines.index("   * - ss_cold")
+    assert lines[start + 4:start + 7] == ["     - 321", "     - 1.473", "     - 330"]
+    log.unlink()
+    with pytest.raises(application_tables.RunError, match="no .*run.log"):
+        application_tables.dropout_table(tmp_path)
 
 
 def test_cap_range_marks_low_margin(tmp_path):

@@ -1,0 +1,23 @@
+.. ----------------------------------------------------------------------------
+.. startup_bias_late.rst  output at VIN while the bias current is late
+.. ----------------------------------------------------------------------------
+
+Output at VIN while the bias current is late
+============================================
+
+The ``startup_app`` testbench brings the reference and the bias current 50 us after VIN has
+reached its final value. At tt with a 1.2 kOhm load the output rose with VIN to 1.80 V and
+stayed there until the bias current arrived, then fell and settled 47 us later
+(``signoff sim signoff/citron_rail.toml startup_app --corner tt --at source_delay=60e-6 --at
+startup_load=1200 --samples 0``, core extracted). With the reference late and the bias current
+on time the output stayed under 35 mV, and with the bias current late and the reference on
+time it rose to 1.80 V again, so the bias current alone is the cause.
+
+With no current into ``ibias`` the bias mirrors give nothing to the amplifier, the LTE buffer
+or the ceiling clamp's pull-up. Nothing then holds the pass gate up, and the 30.6 mm pass
+device is fully on.
+
+The cells are not changed here. The datasheet states that the bias current must be present
+when VIN rises, and the enable input under design, which holds the pass gate at VIN while
+``en`` is low, removes the hazard once ``en`` is kept low until the bias current is present.
+The ``startup_app`` runs of ``make application`` show the case at every corner.
