@@ -73,10 +73,61 @@ The blocks are listed in the table below.
      - RC filter on the reference (tau near 15 us) with a discharge switch held from the reference
      - schematic
 
+The key specifications are listed below. Each figure is the worst over the corners, loads
+and ESR values that its row names, from the sign-off run at commit 574574a with the error
+amplifier, the LTE buffer and the bias mirrors extracted (section 4). The dropout comes from
+``make application`` (section 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Worst figure
+     - Where
+     - Limit
+   * - Output voltage, 0 to 50 mA, mean less and plus 3 sigma
+     - 1.1698 to 1.2308 V
+     - ss_cold at 1.62 V, ff_hot at 1.98 V
+     - 1.164 to 1.236 V
+   * - Undershoot, 0 to 50 mA in 100 ns
+     - 34.0 mV
+     - tt, ESR 0
+     - at most 40 mV
+   * - Overshoot, 50 to 0 mA in 100 ns
+     - 18.8 mV
+     - ff_hot, ESR 0
+     - at most 40 mV
+   * - Phase margin, 0 to 50 mA
+     - 56.0 deg
+     - ss_cold, 50 mA, ESR 0
+     - at least 45 deg
+   * - Supply rejection at 10 kHz, 50 mA
+     - 38.2 dB
+     - ss_cold
+     - at least 35 dB
+   * - Quiescent current
+     - 82.5 uA
+     - tt, 50 mA
+     - at most 90 uA at tt
+   * - Start-up time and peak
+     - 63.1 us, 1.215 V
+     - ss_cold, ff_hot
+     - at most 100 us, 1.26 V
+   * - Output noise, 10 Hz to 100 kHz
+     - 59.3 uVrms
+     - tt, 50 mA
+     - at most 80 uVrms (stretch goal)
+   * - Dropout at 50 mA, output 1 % low
+     - 324 mV
+     - ss_cold (VIN 1.497 V)
+     - none specified
+
 2. Pins
 -------
 
-The ports of the top cell ``citron_ldo`` are listed below.
+The ports of the top cell ``citron_ldo`` are listed below, in the order of its port list
+(``vin vout vsense vref ibias en vss``). ``en`` and the current limit come with the enable and
+current-limit blocks (*citron-rail enable and current limit*).
 
 .. list-table::
    :header-rows: 1
@@ -84,24 +135,35 @@ The ports of the top cell ``citron_ldo`` are listed below.
    * - Pin
      - Direction
      - Function
+     - Range
    * - ``vin``
      - supply
-     - input supply, 1.62 to 1.98 V
+     - input supply
+     - 1.62 to 1.98 V, with the dropout of section 8 under 1.62 V
    * - ``vout``
      - output
-     - regulated output, 1.2 V, to the off-chip capacitor and the load
+     - regulated output to the off-chip capacitor and the load, current-limited
+     - 1.2 V, 0 to 50 mA, capacitor as in section 8
    * - ``vsense``
      - input
      - top of the feedback divider, joined to ``vout`` at the load
+     - as ``vout``, about 7.4 uA into the divider at tt
    * - ``vref``
      - input
-     - 0.6 V reference
+     - reference
+     - 0.6 V, source resistance up to 100 kOhm (section 8)
    * - ``ibias``
      - input
-     - 2 uA bias current, sunk to ``vss``
+     - bias current, sunk to ``vss``, present whenever VIN is
+     - 2 uA, 1.6 to 2.4 uA (section 8)
+   * - ``en``
+     - input
+     - enable, active high, VIN level, Schmitt input with no internal pull
+     - 0 to VIN, threshold and hysteresis not yet measured (enable testbench)
    * - ``vss``
      - ground
      - ground, and the return of every quiescent current
+     - 0 V
 
 3. Operating conditions
 -----------------------
@@ -743,8 +805,8 @@ changed.
 **Output capacitor.** The regulator needs 1 uF at ``vout`` with an ESR of 0 to 10 mOhm and an
 ESL near 1 nH. The capacitor sets the dominant pole, and the least phase margin is found at
 50 mA with ESR 0, where no ESR zero helps. Above its series resonance near 5 MHz the capacitor
-is inductive, and the loop gain flattens there (section 5). Capacitors outside this range have
-not been simulated.
+is inductive, and the loop gain flattens there (section 5). The range of capacitance, ESR and
+ESL over which the phase margin stays at 45 deg or more is given in section 8.6.
 
 **Sense line.** ``vsense`` is the top of the divider and must be joined to ``vout`` at the load,
 so that the drop in the output line is regulated out. Every testbench joins them at the
@@ -753,9 +815,14 @@ capacitor.
 **Bias current.** ``ibias`` takes a 2 uA current, which the testbenches draw from VIN, and
 returns it to ``vss``. The bias mirrors copy it to the amplifier and the buffer, so every current in the
 regulator scales with it. It is counted in the quiescent current. The bias block alone holds
-its output current at 2.001 to 2.007 uA over its corners.
+its output current at 2.001 to 2.007 uA over its corners. The regulator works from 1.6 to
+2.4 uA, and the quiescent current scales with it (section 8.4). The bias current must be
+present whenever VIN is, because without it nothing holds the pass gate up and the output
+rises to VIN (section 8.3).
 
-**Reference.** ``vref`` takes 0.6 V. The testbenches drive it through 1 kOhm. The soft start
+**Reference.** ``vref`` takes 0.6 V. The testbenches drive it through 1 kOhm, and a source
+resistance up to 100 kOhm leaves the output unchanged and delays the start by 3.3 us at tt
+(section 8.4). The soft start
 filters it with a time constant near 15 us, so noise of the reference source above about 10 kHz
 is attenuated, and noise below that reaches the output multiplied by about 2. The reference
 also supplies the soft start's hold inverter, which loads it only while VIN is low.
@@ -764,7 +831,8 @@ also supplies the soft start's hold inverter, which loads it only while VIN is l
 output follows the filtered reference and settles within 3 % of 1.2 V in 36 to 63 us after VIN
 passes 1.62 V, with a peak of at most 1.215 V (sign-off run at commit 574574a). The soft
 start's capacitor is held discharged while VIN is low by a switch whose gate is fed from the
-reference, so the start is the same when the reference is present before VIN.
+reference, so the start is the same when the reference is present before VIN. Into a 24 Ohm
+load (50 mA at 1.2 V) the output settles in 38.0 to 65.4 us (section 8.3).
 
 **Light load at the fast hot corner.** At ff_hot with no load the 30.6 mm pass device leaks
 more than the divider draws (0.97 mA at 1.98 V with ``ea`` at the amplifier's ceiling, against
@@ -778,7 +846,463 @@ the quiescent current holds only its sink. After the 50 to 0 mA step the output 
 5 mV of its no-load level 0.77 us after the edge at ff_hot, 3.1 to 6.3 us at ss_hot, ff_cold
 and ss_cold, and 26 us at tt, all with ESR 0 (``load_step``, sign-off run at commit 574574a).
 
-8. Layout
+8. Application limits
+---------------------
+
+The limits in this section come from ``make application`` and ``make cap-range``, which run
+each testbench below with ``signoff sim signoff/citron_rail.toml BENCH ... --samples 0 -j 2``
+into ``build/application/`` and ``build/cap_range/``, and gather the tables with
+``scripts/application_tables.py``. The runs were made at commit b123968. Every run simulates
+mean devices with the error amplifier, the LTE buffer and the bias mirrors from their extracted
+layouts (capacitance only) and the other blocks from their schematics. The enable block and
+the current limit were not part of the circuit that was run. No limit of the specification
+applies to the figures of sections 8.1 to 8.3, and the rows of section 4 apply to sections 8.4
+and 8.5 only where they name the same conditions.
+
+8.1 Dropout
+~~~~~~~~~~~
+
+VIN is swept down from the corner's own supply to 1.0 V in 5 mV steps at 50 mA (``dropout
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=0.05``). The output is compared with its
+own level at the corner's VIN, so the figures leave out the line regulation. VIN is taken at
+the pin, after the testbench's 0.1 Ohm supply resistance, and the dropout is VIN less the
+output at the point where the output is 1 % or 3 % low. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN (V)
+     - VOUT (V)
+     - VIN at -1 % (V)
+     - Dropout at -1 % (mV)
+     - VIN at -3 % (V)
+     - Dropout at -3 % (mV)
+   * - tt
+     - 1.795
+     - 1.1928
+     - 1.238
+     - 57
+     - 1.213
+     - 56
+   * - ss_cold
+     - 1.615
+     - 1.1842
+     - 1.497
+     - 324
+     - 1.473
+     - 324
+   * - ss_hot
+     - 1.615
+     - 1.1935
+     - 1.226
+     - 44
+     - 1.202
+     - 44
+   * - ff_cold
+     - 1.975
+     - 1.1922
+     - 1.307
+     - 127
+     - 1.275
+     - 119
+   * - ff_hot
+     - 1.975
+     - 1.2006
+     - 1.217
+     - 28
+     - 1.183
+     - 18
+
+The dropout is largest at ss_cold, where the output falls 1 % low with VIN at 1.497 V, so VIN
+must stay at or above about 1.50 V at 50 mA there. At the other corners the output holds
+within 1 % down to VIN 1.22 to 1.31 V.
+
+8.2 Line transient
+~~~~~~~~~~~~~~~~~~
+
+VIN steps from 1.62 to 1.98 V and back in 1 us edges at every corner, in place of the corner's
+own supply, with each level held 1 ms (``line_transient --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at iload=0,0.05``). The rise is the highest output after the upward edge less the settled
+output before it, and the fall is the settled output before the downward edge less the lowest
+output after it. The settled change is the output at 1.98 V less that at 1.62 V. The results
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load (mA)
+     - Rise (mV)
+     - Fall (mV)
+     - Settled change (mV)
+   * - tt
+     - 0
+     - 2.45
+     - 2.33
+     - 2.45
+   * - tt
+     - 50
+     - 9.74
+     - 9.08
+     - 2.24
+   * - ss_cold
+     - 0
+     - 1.55
+     - 1.50
+     - 1.55
+   * - ss_cold
+     - 50
+     - 9.06
+     - 7.72
+     - 2.86
+   * - ss_hot
+     - 0
+     - 0.59
+     - 1.39
+     - 0.59
+   * - ss_hot
+     - 50
+     - 9.50
+     - 8.86
+     - 1.73
+   * - ff_cold
+     - 0
+     - 2.65
+     - 2.60
+     - 2.65
+   * - ff_cold
+     - 50
+     - 9.68
+     - 8.85
+     - 3.05
+   * - ff_hot
+     - 0
+     - 4.16
+     - 4.16
+     - 4.16
+   * - ff_hot
+     - 50
+     - 11.11
+     - 10.66
+     - 2.81
+
+The largest excursion is 11.1 mV at ff_hot and 50 mA. With no load the output is pulled down
+by the divider alone, so it moves to its new level over several hundred microseconds with no
+overshoot beyond the settled change, except for 0.8 mV at ss_hot.
+
+8.3 Start-up
+~~~~~~~~~~~~
+
+VIN ramps from 0 to the corner's supply in 10 us, as in the start-up row, into 24 Ohm (50 mA at
+1.2 V) and into 1.2 kOhm. The reference and the bias current either arrive with VIN or start
+60 us after the ramp starts, 50 us after VIN has arrived (``startup_app --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at startup_load=24,1200 --at source_delay=0,60e-6``). The
+settle time runs from VIN at 1.62 V, or from the late sources, to the output within 3 % of
+1.2 V for good. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load (Ohm)
+     - Reference and bias
+     - Settle (us)
+     - Peak (V)
+     - Peak before them (V)
+   * - tt
+     - 24
+     - with VIN
+     - 50.9
+     - 1.193
+     - -
+   * - tt
+     - 24
+     - 50 us after VIN
+     - 57.0
+     - 1.784
+     - 1.784
+   * - tt
+     - 1200
+     - with VIN
+     - 48.1
+     - 1.201
+     - -
+   * - tt
+     - 1200
+     - 50 us after VIN
+     - 46.1
+     - 1.800
+     - 1.800
+   * - ss_cold
+     - 24
+     - with VIN
+     - 65.2
+     - 1.184
+     - -
+   * - ss_cold
+     - 24
+     - 50 us after VIN
+     - 74.1
+     - 1.599
+     - 1.598
+   * - ss_cold
+     - 1200
+     - with VIN
+     - 60.5
+     - 1.191
+     - -
+   * - ss_cold
+     - 1200
+     - 50 us after VIN
+     - 69.7
+     - 1.620
+     - 1.620
+   * - ss_hot
+     - 24
+     - with VIN
+     - 65.4
+     - 1.193
+     - -
+   * - ss_hot
+     - 24
+     - 50 us after VIN
+     - 72.1
+     - 1.603
+     - 1.603
+   * - ss_hot
+     - 1200
+     - with VIN
+     - 61.2
+     - 1.202
+     - -
+   * - ss_hot
+     - 1200
+     - 50 us after VIN
+     - 68.0
+     - 1.620
+     - 1.620
+   * - ff_cold
+     - 24
+     - with VIN
+     - 38.0
+     - 1.192
+     - -
+   * - ff_cold
+     - 24
+     - 50 us after VIN
+     - 43.6
+     - 1.964
+     - 1.964
+   * - ff_cold
+     - 1200
+     - with VIN
+     - 36.3
+     - 1.198
+     - -
+   * - ff_cold
+     - 1200
+     - 50 us after VIN
+     - 69.4
+     - 1.980
+     - 1.980
+   * - ff_hot
+     - 24
+     - with VIN
+     - 38.0
+     - 1.201
+     - -
+   * - ff_hot
+     - 24
+     - 50 us after VIN
+     - 43.5
+     - 1.961
+     - 1.961
+   * - ff_hot
+     - 1200
+     - with VIN
+     - 35.7
+     - 1.215
+     - -
+   * - ff_hot
+     - 1200
+     - 50 us after VIN
+     - 69.1
+     - 1.980
+     - 1.980
+
+Into 50 mA the output settles in 38.0 to 65.4 us with no overshoot over its final level. When
+the bias current arrives after VIN, the output rises with VIN to within 22 mV of it
+(1.784 V at tt into 24 Ohm) and stays there until the bias current arrives. In a design run at
+tt with the reference alone late, the output stayed under 35 mV, so the bias current alone is
+the cause (*Output at VIN while the bias current is late*). The bias current must therefore be
+present whenever VIN is.
+
+8.4 Bias current and reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator's figures with the bias current at 1.6, 2.0 and 2.4 uA, at tt, are listed below
+(``dc``, ``load_step --at esr=0``, ``loop --at iload=0.05 --at esr=0 --at vdd=1.8``, ``psr
+--at iload=0.05`` and ``iq --at iload=0,0.05``, each with ``--corner tt --at
+ibias_current=1.6e-6,2e-6,2.4e-6``). The bias current is the testbench parameter
+``ibias_current``, 2 uA by default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.6 uA
+     - 2.0 uA
+     - 2.4 uA
+   * - Output, no load (V)
+     - 1.2123
+     - 1.2121
+     - 1.2119
+   * - Output, 50 mA (V)
+     - 1.1923
+     - 1.1928
+     - 1.1931
+   * - Undershoot, ESR 0 (mV)
+     - 37.4
+     - 34.0
+     - 31.5
+   * - Overshoot, ESR 0 (mV)
+     - 16.3
+     - 15.7
+     - 15.2
+   * - Phase margin, 50 mA, ESR 0 (deg)
+     - 63.4
+     - 64.7
+     - 65.4
+   * - Supply rejection, 10 kHz, 50 mA (dB)
+     - 50.6
+     - 49.9
+     - 49.4
+   * - Quiescent current, no load (uA)
+     - 65.9
+     - 80.0
+     - 94.2
+   * - Quiescent current, 50 mA (uA)
+     - 67.9
+     - 82.5
+     - 97.2
+
+Every current in the regulator scales with the bias current, and so does the quiescent
+current, which passes 90 uA at 2.4 uA (97.2 uA at 50 mA). The 90 uA limit is met at 2 uA.
+At 1.6 uA the undershoot rises to 37.4 mV, within the limit of 40 mV but over the project's
+own room of 36 mV. Every other figure stays within its limit over the range.
+
+The output with the reference driven through 1, 10 and 100 kOhm is listed below (``dc`` and
+``startup_app --at startup_load=1200``, each with ``--corner tt --at
+vref_resistance=1e3,1e4,1e5``). The reference input draws no DC current while VIN is present,
+so the output does not move. The resistance adds to the soft start's filter and delays the
+start by 3.3 us at 100 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 kOhm
+     - 10 kOhm
+     - 100 kOhm
+   * - Output, no load (V)
+     - 1.2121
+     - 1.2121
+     - 1.2121
+   * - Output, 50 mA (V)
+     - 1.1928
+     - 1.1928
+     - 1.1928
+   * - Start-up settle, 1.2 kOhm (us)
+     - 48.1
+     - 48.4
+     - 51.4
+   * - Start-up peak, 1.2 kOhm (V)
+     - 1.201
+     - 1.201
+     - 1.201
+
+8.5 Quiescent current over corners and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quiescent current at no load and at 50 mA is listed below at every corner and at tt over
+temperature (``iq --at iload=0,0.05`` at every corner, and at tt with ``--at temp=-40,85``),
+with the ceiling clamp's currents from the ``clamp`` testbench at the same corner, supply and
+temperature (``clamp --at loads=1 --at vdd=VIN``). The clamp's sink is its 2 uA bias. Its
+shunt runs from the output to ``vss``, so the ``iq`` testbench counts it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iq, no load (uA)
+     - Iq, 50 mA (uA)
+     - Clamp sink (uA)
+     - Clamp pull-up, no load (uA)
+     - Clamp shunt, no load (uA)
+     - Clamp shunt, 50 mA (uA)
+   * - tt
+     - 80.0
+     - 82.5
+     - 2.00
+     - 0.00
+     - 0.1
+     - 0.03
+   * - tt, -40 C
+     - 81.4
+     - 83.5
+     - 2.00
+     - 0.00
+     - 0.0
+     - 0.00
+   * - tt, 85 C
+     - 319.7
+     - 83.0
+     - 2.00
+     - 0.10
+     - 239.3
+     - 1.01
+   * - ss_cold
+     - 79.6
+     - 81.4
+     - 2.00
+     - 0.00
+     - 0.0
+     - 0.00
+   * - ss_hot
+     - 94.3
+     - 80.6
+     - 2.00
+     - 0.00
+     - 16.1
+     - 0.17
+   * - ff_cold
+     - 83.2
+     - 85.5
+     - 2.00
+     - 0.00
+     - 0.0
+     - 0.00
+   * - ff_hot
+     - 1642.5
+     - 89.6
+     - 2.00
+     - 0.92
+     - 1558.2
+     - 5.81
+
+At 85 C with no load the pass device leaks more than the divider draws, and the clamp's shunt
+takes the difference (*Quiescent current at 85 C with no load*). The quiescent current is then
+319.7 uA at tt and 1642.5 uA at ff_hot. With load the leakage is drawn by the load in place of
+the shunt, and at 50 mA the quiescent current stays at 80.6 to 89.6 uA at every corner and
+temperature.
+
+8.6 Output capacitor
+~~~~~~~~~~~~~~~~~~~~
+
+CAPACITOR
+
+9. Layout
 ---------
 
 The error amplifier, the LTE buffer and the bias mirrors are drawn in Magic, each by one script
@@ -830,8 +1354,8 @@ The pictures below are generated by ``make layout-png`` from the built GDS.
      - .. image:: layout_lte_buffer.png
      - .. image:: layout_bias_mirrors.png
 
-9. Rows not met
----------------
+10. Rows not met
+----------------
 
 Every row of the regulator is met in the sign-off run at commit 574574a. The one row below is not
 met and stands on the project's pending list with the attempts recorded there.
