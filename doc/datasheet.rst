@@ -1300,7 +1300,111 @@ temperature.
 8.6 Output capacitor
 ~~~~~~~~~~~~~~~~~~~~
 
-CAPACITOR
+The loop testbench was run at ff_cold and ss_hot, the corners of the fastest and the slowest
+loop, at 0, 1 and 50 mA over 0.47, 1, 2.2 and 4.7 uF, ESR 0, 50, 100 and 200 mOhm and ESL
+0.5, 1 and 3 nH, 288 points in all (``make cap-range``, that is ``loop --corner ff_cold --at
+vdd=1.98`` and ``loop --corner ss_hot --at vdd=1.62``, each with ``--at iload=0,0.001,0.05
+--at cout=0.47e-6,1e-6,2.2e-6,4.7e-6 --at esr=0,0.05,0.1,0.2 --at esl=0.5e-9,1e-9,3e-9``).
+The capacitance and ESL are the testbench parameters ``cout`` and ``esl``, 1 uF and 1 nH by
+default. Every point is written to ``build/cap_range/cap_range.csv``. The least phase margin
+over both corners and the three loads is listed below for each capacitor, with the corner and
+load where it is found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C (uF)
+     - ESR (mOhm)
+     - ESL 0.5 nH
+     - ESL 1 nH
+     - ESL 3 nH
+   * - 0.47
+     - 0
+     - 12.4, ss_hot 50 mA (under 45)
+     - 17.9, ss_hot 50 mA (under 45)
+     - 33.2, ss_hot 50 mA (under 45)
+   * - 0.47
+     - 50
+     - 33.5, ss_hot 50 mA (under 45)
+     - 40.2, ss_hot 50 mA (under 45)
+     - 50.7, ss_hot 0 mA
+   * - 0.47
+     - 100
+     - 36.0, ss_hot 50 mA (under 45)
+     - 44.5, ss_hot 50 mA (under 45)
+     - 50.8, ss_hot 0 mA
+   * - 0.47
+     - 200
+     - 5.7, ff_cold 50 mA (under 45)
+     - 14.0, ff_cold 50 mA (under 45)
+     - 30.5, ff_cold 50 mA (under 45)
+   * - 1
+     - 0
+     - 56.5, ss_hot 0 mA
+     - 56.5, ss_hot 0 mA
+     - 56.5, ss_hot 0 mA
+   * - 1
+     - 50
+     - 56.6, ss_hot 0 mA
+     - 56.6, ss_hot 0 mA
+     - 56.6, ss_hot 0 mA
+   * - 1
+     - 100
+     - 56.7, ss_hot 0 mA
+     - 56.7, ss_hot 0 mA
+     - 56.7, ss_hot 0 mA
+   * - 1
+     - 200
+     - 10.4, ff_cold 50 mA (under 45)
+     - 17.8, ff_cold 50 mA (under 45)
+     - 30.6, ff_cold 50 mA (under 45)
+   * - 2.2
+     - 0
+     - 67.0, ss_hot 0 mA
+     - 67.0, ss_hot 0 mA
+     - 67.0, ss_hot 0 mA
+   * - 2.2
+     - 50
+     - 67.1, ss_hot 0 mA
+     - 67.1, ss_hot 0 mA
+     - 67.1, ss_hot 0 mA
+   * - 2.2
+     - 100
+     - 64.4, ff_cold 50 mA
+     - 67.2, ss_hot 0 mA
+     - 60.7, ff_cold 50 mA
+   * - 2.2
+     - 200
+     - 12.5, ff_cold 50 mA (under 45)
+     - 19.4, ff_cold 50 mA (under 45)
+     - 30.6, ff_cold 50 mA (under 45)
+   * - 4.7
+     - 0
+     - 65.6, ff_cold 50 mA
+     - 65.5, ff_cold 50 mA
+     - 65.0, ff_cold 50 mA
+   * - 4.7
+     - 50
+     - 77.2, ss_hot 0 mA
+     - 77.2, ss_hot 0 mA
+     - 77.2, ss_hot 0 mA
+   * - 4.7
+     - 100
+     - 66.9, ff_cold 50 mA
+     - 72.8, ff_cold 50 mA
+     - 60.0, ff_cold 50 mA
+   * - 4.7
+     - 200
+     - 13.4, ff_cold 50 mA (under 45)
+     - 20.1, ff_cold 50 mA (under 45)
+     - 30.5, ff_cold 50 mA (under 45)
+
+The phase margin stays at 45 deg or more with 1 to 4.7 uF, an ESR of 0 to 100 mOhm and an ESL
+of 0.5 to 3 nH, and the least margin over that range is 56.5 deg (1 uF, ss_hot, no load).
+With 0.47 uF the crossover at 50 mA moves up to 2.7 to 4 MHz and the margin falls to 12.4 deg
+at ss_hot with ESR 0. With 200 mOhm the ESR zero holds the loop gain up to about 10 MHz and
+the margin at 50 mA falls to 5.7 to 30.6 deg. The range was run at ff_cold and ss_hot only. At
+1 uF with ESR 0 and 10 mOhm the sign-off run covers every corner (section 4).
 
 9. Layout
 ---------
