@@ -852,7 +852,8 @@ and ss_cold, and 26 us at tt, all with ESR 0 (``load_step``, sign-off run at com
 The limits in this section come from ``make application`` and ``make cap-range``, which run
 each testbench below with ``signoff sim signoff/citron_rail.toml BENCH ... --samples 0 -j 2``
 into ``build/application/`` and ``build/cap_range/``, and gather the tables with
-``scripts/application_tables.py``. The runs were made at commit b123968. Every run simulates
+``scripts/application_tables.py``. The testbenches and targets run are those of commit
+b123968, and the tables were gathered by the script of commit 5b6434a. Every run simulates
 mean devices with the error amplifier, the LTE buffer and the bias mirrors from their extracted
 layouts (capacitance only) and the other blocks from their schematics. The enable block and
 the current limit were not part of the circuit that was run. No limit of the specification

@@ -7,7 +7,7 @@ Output at VIN while the bias current is late
 
 The ``startup_app`` testbench brings the reference and the bias current 50 us after VIN has
 reached its final value. At tt with a 1.2 kOhm load the output rose with VIN to 1.80 V and
-stayed there until the bias current arrived, then fell and settled 47 us later
+stayed there until the bias current arrived, then fell and settled 46 us later
 (``signoff sim signoff/citron_rail.toml startup_app --corner tt --at source_delay=60e-6 --at
 startup_load=1200 --samples 0``, core extracted). With the reference late and the bias current
 on time the output stayed under 35 mV, and with the bias current late and the reference on
