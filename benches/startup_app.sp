@@ -4,9 +4,10 @@
 
 .include $ROOT/build/citron_ldo.spice
 
-* The load draws 50 mA at 1.2 V. The reference and the bias current start
-* source_delay after the supply ramp starts, so 0 gives the sources of
-* startup.sp and 60 us brings them 50 us after VIN has arrived.
+* The default load draws 50 mA at 1.2 V. The reference and the bias current
+* start source_delay after the supply ramp starts, so 0 brings them with the
+* supply as in startup.sp (the reference within 1 us) and 60 us brings them
+* 50 us after VIN has arrived.
 .param startup_load = 24
 .param source_delay = 0
 .param ramp_time    = 10u
