@@ -484,8 +484,9 @@ The curves below are generated files. ``make plots`` runs ``scripts/plots.py``, 
 each run named below, reads the curve that the testbench writes into its run folder, and
 redraws the PNG in ``doc/``. Every run uses mean devices (``--samples 0``) with the error
 amplifier, LTE buffer and bias mirrors extracted, and every command is run from the project's
-root with ``-j 1 --out build/plots/BENCH.CORNER``. The curves below were drawn on the circuit of
-commit 574574a.
+root with ``-j 1 --out build/plots/BENCH.CORNER``. The curves below were redrawn at commit
+6d3caef, on the circuit of commit 574574a, and each carries its corner, load and capacitor
+over its plot.
 
 The output on the 0 to 50 mA load step and back, at tt and at ff_hot with ESR 0, is shown
 below (``signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0 --samples 0``,
