@@ -167,6 +167,7 @@ build/crossings/%.rc: build/citron_ldo.spice $(DRAWN:%=build/gds/%.gds) benches/
 ALL_CORNERS     := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BOTH_LOADS      := --at iload=0,0.05
 STARTUP_CASES   := --at startup_load=24,1200 --at source_delay=0,60e-6
+STARTUP_EN_LATE := --at startup_load=24,1200 --at source_delay=60e-6 --at en_follows=1
 IBIAS_RANGE     := --at ibias_current=1.6e-6,2e-6,2.4e-6
 REFERENCE_RANGE := --at vref_resistance=1e3,1e4,1e5
 TEMPERATURES    := --at temp=-40,85
@@ -183,6 +184,8 @@ application: $(BUILT)
 	$(call signoff_run,build/application,dropout,dropout --corner $(ALL_CORNERS) --at iload=0.05)
 	$(call signoff_run,build/application,line_transient,line_transient --corner $(ALL_CORNERS) $(BOTH_LOADS))
 	$(call signoff_run,build/application,startup_app,startup_app --corner $(ALL_CORNERS) $(STARTUP_CASES))
+	$(call signoff_run,build/application,startup_en_late,startup_app --corner $(ALL_CORNERS) $(STARTUP_EN_LATE))
+	$(call signoff_run,build/application,enable_input,enable_input --corner $(ALL_CORNERS))
 	$(call signoff_run,build/application,ibias_dc,dc --corner tt $(IBIAS_RANGE))
 	$(call signoff_run,build/application,ibias_load_step,load_step --corner tt --at esr=0 $(IBIAS_RANGE))
 	$(call signoff_run,build/application,ibias_loop,loop --corner tt --at iload=0.05 --at esr=0 --at vdd=1.8 $(IBIAS_RANGE))

@@ -8,7 +8,7 @@
 .include $ROOT/benches/supply.spice
 
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 
 * off-chip capacitor and load
 * Once the output has collapsed, the ideal load pulls it under ground. Only

@@ -25,7 +25,7 @@ Vcorner  corner  0      {vdd}
 * by the divider alone and creeps for several hundred us after an edge.
 
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 
 * off-chip capacitor and load
 .include $ROOT/benches/capacitor.spice

@@ -15,6 +15,11 @@
 .param arrival      = {source_delay}
 .param stop_time    = {max(arrival, ramp_time) + 150u}
 
+* en is tied to VIN, or with en_follows = 1 held low until 5 us after the
+* late sources, as a bias-good signal would hold it.
+.param en_follows   = 0
+.param en_time      = {source_delay + 5u}
+
 * supply ramp, then the late sources
 Vsrc  vsrc  0     PWL(0 0 {ramp_time} {vdd})
 Rsrc  vsrc  vin   0.1
@@ -22,9 +27,12 @@ Vrefs vrefs 0     PWL(0 0 {source_delay + 1p} 0 {source_delay + 1u} 0.6)
 Rref  vrefs vref  {vref_resistance}
 Ibias vin   ibias PWL(0 0 {source_delay + 1p} 0 {source_delay + 3u} {ibias_current})
 Vret  vss   0     0
+Ren1  vin   en    {en_follows > 0.5 ? 1e12 : 1k}
+Ven   en_src 0    PWL(0 0 {en_time} 0 {en_time + 100n} {vdd})
+Ren2  en_src en   {en_follows > 0.5 ? 1k : 1e12}
 
 * regulator, sensed at the load
-Xreg vin vout vout vref ibias vss citron_ldo
+Xreg vin vout vout vref ibias en vss citron_ldo
 
 * off-chip capacitor and load
 .include $ROOT/benches/capacitor.spice

@@ -175,6 +175,32 @@ def startup_table(folder):
                        "Peak before them (V)"], rows)
 
 
+def startup_en_table(folder):
+    points = read_run(folder, "startup_en_late", "startup_app")
+    rows = []
+    for corner in CORNERS:
+        for load in (24.0, 1200.0):
+            figures = point(points, "startup_en_late", corner, startup_load=load,
+                            source_delay=60e-6, en_follows=1.0)
+            rows.append([corner, f"{load:g}", cell(figures, "early_peak_v", 3),
+                         cell(figures, "settle_us", 1), cell(figures, "peak_v", 3)])
+    return list_table("Start-up with the reference and bias 50 us after VIN, en held low until 5 us after them",
+                      ["Corner", "Load (Ohm)", "Peak before them (V)", "Settle (us)", "Peak (V)"], rows)
+
+
+def enable_input_table(folder):
+    points = read_run(folder, "enable_input", "enable_input")
+    rows = []
+    for corner in CORNERS:
+        figures = point(points, "enable_input", corner)
+        rows.append([corner, cell(figures, "en_rising_v", 3), cell(figures, "en_falling_v", 3),
+                     cell(figures, "en_rising_ratio", 3), cell(figures, "en_falling_ratio", 3),
+                     cell(figures, "en_hysteresis_mv", 0)])
+    return list_table("Thresholds of the en input",
+                      ["Corner", "Rising (V)", "Falling (V)", "Rising / VIN", "Falling / VIN",
+                       "Hysteresis (mV)"], rows)
+
+
 def ibias_table(folder):
     currents = (1.6e-6, 2e-6, 2.4e-6)
     sources = [
@@ -246,7 +272,8 @@ def iq_table(folder):
 
 def application(folder):
     lines = []
-    for build in (dropout_table, line_table, startup_table, ibias_table, reference_table, iq_table):
+    for build in (dropout_table, line_table, startup_table, startup_en_table, enable_input_table,
+                  ibias_table, reference_table, iq_table):
         lines += build(folder)
     (folder / "tables.rst").write_text("\n".join(lines))
 

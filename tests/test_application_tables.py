@@ -101,3 +101,18 @@ def test_cap_range_marks_low_margin(tmp_path):
     table = (tmp_path / "cap_range.rst").read_text()
     assert "40.0, ss_hot 50 mA (under 45)" in table and "60.2, ff_cold 0 mA" in table
     assert len((tmp_path / "cap_range.csv").read_text().splitlines()) == 13
+
+
+def test_known_enable_input_run(tmp_path):
+    lines = [f"enable_input {corner}: en_rising_v=1.0{index}, en_falling_v=0.65, en_rising_ratio=0.59, "
+             f"en_falling_ratio=0.36, en_hysteresis_mv=41{index}" for index, corner in enumerate(CORNERS)]
+    write_run(tmp_path, "enable_input", lines)
+    lines = application_tables.enable_input_table(tmp_path)
+    start = lines.index("   * - ff_cold")
+    assert lines[start + 1:start + 3] == ["     - 1.030", "     - 0.650"]
+    assert lines[start + 5] == "     - 413"
+
+
+def test_missing_enable_input_run_fails(tmp_path):
+    with pytest.raises(Exception):
+        application_tables.enable_input_table(tmp_path)
