@@ -27,7 +27,14 @@ from the output and pulls the gate up. The same pull-up removes a false state in
 off and the gate is held low. At the typical corner the clamp is off at every load and draws
 only its 2 uA bias.
 
-The regulator contains the seven blocks shown below. The error amplifier compares the divided
+An active-high input ``en`` turns the regulator on and off. While it is low the bias current
+is cut at its pin, every mirror is off, the pass gate and the amplifier output are held at
+VIN, the soft start is emptied and the output is discharged. When it rises the regulator
+starts through its soft start. A current limit copies the pass current with one finger beside
+the pass device and, once the copy passes its set point, lifts the amplifier output so that
+the buffer raises the gate. It holds the current into a short between 75 and 200 mA.
+
+The regulator contains the nine blocks shown below. The error amplifier compares the divided
 output (fb) with the soft-started reference (target) and drives the buffer input (ea).
 
 ::
@@ -41,6 +48,8 @@ output (fb) with the soft-started reference (target) and drives the buffer input
                                            +---fb--- divider <--- VSENSE <---------------+
                                                                   (joined at the load)
    ea --> ceiling_clamp --> gate (pull-up) and VOUT (shunt to vss), biased from bias_mirrors ibf
+   gate, VOUT --> current_limit --> ea (pull-up above the set point), biased from vbp
+   EN --> enable --> IBIAS switch, vbp, ea and gate to VIN, VOUT discharge, soft start reset
 
 The blocks are listed in the table below.
 
@@ -71,6 +80,15 @@ The blocks are listed in the table below.
      - schematic
    * - ``soft_start``
      - RC filter on the reference (tau near 15 us) with a discharge switch held from the reference
+       and a second one driven while disabled
+     - schematic
+   * - ``enable``
+     - Schmitt input on ``en``, transmission gate on ``ibias``, pull-ups on ``vbp``, ``ea`` and the
+       gate, output discharge device
+     - schematic
+   * - ``current_limit``
+     - W 10 sense finger with a 300 Ohm source resistor, comparison pair against a matched
+       resistor, integrator, PMOS pull-up onto ``ea``
      - schematic
 
 The key specifications are listed below. Each figure is the worst over the corners, loads

@@ -9,10 +9,12 @@ node's impedance at fixed quiescent current, so the gate pole stays well above c
 the output capacitor sets the dominant pole at every load. A ceiling clamp holds the light-load
 end at the fast hot corner, where the pass device leaks more than the divider draws: once the
 amplifier output nears its ceiling, it sinks the leakage from the output and pulls the gate up.
+An active-high `en` input powers the regulator down, and a current limit, sensed on one finger
+beside the pass device, holds the current into a short between 75 and 200 mA.
 
 ## 1. Blocks
 
-The regulator is built from seven blocks, shown below, and the LTE buffer is measured against a
+The regulator is built from nine blocks, shown below, and the LTE buffer is measured against a
 plain comparison follower. The soft start filters the reference that the amplifier compares
 against, so the output rises with it at power-up. The ceiling clamp watches `ea` and acts on the
 gate and the output.
@@ -28,11 +30,13 @@ gate and the output.
   └─────▲──────┘           └──────────┤ divider ├─ VSENSE ◀───────┘
        VREF                           └─────────┘
                     ea ──▶ ceiling_clamp ──▶ gate (pull-up), VOUT (shunt to vss)
+             gate, VOUT ──▶ current_limit ──▶ ea (pull-up above the set point)
+                     EN ──▶ enable ──▶ IBIAS switch, vbp, ea and gate to VIN, VOUT discharge
 ```
 
 The blocks are listed in the table below. Each is one hand-written SPICE subcircuit in `cells/`,
 except the divider and pass device, whose regular netlists are typed out by the scripts in
-`scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias vss`) is an xschem schematic
+`scripts/`. The top level `citron_ldo` (`vin vout vsense vref ibias en vss`) is an xschem schematic
 in `xschem/`, drawn over one symbol for each block. It joins the buffer's `n2` and `n2c`, which
 stay two ports so that the `lte_loop` testbench can break the buffer's own loop between them.
 The error amplifier, the LTE buffer and the bias mirrors are drawn (section 5), and every row
@@ -46,7 +50,9 @@ simulates their extracted netlists.
 | `divider` | `top fb vss` | res_high_po units, 121 over 120, with a speed-up capacitor of about 2 pF across the upper string |
 | `bias_mirrors` | `vin vss ibias vbp ibp ibn ibf` | cascode mirrors from the 2 uA bench current |
 | `ceiling_clamp` | `vin vss ea gate vout ib` | NMOS pair comparing `ea` with a level 0.18 to 0.25 V under VIN, gate pull-up (8 to 10 uA) and output shunt, on the 2 uA `ibf` sink |
-| `soft_start` | `vin vss ref out` | RC filter on the reference, discharge switch held from the reference while VIN is low |
+| `soft_start` | `vin vss ref out off` | RC filter on the reference, discharge switch held from the reference while VIN is low, and a second one while disabled |
+| `enable` | `vin vss en off ibias ibin vbp ea gate vout` | Schmitt input on `en`, transmission gate on the bias pin, pull-ups on `vbp`, `ea` and the gate, output discharge |
+| `current_limit` | LIMIT_PORTS | LIMIT_CONTENT |
 | `source_follower` | `vin vss ea out ib` | comparison cell, M13's twin at the buffer's whole current |
 
 ## 2. Results
