@@ -17,7 +17,7 @@ Xreg vin vout vout vref ibias vss citron_ldo
 * Short
 * ----------------------------------------------------------------------------
 .param short_on   = 5u
-.param short_off  = 65u
+.param short_off  = 85u
 .param short_edge = 100n
 
 * The switch's resistance moves on a log scale from 1 GOhm to 10 mOhm over
@@ -44,7 +44,7 @@ Bload   vout  0  I = v(iset) * (1 - exp(-max(v(vout), 0) / 0.05))
 set num_threads=1
 save v(vout) i(Vsw) v(xreg.xlim.vc) v(xreg.ea) v(xreg.gate) v(iset)
 
-tran 50n 180u
+tran 50n 210u
 let points = 0
 let points = length(time)
 if points < 10
@@ -61,10 +61,10 @@ let peak = vsentinel
 let v_end = vsentinel
 let t_low = vsentinel
 let t_high = -vsentinel
-meas tran i_min min i(Vsw) from=55u to=65u
-meas tran i_max max i(Vsw) from=55u to=65u
-meas tran peak max v(vout) from=65u to=180u
-meas tran v_end find v(vout) at=180u
+meas tran i_min min i(Vsw) from=75u to=85u
+meas tran i_max max i(Vsw) from=75u to=85u
+meas tran peak max v(vout) from=85u to=210u
+meas tran v_end find v(vout) at=210u
 meas tran t_low when v(vout)=1.164 cross=last
 meas tran t_high when v(vout)=1.236 cross=last
 if i_min >= vsentinel | i_max >= vsentinel | peak >= vsentinel | v_end >= vsentinel | t_low >= vsentinel
@@ -87,13 +87,15 @@ let t_settle = t_low
 if t_high > t_low
   let t_settle = t_high
 end
-let settle = (t_settle - 65u) * 1e6
+let settle = (t_settle - 85u) * 1e6
 echo "recovery_settle_us = $&settle"
 
 * ----------------------------------------------------------------------------
 * Trip
 * ----------------------------------------------------------------------------
-* coarse, then 1 mA steps about the first crossing
+* The trip is read where vc crosses 0.3 V, under the thresholds of MN3 and
+* MLD, so the limiter has not yet acted. Coarse steps first, then 1 mA
+* steps about the first crossing.
 dc Vset 0 300m 10m
 let vsentinel = 1e9
 let coarse = vsentinel

@@ -14,6 +14,9 @@ the sink's current that the 11 mV set point keeps out of MP2, about a quarter of
 CL, so vc fell at about 0.02 V/us. The limiter's small-signal loop was not the cause: its
 phase margin in the short was 75 to 87 deg at tt, ss_hot, ff_cold and ff_hot.
 
-MP2 and its sink are now twice MP1 and its sink, with the set point at 12 mV, which doubles
-the discharge current for 1 uA more supply current. The short is held 60 us in the testbench
-and read over its last 10 us.
+MP2 and its sink now run at twice MP1's current, with the set point at 12 mV, which doubles
+the discharge current against MP1's. With MP1 at 1 uA the short settled within 1 % 25 us
+after it was applied at ff_hot and 1.98 V, and the limiter drew 3.9 uA at tt and 50 mA. MP1
+now runs at 0.5 uA and MP2 at 1 uA, which brings the limiter's share of the quiescent current
+to 1.9 uA and the settling to 41 us. The short is held 80 us in the testbench and read over
+its last 10 us.
