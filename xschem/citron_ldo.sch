@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {citron_ldo  1.2 V, 50 mA LDO, top level} -320 -300 0 0 0.6 0.6 {}
+T {The limiter's off input is held at vss until
+the enable block drives it.} 1300 -560 0 0 0.25 0.25 {}
 T {n2 and n2c are joined here and stay two ports,
 so that the lte_loop testbench can break the
 buffer's own loop between them.} 760 400 0 0 0.25 0.25 {}
@@ -76,3 +78,4 @@ C {devices/lab_pin.sym} 1300 -400 0 0 {name=l25 lab=ea}
 C {devices/lab_pin.sym} 1300 -360 0 0 {name=l26 lab=vbp}
 C {devices/lab_pin.sym} 1500 -400 0 1 {name=l27 lab=gate}
 C {devices/lab_pin.sym} 1500 -360 0 1 {name=l28 lab=vout}
+C {devices/lab_pin.sym} 1300 -440 0 0 {name=l29 lab=vss}
