@@ -7,17 +7,30 @@
 * ----------------------------------------------------------------------------
 * Sense
 * ----------------------------------------------------------------------------
-* One finger of the pass device, 1/3060 of its width. Its drain is on vout,
-* so it sees the pass device's drain voltage, and its current is delivered
-* to the load. Its n-well is on its own source, as the pass device's is.
-XMSN  vout gate sense sense sky130_fd_pr__pfet_01v8     w=10   l=0.15  nf=1  ad=2.9   as=2.9   pd=20.58 ps=20.58
-* Four 1.2 kOhm strips in parallel, 300 Ohm. The limit drops only 12 mV,
+* Four fingers of the pass device, 1/765 of its width, for a quarter of
+* one finger's threshold spread. Their drains are on vout, so they see the
+* pass device's drain voltage, and their current is delivered to the load.
+* The n-well is on their own source, as the pass device's is.
+XMSN  vout gate sense sense sky130_fd_pr__pfet_01v8     w=40   l=0.15  nf=4  ad=5.8   as=6.67  pd=46.32 ps=53.28
+* Sixteen 1.2 kOhm strips in parallel, 75 Ohm. The limit drops only 12 mV,
 * so the sense device's degeneration moves the copy ratio little between
 * regulation and a short.
-XRSNA vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
-XRSNB vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
-XRSNC vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
-XRSND vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN1  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN2  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN3  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN4  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN5  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN6  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN7  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN8  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN9  vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN10 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN11 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN12 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN13 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN14 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN15 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
+XRSN16 vin  sense vss  sky130_fd_pr__res_high_po_1p41 l=4
 
 * ----------------------------------------------------------------------------
 * Set point
@@ -38,12 +51,13 @@ XRO10 ro9  ref  vss  sky130_fd_pr__res_high_po_1p41 l=4
 * ----------------------------------------------------------------------------
 * Comparator pair
 * ----------------------------------------------------------------------------
-* L 4 keeps MP2's drain-induced shift small while vc swings. MP2 and its
+* 128 um2 a side against the 12 mV set point. L 8 keeps MP2's
+* drain-induced shift small while vc swings. MP2 and its
 * sink are twice MP1 and its sink, because after the windup of a short's
 * first microseconds the sink discharges CL with only the part of its
 * current that the set point keeps out of MP2, about 30 %.
-XMP1  d1   d1   sense vin  sky130_fd_pr__pfet_01v8     w=4    l=4     nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMP2  vc   d1   ref   vin  sky130_fd_pr__pfet_01v8     w=8    l=4     nf=2  ad=1.16  as=2.32  pd=9.16  ps=18.32
+XMP1  d1   d1   sense vin  sky130_fd_pr__pfet_01v8     w=16   l=8     nf=2  ad=2.32  as=4.64  pd=16.58 ps=33.16
+XMP2  vc   d1   ref   vin  sky130_fd_pr__pfet_01v8     w=32   l=8     nf=4  ad=4.64  as=5.8   pd=33.16 ps=41.74
 
 * ----------------------------------------------------------------------------
 * Sinks
