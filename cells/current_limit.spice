@@ -51,13 +51,14 @@ XRO10 ro9  ref  vss  sky130_fd_pr__res_high_po_1p41 l=4
 * ----------------------------------------------------------------------------
 * Comparator pair
 * ----------------------------------------------------------------------------
-* 128 um2 a side against the 12 mV set point. L 8 keeps MP2's
-* drain-induced shift small while vc swings. MP2 and its
-* sink are twice MP1 and its sink, because after the windup of a short's
-* first microseconds the sink discharges CL with only the part of its
-* current that the set point keeps out of MP2, about 30 %.
-XMP1  d1   d1   sense vin  sky130_fd_pr__pfet_01v8     w=16   l=8     nf=2  ad=2.32  as=4.64  pd=16.58 ps=33.16
-XMP2  vc   d1   ref   vin  sky130_fd_pr__pfet_01v8     w=32   l=8     nf=4  ad=4.64  as=5.8   pd=33.16 ps=41.74
+* 64 um2 a side against the 12 mV set point. Twice that put d1's pole
+* near the limiter's crossover. L 8 keeps MP2's drain-induced shift small
+* while vc swings. MP2 and its sink are twice MP1 and its sink, because
+* after the windup of a short's first microseconds the sink discharges CL
+* with only the part of its current that the set point keeps out of MP2,
+* about 30 %.
+XMP1  d1   d1   sense vin  sky130_fd_pr__pfet_01v8     w=8    l=8     nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMP2  vc   d1   ref   vin  sky130_fd_pr__pfet_01v8     w=16   l=8     nf=2  ad=2.32  as=4.64  pd=16.58 ps=33.16
 
 * ----------------------------------------------------------------------------
 * Sinks
