@@ -17,5 +17,5 @@ the amplifier's sink of about 26 uA.
 The limiter now lifts ea with a PMOS mirror from VIN (MN3 from vc, MPD and MCL at 1 to 10),
 which reaches the ceiling at every corner. A 21.8 kOhm load switched onto ea by vc takes the
 place of the follower's low output impedance, so the integrator on vc stays the loop's one slow
-pole. The short current is then 130 to 152 mA over the corners at 1.62 and 1.98 V (short
+pole. The short current is then 128 to 166 mA over the corners at 1.62 and 1.98 V (short
 testbench).

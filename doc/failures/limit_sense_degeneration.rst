@@ -12,6 +12,6 @@ resistor comes off the sense device's gate-source voltage, and in a short the pa
 near weak inversion. The same drop gave 1/3780 at the trip in regulation, so the short current
 and the trip load moved apart with the overdrive.
 
-The sense resistor is now 300 Ohm (four strips) and RO a string of the same unit, so the set
-point is 12 mV. The copy ratio in a short is then about 1/3600 at tt, and the trip load lies
-13 to 16 % under the short current at every corner and supply.
+The set point is now 12 mV, across a sense resistor of parallel 1.2 kOhm strips with RO a
+string of the same unit. The trip load then lies 19 to 26 % under the short current at every
+corner and supply.
