@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Sense
 * ----------------------------------------------------------------------------
-* Four fingers of the pass device, 1/765 of its width, for a quarter of
+* Four fingers of the pass device, 1/765 of its width, for half of
 * one finger's threshold spread. Their drains are on vout, so they see the
 * pass device's drain voltage, and their current is delivered to the load.
 * The n-well is on their own source, as the pass device's is.
@@ -83,7 +83,7 @@ XCLB  vc   vss        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 XCLC  vc   vss        sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 
 * While the regulator is disabled the sinks stop, and MP2's leakage then
-* floats vc up to 1.1 to 1.3 V, where MLD and the pull-up draw about 140 uA.
+* floats vc up to 1.1 to 1.3 V, where MLD and the pull-up draw over 100 uA.
 * MOFF holds vc at 0 V from the enable block's off, at VIN while disabled.
 XMOFF vc   off  vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5   nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -113,7 +113,7 @@ XRLD2 rl1  ld   vss  sky130_fd_pr__res_high_po_0p35 l=10
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* sense runs from the finger beside the pass device to the pair.
+* sense runs from the fingers beside the pass device to the pair.
 CW1   sense vss 50f
 
 .ends current_limit
