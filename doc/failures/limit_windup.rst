@@ -18,5 +18,5 @@ MP2 and its sink now run at twice MP1's current, with the set point at 12 mV, wh
 the discharge current against MP1's. With MP1 at 1 uA the short settled within 1 % 25 us
 after it was applied at ff_hot and 1.98 V, and the limiter drew 3.9 uA at tt and 50 mA. MP1
 now runs at 0.5 uA and MP2 at 1 uA, which brings the limiter's share of the quiescent current
-to 1.9 uA and the settling to 41 us. The short is held 80 us in the testbench and read over
+to 1.9 uA and the settling to 40 us. The short is held 80 us in the testbench and read over
 its last 10 us.
