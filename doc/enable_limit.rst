@@ -57,9 +57,11 @@ The ports of the top cell become the following.
 ---------
 
 ``en`` drives a CMOS Schmitt trigger supplied from VIN. Its two outputs are ``on``, at VIN
-while enabled, and ``off``, its complement. The trigger is sized for thresholds near 0.6 and
-0.4 times VIN (about 1.08 and 0.72 V at 1.8 V), so a slow edge from another domain does not
-toggle the regulator. The trigger draws only leakage at either level.
+while enabled, and ``off``, its complement. The trigger's thresholds lie near 0.59 and 0.36
+times VIN (1.06 and 0.65 V at tt, ``signoff sim signoff/citron_rail.toml enable_input --corner
+tt``), so a slow edge from another domain does not toggle the regulator. The trigger draws
+only leakage at either level. ``off`` also drives the soft start's second discharge switch and
+the current limit's reset.
 
 2.2 Switches
 ------------
@@ -127,65 +129,66 @@ there (Pass gate window, section 6). The shutdown row stands open with its figur
 3. Current limit
 ================
 
-3.1 Sense and comparison
-------------------------
+3.1 Sense
+---------
 
-MSN is one pfet_01v8 finger at L 0.15 beside the pass device, W 10 against the pass device's
-30.6 mm, with the same gate. Its drain is on ``vout``, so its current goes to the load and
-costs no quiescent current, and its source reaches VIN through a small sense resistor RSN. The
-sense current Is drops a few tens of millivolts across RSN, so the sense device sees the pass
-device's drain-source voltage less that drop at every output voltage, a short included. At
-L 0.15 that matters, because drain-induced barrier lowering is strong. Single-device operating
-points give a copy ratio of 1/2250 to 1/2455 over the five corners with both drains at the same
-voltage, but with the sense drain held 0.6 V above the pass device's drain (a ground-referenced
-sense node) a W 1.2 device moves from 1/17000 to 1/24700 to 1/27000 to 1/92000.
+MSN is four pfet_01v8 fingers at L 0.15 beside the pass device, W 40 against its 30.6 mm (a
+ratio of 765), with the pass device's gate. Their drains are on ``vout``, so their current goes
+to the load and costs no quiescent current. Their source reaches VIN through RSN, sixteen
+1.2 kOhm strips of res_high_po in parallel (75 Ohm), so that the sense device sees the pass
+device's drain-source voltage less 12 mV at the set point, at every output voltage, a short
+included. At L 0.15 that matters, because drain-induced barrier lowering is strong
+(Ground-referenced current sense at L 0.15). Four fingers in place of one halve the threshold
+spread of the copy (Short current spread by mismatch).
 
-The set point is compared on the VIN side. A second resistor RO of the same kind runs from VIN
-to a node ``ref`` and carries a bias current Ib. A small PMOS pair compares the two drops. Its
-diode side sits on the sense node, its other side has its source on ``ref`` and its drain on
-the limiter node ``vc``, and each side is loaded by an NMOS sink of Ib copied from ``vbp``
-through one diode branch. Below the set point ``vc`` is held at 0 V by its sink. Once Is RSN
-passes Ib RO, the second device carries more than its sink and ``vc`` rises, charging CL. The
-limit is therefore set by a resistor ratio and a bias current,
+The sense device's source is therefore 12 mV under the pass device's at the limit and 5 mV
+under it at 50 mA. A sense device with its source on VIN would need its drain held at the
+output's voltage from 0 to 1.2 V by an amplifier, which has no headroom at VIN 1.62 V with the
+output at 1.2 V.
 
-    I_lim = N Ib RO / RSN
+3.2 Comparison
+--------------
 
-with N near 2300 and a correction for the sense device's degeneration by Is RSN. The sinks and
-the diode branch are the limiter's whole quiescent cost, about 2 to 3 uA at every load, against
-the 7.5 uA left under the 90 uA row.
+The set point is compared on the VIN side. RO, ten strips of the same unit in series, runs from
+VIN to ``ref`` and carries 1 uA, so the set point is 12 mV in every resistor corner. A PMOS pair
+(W 8 and W 16, L 8) compares the two drops: MP1, diode-connected on the sense node on a 0.5 uA
+sink, and MP2, with its source on ``ref`` and its drain on the limiter node ``vc`` on a 1 uA
+sink. The sinks are copied from ``vbp`` through one diode branch of four bias units in series
+(0.5 uA). Below the set point ``vc`` is held at 0 V. Above it MP2 carries more than its sink
+and charges CL (three 30 um MIM units, 5.5 pF). MP2 and its sink are twice MP1 and its sink,
+so that CL is discharged quickly after the first microseconds of a short (Limiter integrator slow to unwind after a short). The
+limiter's whole quiescent cost is about 1.9 uA at every load.
 
-3.2 Clamp onto ea
------------------
+3.3 Pull-up onto ea
+-------------------
 
-MCL is an NMOS source follower from VIN whose gate is ``vc`` and whose source is ``ea``. While
-the limiter is off its gate is at 0 V, so it is off at every value of ``ea``. Above the set
-point it lifts ``ea``, against the amplifier's output sink (about 26 uA, since the amplifier
-sees a low output and saturates), and the LTE buffer lifts the gate with it. The follower makes
-``ea`` a low-impedance node during the limit, so ``ea`` does not add a second slow pole.
+``vc`` drives MN3 (degenerated by 5.5 kOhm) into MPD, the diode of a 1 to 10 PMOS mirror whose
+output MCL lifts ``ea`` against the amplifier's output sink (about 26 uA, the amplifier sees a
+low output and saturates). The LTE buffer lifts the gate with it. A PMOS mirror is needed
+because at ff_hot the short needs ``ea`` about 0.4 V under VIN, where no NMOS follower from VIN
+reaches (Limiter follower onto ea short of headroom). While ``vc`` is up, MLD switches 21.8 kOhm from
+``ea`` to ``vss``, so that ``ea`` is a low-impedance node and adds no second slow pole. MOFF
+holds ``vc`` at 0 V while the regulator is disabled.
 
-3.3 The limiter's loop
+3.4 The limiter's loop
 ----------------------
 
-In a short the output capacitor no longer sets a pole, and the amplifier is saturated, so the
-loop is the limiter's own: ``vc`` to ``ea`` (follower, gain near 0.9), ``ea`` to the gate (M13,
-near 0.9), the gate to the pass current (gm of the pass device, about 1 A/V at 100 mA with VIN
-across it), the pass current to the sense current (1/N), the sense current to the pair's
-current (RSN times the pair's gm) and back onto ``vc``, where CL integrates. The crossover is
+In a short the output capacitor no longer sets a pole and the amplifier is saturated, so the
+loop is the limiter's own: ``vc`` to ``ea`` through MN3 and the mirror, ``ea`` to the gate
+through M13, the gate to the pass current (gm of 2.3 to 4.4 A/V at the short's current with
+VIN across the pass device), the pass current to the sense current (1/765), the drop across RSN
+to MP2's current, and back onto ``vc``, where CL integrates. A voltage break at ``vc`` in a
+hard short gave a phase margin of 55.5 to 69.5 deg at a crossover of 0.35 to 0.42 MHz at
+ss_hot and ff_cold, both supplies (scratch deck with a copy of the cell, not a project
+testbench), under the gate pole.
 
-    fu = (gm_pass / N) RSN gm_pair 0.8 / (2 pi CL)
-
-which is near 1 MHz with N = 2300, RSN = 1 kOhm, gm_pair = 60 uS and CL = 4 pF. The other poles
-are the gate (the LTE buffer's output impedance against the pass gate), well above 5 MHz, and
-the sense and mirror nodes, above 50 MHz. CL is a MIM capacitor.
-
-3.4 Set point
+3.5 Set point
 -------------
 
-The short-circuit current must lie between 75 and 200 mA at every corner and supply. The set
-point is aimed at about 120 mA, the geometric middle of the range, and the trip with the output
-in regulation at no less than 1.3 times the rated 50 mA. The spread comes from the copy ratio
-(about 4 %), the resistor ratio, the pair's offset against Ib RO, and the degeneration of the
-sense device, which moves with its overdrive and so with the corner.
+The short-circuit current must lie between 75 and 200 mA at every corner and supply. It sits
+near 130 to 166 mA, and the limiter trips with the output in regulation at no less than 1.3
+times the rated 50 mA (row ``limit_off_margin``). Ten mismatch samples at tt and 1.98 V give a
+short current of 112 to 171 mA and a trip ratio of 1.60 to 2.74 (mean 2.12, sigma 0.33).
 
 4. Start-up and recovery
 ========================
@@ -196,46 +199,50 @@ on ``en`` at 50 mA resets the filter, so the output falls under the load until i
 rising reference and then follows it up.
 
 When a short is removed, the output rises at the limit current less the load, about 0.1 V/us.
-As it nears 1.2 V the amplifier leaves its low rail and takes ``ea`` back from the follower,
+As it nears 1.2 V the amplifier leaves its low rail and takes ``ea`` back from the pull-up,
 and ``vc`` falls as its sink discharges CL. The peak is held to 1.26 V.
 
 5. Checks
 =========
 
-Each property is held by a row of the sign-off run at the corners listed.
+Each property is held by a project row of the sign-off run at the corners listed.
 
 .. list-table::
    :header-rows: 1
 
    * - Property
-     - Bench
+     - Row (testbench)
      - Limit
      - Corners
-   * - shutdown current from VIN, output at 0 V
-     - ``enable``
+   * - shutdown current from VIN and the bias pin, output at 0 V
+     - ``shutdown_current`` (``shutdown``)
      - at most 1 uA
-     - tt (printed at every corner)
+     - tt, and printed at every corner by ``shutdown_current_corners``
+   * - open output with ``en`` low, no load
+     - ``shutdown_output`` (``shutdown``)
+     - at most 100 mV
+     - every corner
    * - start-up from ``en`` with VIN present, no load and 50 mA
-     - ``enable``
-     - the start-up rows' limits
+     - ``enable_startup_time``, ``enable_startup_peak`` (``enable``)
+     - 100 us, 1.26 V
      - every corner
    * - ``en`` low for 2 us at 50 mA, then high
-     - ``enable``
-     - the start-up rows' limits
+     - ``enable_toggle_time``, ``enable_toggle_peak`` (``enable``)
+     - 100 us, 1.26 V
      - every corner
-   * - output current into a short
-     - ``short``
+   * - output current into a short, over its settled last 10 us
+     - ``short_current_min``, ``short_current_max`` (``short``)
      - 75 to 200 mA
      - every corner, both supplies
    * - output peak after the short is removed
-     - ``short``
+     - ``short_recovery_peak`` (``short``)
      - at most 1.26 V
      - every corner, both supplies
    * - load at which the limiter trips, over 50 mA
-     - ``short``
-     - printed with its margin
+     - ``limit_off_margin`` (``short``)
+     - at least 1.3
      - every corner, both supplies
-   * - quiescent current with the sense branch
-     - ``iq``
-     - the quiescent-current row
+   * - quiescent current with the limiter's branches
+     - ``quiescent_current`` (``iq``)
+     - at most 90 uA
      - tt
