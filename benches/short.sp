@@ -90,6 +90,17 @@ end
 let settle = (t_settle - 85u) * 1e6
 echo "recovery_settle_us = $&settle"
 
+* time from the short until the switch current, the capacitor's discharge
+* and then the limited pass current, stays under 200 mA
+let t_over = vsentinel
+meas tran t_over when i(Vsw)=0.2 cross=last from=5u to=85u
+if t_over >= vsentinel
+  echo "error: the short's current never crossed 200 mA"
+  quit 1
+end
+let over = (t_over - 5u) * 1e6
+echo "short_over_200_us = $&over"
+
 * ----------------------------------------------------------------------------
 * Trip
 * ----------------------------------------------------------------------------

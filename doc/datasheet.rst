@@ -172,7 +172,7 @@ current-limit blocks (*citron-rail enable and current limit*).
      - 0.6 V, source resistance up to 100 kOhm (section 8)
    * - ``ibias``
      - input
-     - bias current, sunk to ``vss``, present whenever VIN is
+     - bias current, sunk to ``vss``, present before ``en`` rises; open while ``en`` is low
      - 2 uA, 1.6 to 2.4 uA (section 8)
    * - ``en``
      - input
@@ -836,8 +836,9 @@ returns it to ``vss``. The bias mirrors copy it to the amplifier and the buffer,
 regulator scales with it. It is counted in the quiescent current. The bias block alone holds
 its output current at 2.001 to 2.007 uA over its corners. The regulator works from 1.6 to
 2.4 uA, and the quiescent current scales with it (section 8.4). The bias current must be
-present whenever VIN is, because without it nothing holds the pass gate up and the output
-rises to VIN (section 8.3).
+present before ``en`` rises, because without it nothing holds the pass gate up and the output
+rises to VIN (section 8.3). With ``en`` tied to VIN it must therefore arrive with VIN. While
+``en`` is low the ``ibias`` pin is open, so a bias source with compliance to VIN stops.
 
 **Reference.** ``vref`` takes 0.6 V. The testbenches drive it through 1 kOhm, and a source
 resistance up to 100 kOhm leaves the output unchanged and delays the start by 3.3 us at tt

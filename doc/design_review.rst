@@ -383,7 +383,7 @@ the README unless a single ``signoff sim`` run is named.
      - blocks the limiter off at 50 mA, and every 50 mA row
      - Sense device's drain on ``vout``, its source on VIN through a sense resistor, ratio
        taken from runs (Ground-referenced current sense at L 0.15).
-     - LIMIT_TRIP
+     - ``limit_off_margin`` at every corner and both supplies (least LOM_LEAST)
    * - 28
      - With the comparison node also driving the follower, the sense drain is pushed near VIN
        in a short and the sense device falls into triode. Short current 230 mA to 1.6 A over
@@ -391,13 +391,14 @@ the README unless a single ``signoff sim`` run is named.
        75 to 200 mA allows.
      - blocks the short-circuit current
      - Sensing apart from the drive, on the source side.
-     - LIMIT_SHORT
+     - ``short_current_min`` and ``short_current_max`` at every corner and both supplies
+       (SHORT_RANGE)
    * - 29
      - The reference branch flows at every load, so the limiter adds 4 uA at no load and 9 uA
        at 50 mA with the real sense current, 91.5 uA at tt.
      - blocks quiescent_current
      - The sense current goes to the load. Only the limiter's bias branches reach ``vss``.
-     - LIMIT_IQ
+     - ``quiescent_current`` at tt (IQ_MAX at its worst load, the limiter about 1.9 uA)
    * - 30
      - Shutdown current at tt is 3.34 uA against 1 uA, the pass device's leakage with its gate
        at VIN.
@@ -434,34 +435,44 @@ the README unless a single ``signoff sim`` run is named.
        which would move the limiter's crossover past the gate pole.
      - risks the limiter's stability in a short
      - CL sized from the sense device's gm at the short's operating point.
-     - LIMIT_LOOP
+     - The short rows, whose settled current varies by under 0.1 mA over the last 10 us; a
+       voltage break at ``vc`` in a hard short at ss_hot and ff_cold, both supplies, gave
+       55.5 to 69.5 deg at 0.35 to 0.42 MHz (scratch deck with a copy of the cell, not a
+       project testbench)
    * - 35
      - An NMOS follower from ``vc`` onto ``ea`` cannot lift ``ea`` far enough at ff_hot, where
        the short needs ``ea`` at 1.13 to 1.69 V, so ``vc`` would have to exceed VIN. Short
        current 584 mA at 1.62 V and 864 mA at 1.98 V.
      - blocks the short-circuit current at ff_hot
-     - LIMIT_DRIVE
-     - LIMIT_SHORT
+     - ``vc`` drives MN3 into a 1 to 10 PMOS mirror onto ``ea``, which reaches within a
+       saturation voltage of VIN (Limiter follower onto ea short of headroom).
+     - ``short_current_max`` at ff_hot, both supplies (FFH_SHORT)
    * - 36
      - A one-finger W 10 sense device copies at 1/3028 to 1/3096 with equal drains, and the
        sense resistor's drop cuts its current by 30 to 75 %, so the plan's 52 mV set point
        trips at 261 to 314 mA.
      - blocks the short-circuit current as sized
-     - Set point sized from runs with the drop included.
-     - LIMIT_SHORT
+     - Set point sized from runs with the drop included: 12 mV across 75 Ohm (Sense drop too
+       large for the copy ratio).
+     - ``short_current_min`` and ``short_current_max`` at every corner and both supplies
    * - 37
      - A W 4, L 1 comparison pair has an offset sigma of 4.0 mV at tt, which moves a 27 mV set
        point by about 45 % at 3 sigma.
      - risks the short-circuit window and the 50 mA margin under mismatch
-     - LIMIT_PAIR
-     - LIMIT_MISMATCH
+     - Four sense fingers in place of one and a pair of 64 um2 a side (Short current spread
+       by mismatch). A larger pair took the limiter's margin in a short to 46 deg.
+     - Ten samples at tt, 1.98 V (``signoff sim signoff/citron_rail.toml short --corner tt
+       --at vdd=1.98 --samples 10``): 112 to 171 mA, trip ratio 1.60 to 2.74 (mean 2.12, sigma
+       0.33), so at 3 sigma the trip ratio would fall under 1.3 while the limiter stays off
+       at 50 mA. The short rows draw no samples.
    * - 38
      - The pair's gm on a 1 uA sink is near 16 to 30 uS, not 60, so the limiter crosses at 0.1
        to 0.2 MHz and engages slowly: above 200 mA for 4 to 5 us after a hard short.
      - risks the short-circuit current read at every instant
      - The short-circuit rows read the current over a stated settled window, and the time
        above 200 mA is printed.
-     - LIMIT_SETTLE
+     - The short rows read the last 10 us of an 80 us short, and ``short`` prints the time
+       until the switch current stays under 200 mA (SETTLE_MAX at most)
    * - 39
      - The sense device's source sits Is RSN under VIN (16 mV at 50 mA, 28 mV at the limit),
        so it does not share the pass device's source exactly.
@@ -474,5 +485,5 @@ the README unless a single ``signoff sim`` run is named.
      - ``vc`` is not reset in shutdown and leaks up to 1.5 to 1.7 V, so the limiter holds
        ``ea`` for 3 to 7 us after ``en`` rises.
      - low, risks start-up from ``en``
-     - LIMIT_RESET
+     - MOFF holds ``vc`` at 0 V from ``off`` (Limiter integrator floating while disabled).
      - ``enable_startup_time`` and ``enable_startup_peak`` at every corner

@@ -17,7 +17,12 @@ With no current into ``ibias`` the bias mirrors give nothing to the amplifier, t
 or the ceiling clamp's pull-up. Nothing then holds the pass gate up, and the 30.6 mm pass
 device is fully on.
 
-The cells are not changed here. The datasheet states that the bias current must be present
-when VIN rises, and the enable input under design, which holds the pass gate at VIN while
-``en`` is low, removes the hazard once ``en`` is kept low until the bias current is present.
-The ``startup_app`` runs of ``make application`` show the case at every corner.
+Fix
+---
+
+The regulator does not detect a missing bias current itself. ``en`` holds the pass gate and
+``ea`` at VIN while it is low, so an integrator keeps ``en`` low until the bias current is
+present, and the datasheet says so. With ``en`` rising 5 us after the late sources the output
+stays under 8 mV until then and settles 61.6 us after them into 24 Ohm at tt (``signoff sim
+signoff/citron_rail.toml startup_app --corner tt --at source_delay=60e-6 --at en_follows=1``).
+``make application`` runs both cases at every corner.
