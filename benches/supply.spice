@@ -6,6 +6,10 @@
 .param supply_ac = 0
 .param reference_ac = 0
 
+* bias current and reference source resistance, which a run's --at overrides
+.param ibias_current   = 2u
+.param vref_resistance = 1k
+
 Vsupply  supply  0      DC {vdd} AC {supply_ac}
 Rsupply  supply  vin    0.1
 Vrefs    vrefs   0      DC 0.6 AC {reference_ac}
