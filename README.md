@@ -52,7 +52,7 @@ simulates their extracted netlists.
 | `ceiling_clamp` | `vin vss ea gate vout ib` | NMOS pair comparing `ea` with a level 0.18 to 0.25 V under VIN, gate pull-up (8 to 10 uA) and output shunt, on the 2 uA `ibf` sink |
 | `soft_start` | `vin vss ref out off` | RC filter on the reference, discharge switch held from the reference while VIN is low, and a second one while disabled |
 | `enable` | `vin vss en off ibias ibin vbp ea gate vout` | Schmitt input on `en`, transmission gate on the bias pin, pull-ups on `vbp`, `ea` and the gate, output discharge |
-| `current_limit` | LIMIT_PORTS | LIMIT_CONTENT |
+| `current_limit` | `vin vss gate vout ea vbp off` | four sense fingers beside the pass device over a 75 Ohm source resistor, comparison pair against a matched resistor on 1 uA, 5.5 pF integrator, PMOS mirror pull-up onto `ea` |
 | `source_follower` | `vin vss ea out ib` | comparison cell, M13's twin at the buffer's whole current |
 
 ## 2. Results
@@ -171,17 +171,20 @@ carries (*Pass gate fringe*).
 `make layout-png` redraws the layout pictures in `doc/` from the built GDS, and `make plots`
 redraws the datasheet's curves (`scripts/plots.py`, which starts one run for each curve and
 corner and draws what the testbenches write). Both sets of pictures are generated files,
-committed for the documents. Two longer runs stay outside CI, and each writes its figures
+committed for the documents. Four longer runs stay outside CI, and each writes its figures
 into a document.
 
 | Target | Run | Document |
 |---|---|---|
 | `make mismatch` | mismatch drawn on one device group at a time, `dc` at tt with 30 samples | Output spread by mismatch group |
 | `make crossings` | each block's shortest testbench at six corners that cross the ranges, from `benches/crossings.toml` | Crossings run |
+| `make application` | dropout, line transient, start-up into 50 mA and with late sources, bias current and reference range, quiescent current over corners and temperature, the `en` thresholds, every corner (`build/application/tables.rst`) | datasheet, section 8 |
+| `make cap-range` | `loop` at ff_cold and ss_hot, 0, 1 and 50 mA, over the output capacitor's value, ESR and ESL (`build/cap_range/`) | datasheet, section 8.6 |
 
-Neither was rerun on the present circuit. Both were last run on the circuit of commit 357789f
+The first two were not rerun on the present circuit. Both were last run on the circuit of commit 357789f
 with the three drawn blocks extracted, before the pass device went to L 0.15 and the ceiling
-clamp, the speed-up capacitor and the LTE buffer's strings were added. The mismatch run
+clamp, the speed-up capacitor, the LTE buffer's strings, the enable block and the current limit
+were added. The mismatch run
 (commit 2311cac) gave an output sigma of 4.2 mV at tt, and the crossings run (commit 357789f,
 its two block testbenches again at 2311cac) found every block working at every crossing, with
 the zout ratio over 0.25 at the two hot crossings with low resistors, as the pending list
@@ -264,5 +267,7 @@ its agreement, and the application information. The review of the plan, with the
 that covers each finding, is in *citron-rail design review*. Both ends of the pass gate window
 are analysed in *Pass gate window*, the gate fringe that the pass device's netlist carries is
 derived in *Pass gate fringe*, the output spread of each mismatch group is in *Output spread by
-mismatch group*, and the crossings run is in *Crossings run*. Each design failure met so far has
+mismatch group*, the crossings run is in *Crossings run*, and the enable input and the current
+limit, with their power-down devices and the limiter's loop, are described in *citron-rail
+enable and current limit*. Each design failure met so far has
 a short note in `doc/failures/` with its cause and fix.
