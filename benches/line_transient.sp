@@ -19,6 +19,7 @@ Vrefs    vrefs   0      0.6
 Rref     vrefs   vref   {vref_resistance}
 Ibias    vin     ibias  {ibias_current}
 Vret     vss     0      0
+Ren      vin     en     1k
 Vcorner  corner  0      {vdd}
 
 * Each level is held 1 ms, because with no load the output is pulled down

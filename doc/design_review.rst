@@ -383,7 +383,7 @@ the README unless a single ``signoff sim`` run is named.
      - blocks the limiter off at 50 mA, and every 50 mA row
      - Sense device's drain on ``vout``, its source on VIN through a sense resistor, ratio
        taken from runs (Ground-referenced current sense at L 0.15).
-     - ``limit_off_margin`` at every corner and both supplies (least LOM_LEAST)
+     - ``limit_off_margin`` at every corner and both supplies (least 1.90, ff_hot at 1.98 V)
    * - 28
      - With the comparison node also driving the follower, the sense drain is pushed near VIN
        in a short and the sense device falls into triode. Short current 230 mA to 1.6 A over
@@ -392,13 +392,13 @@ the README unless a single ``signoff sim`` run is named.
      - blocks the short-circuit current
      - Sensing apart from the drive, on the source side.
      - ``short_current_min`` and ``short_current_max`` at every corner and both supplies
-       (SHORT_RANGE)
+       (128.1 to 166.1 mA)
    * - 29
      - The reference branch flows at every load, so the limiter adds 4 uA at no load and 9 uA
        at 50 mA with the real sense current, 91.5 uA at tt.
      - blocks quiescent_current
      - The sense current goes to the load. Only the limiter's bias branches reach ``vss``.
-     - ``quiescent_current`` at tt (IQ_MAX at its worst load, the limiter about 1.9 uA)
+     - ``quiescent_current`` at tt (84.4 uA at its worst load, the limiter about 1.9 uA)
    * - 30
      - Shutdown current at tt is 3.34 uA against 1 uA, the pass device's leakage with its gate
        at VIN.
@@ -446,7 +446,7 @@ the README unless a single ``signoff sim`` run is named.
      - blocks the short-circuit current at ff_hot
      - ``vc`` drives MN3 into a 1 to 10 PMOS mirror onto ``ea``, which reaches within a
        saturation voltage of VIN (Limiter follower onto ea short of headroom).
-     - ``short_current_max`` at ff_hot, both supplies (FFH_SHORT)
+     - ``short_current_max`` at ff_hot, both supplies (147.9 mA at 1.62 V, 128.1 mA at 1.98 V)
    * - 36
      - A one-finger W 10 sense device copies at 1/3028 to 1/3096 with equal drains, and the
        sense resistor's drop cuts its current by 30 to 75 %, so the plan's 52 mV set point
@@ -472,7 +472,7 @@ the README unless a single ``signoff sim`` run is named.
      - The short-circuit rows read the current over a stated settled window, and the time
        above 200 mA is printed.
      - The short rows read the last 10 us of an 80 us short, and ``short`` prints the time
-       until the switch current stays under 200 mA (SETTLE_MAX at most)
+       until the switch current stays under 200 mA (7.4 us at most)
    * - 39
      - The sense device's source sits Is RSN under VIN (16 mV at 50 mA, 28 mV at the limit),
        so it does not share the pass device's source exactly.
