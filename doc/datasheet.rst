@@ -177,7 +177,7 @@ current-limit blocks (*citron-rail enable and current limit*).
    * - ``vout``
      - output
      - regulated output to the off-chip capacitor and the load, current-limited
-     - 1.2 V, 0 to 50 mA, capacitor as in section 8
+     - 1.2 V, 0 to 50 mA, 128 to 166 mA into a short, capacitor as in section 8.6
    * - ``vsense``
      - input
      - top of the feedback divider, joined to ``vout`` at the load
@@ -193,7 +193,7 @@ current-limit blocks (*citron-rail enable and current limit*).
    * - ``en``
      - input
      - enable, active high, VIN level, Schmitt input with no internal pull
-     - 0 to VIN, threshold and hysteresis not yet measured (enable testbench)
+     - 0 to VIN, rising threshold 0.58 to 0.63 VIN, falling 0.30 to 0.38 VIN (section 8.7)
    * - ``vss``
      - ground
      - ground, and the return of every quiescent current
@@ -1004,11 +1004,12 @@ limit in the pass device, up to 0.29 W (ss_cold at 1.98 V).
 The limits in this section come from ``make application`` and ``make cap-range``, which run
 each testbench below with ``signoff sim signoff/citron_rail.toml BENCH ... --samples 0 -j 2``
 into ``build/application/`` and ``build/cap_range/``, and gather the tables with
-``scripts/application_tables.py``. The testbenches and targets run are those of commit
-b123968, and the tables were gathered by the script of commit 5b6434a. Every run simulates
-mean devices with the error amplifier, the LTE buffer and the bias mirrors from their extracted
-layouts (capacitance only) and the other blocks from their schematics. The enable block and
-the current limit were not part of the circuit that was run. No limit of the specification
+``scripts/application_tables.py``. The runs were made on the circuit of commit 4d5fb05 (the
+working tree passed from commit 29507ea to 4d5fb05 during the run, which moved two testbench
+defaults and changed no cell), with the line transient run again at commit ec08019, where its
+testbench ties ``en`` to VIN. Every run simulates mean devices with the error amplifier, the LTE buffer and the bias
+mirrors from their extracted layouts (capacitance only) and the other blocks, the enable block
+and the current limit among them, from their schematics. No limit of the specification
 applies to the figures of sections 8.1 to 8.3, and the rows of section 4 apply to sections 8.4
 and 8.5 only where they name the same conditions.
 
@@ -1289,7 +1290,68 @@ the bias current arrives after VIN, the output rises with VIN to within 22 mV of
 (1.784 V at tt into 24 Ohm) and stays there until the bias current arrives. In a design run at
 tt with the reference alone late, the output stayed under 35 mV, so the bias current alone is
 the cause (*Output at VIN while the bias current is late*). The bias current must therefore be
-present whenever VIN is.
+present before ``en`` rises. With ``en`` held low until 5 us after the late sources (``--at
+source_delay=60e-6 --at en_follows=1``), the output stays low until then and starts cleanly, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load (Ohm)
+     - Peak before them (V)
+     - Settle (us)
+     - Peak (V)
+   * - tt
+     - 24
+     - 0.007
+     - 61.6
+     - 1.193
+   * - tt
+     - 1200
+     - 0.008
+     - 58.9
+     - 1.201
+   * - ss_cold
+     - 24
+     - 0.000
+     - 78.9
+     - 1.184
+   * - ss_cold
+     - 1200
+     - 0.000
+     - 74.6
+     - 1.191
+   * - ss_hot
+     - 24
+     - 0.006
+     - 76.7
+     - 1.193
+   * - ss_hot
+     - 1200
+     - 0.006
+     - 72.7
+     - 1.202
+   * - ff_cold
+     - 24
+     - 0.012
+     - 48.1
+     - 1.192
+   * - ff_cold
+     - 1200
+     - 0.012
+     - 46.5
+     - 1.198
+   * - ff_hot
+     - 24
+     - 0.046
+     - 48.1
+     - 1.201
+   * - ff_hot
+     - 1200
+     - 0.050
+     - 45.6
+     - 1.215
 
 8.4 Bias current and reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1341,8 +1403,8 @@ ibias_current=1.6e-6,2e-6,2.4e-6``). The bias current is the testbench parameter
      - 99.4
 
 Every current in the regulator scales with the bias current, and so does the quiescent
-current, which passes 90 uA at 2.4 uA (97.2 uA at 50 mA). The 90 uA limit is met at 2 uA.
-At 1.6 uA the undershoot rises to 37.4 mV, within the limit of 40 mV but over the project's
+current, which passes 90 uA at 2.4 uA (99.4 uA at 50 mA). The 90 uA limit is met at 2 uA.
+At 1.6 uA the undershoot rises to 37.5 mV, within the limit of 40 mV but over the project's
 own room of 36 mV. Every other figure stays within its limit over the range.
 
 The output with the reference driven through 1, 10 and 100 kOhm is listed below (``dc`` and
@@ -1446,16 +1508,16 @@ shunt runs from the output to ``vss``, so the ``iq`` testbench counts it.
 
 At 85 C with no load the pass device leaks more than the divider draws, and the clamp's shunt
 takes the difference (*Quiescent current at 85 C with no load*). The quiescent current is then
-319.7 uA at tt and 1642.5 uA at ff_hot. With load the leakage is drawn by the load in place of
-the shunt, and at 50 mA the quiescent current stays at 80.6 to 89.6 uA at every corner and
-temperature.
+321.7 uA at tt and 1645.4 uA at ff_hot. With load the leakage is drawn by the load in place of
+the shunt, and at 50 mA the quiescent current stays at 82.5 to 91.5 uA over the corners and
+temperatures, the highest at ff_hot, where no row applies.
 
 8.6 Output capacitor
 ~~~~~~~~~~~~~~~~~~~~
 
 The loop testbench was run at ff_cold and ss_hot, the corners of the fastest and the slowest
 loop, at 0, 1 and 50 mA over 0.47, 1, 2.2 and 4.7 uF, ESR 0, 50, 100 and 200 mOhm and ESL
-0.5, 1 and 3 nH, 288 points in all (``make cap-range``, that is ``loop --corner ff_cold --at
+0.5, 1 and 3 nH, 288 points in all (``make cap-range`` on the circuit of commit 4d5fb05, that is ``loop --corner ff_cold --at
 vdd=1.98`` and ``loop --corner ss_hot --at vdd=1.62``, each with ``--at iload=0,0.001,0.05
 --at cout=0.47e-6,1e-6,2.2e-6,4.7e-6 --at esr=0,0.05,0.1,0.2 --at esl=0.5e-9,1e-9,3e-9``).
 The capacitance and ESL are the testbench parameters ``cout`` and ``esl``, 1 uF and 1 nH by
@@ -1473,24 +1535,24 @@ load where it is found.
      - ESL 3 nH
    * - 0.47
      - 0
-     - 12.4, ss_hot 50 mA (under 45)
-     - 17.9, ss_hot 50 mA (under 45)
-     - 33.2, ss_hot 50 mA (under 45)
+     - 12.7, ss_hot 50 mA (under 45)
+     - 18.0, ss_hot 50 mA (under 45)
+     - 32.8, ss_hot 50 mA (under 45)
    * - 0.47
      - 50
-     - 33.5, ss_hot 50 mA (under 45)
-     - 40.2, ss_hot 50 mA (under 45)
+     - 33.7, ss_hot 50 mA (under 45)
+     - 40.1, ss_hot 50 mA (under 45)
      - 50.7, ss_hot 0 mA
    * - 0.47
      - 100
-     - 36.0, ss_hot 50 mA (under 45)
-     - 44.5, ss_hot 50 mA (under 45)
-     - 50.8, ss_hot 0 mA
+     - 37.0, ss_hot 50 mA (under 45)
+     - 45.2, ss_hot 50 mA
+     - 50.7, ss_hot 0 mA
    * - 0.47
      - 200
-     - 5.7, ff_cold 50 mA (under 45)
-     - 14.0, ff_cold 50 mA (under 45)
-     - 30.5, ff_cold 50 mA (under 45)
+     - 7.0, ff_cold 50 mA (under 45)
+     - 15.2, ff_cold 50 mA (under 45)
+     - 31.6, ff_cold 50 mA (under 45)
    * - 1
      - 0
      - 56.5, ss_hot 0 mA
@@ -1508,9 +1570,9 @@ load where it is found.
      - 56.7, ss_hot 0 mA
    * - 1
      - 200
-     - 10.4, ff_cold 50 mA (under 45)
-     - 17.8, ff_cold 50 mA (under 45)
-     - 30.6, ff_cold 50 mA (under 45)
+     - 11.7, ff_cold 50 mA (under 45)
+     - 19.0, ff_cold 50 mA (under 45)
+     - 31.8, ff_cold 50 mA (under 45)
    * - 2.2
      - 0
      - 67.0, ss_hot 0 mA
@@ -1523,19 +1585,19 @@ load where it is found.
      - 67.1, ss_hot 0 mA
    * - 2.2
      - 100
-     - 64.4, ff_cold 50 mA
+     - 66.5, ff_cold 50 mA
      - 67.2, ss_hot 0 mA
-     - 60.7, ff_cold 50 mA
+     - 62.5, ff_cold 50 mA
    * - 2.2
      - 200
-     - 12.5, ff_cold 50 mA (under 45)
-     - 19.4, ff_cold 50 mA (under 45)
-     - 30.6, ff_cold 50 mA (under 45)
+     - 13.9, ff_cold 50 mA (under 45)
+     - 20.7, ff_cold 50 mA (under 45)
+     - 31.7, ff_cold 50 mA (under 45)
    * - 4.7
      - 0
-     - 65.6, ff_cold 50 mA
      - 65.5, ff_cold 50 mA
-     - 65.0, ff_cold 50 mA
+     - 65.3, ff_cold 50 mA
+     - 64.9, ff_cold 50 mA
    * - 4.7
      - 50
      - 77.2, ss_hot 0 mA
@@ -1543,21 +1605,69 @@ load where it is found.
      - 77.2, ss_hot 0 mA
    * - 4.7
      - 100
-     - 66.9, ff_cold 50 mA
-     - 72.8, ff_cold 50 mA
-     - 60.0, ff_cold 50 mA
+     - 69.1, ff_cold 50 mA
+     - 74.9, ff_cold 50 mA
+     - 61.8, ff_cold 50 mA
    * - 4.7
      - 200
-     - 13.4, ff_cold 50 mA (under 45)
-     - 20.1, ff_cold 50 mA (under 45)
-     - 30.5, ff_cold 50 mA (under 45)
+     - 14.7, ff_cold 50 mA (under 45)
+     - 21.4, ff_cold 50 mA (under 45)
+     - 31.7, ff_cold 50 mA (under 45)
 
 The phase margin stays at 45 deg or more with 1 to 4.7 uF, an ESR of 0 to 100 mOhm and an ESL
 of 0.5 to 3 nH, and the least margin over that range is 56.5 deg (1 uF, ss_hot, no load).
-With 0.47 uF the crossover at 50 mA moves up to 2.7 to 4 MHz and the margin falls to 12.4 deg
-at ss_hot with ESR 0. With 200 mOhm the ESR zero holds the loop gain up to about 10 MHz and
-the margin at 50 mA falls to 5.7 to 30.6 deg. The range was run at ff_cold and ss_hot only. At
+With 0.47 uF the crossover at 50 mA moves up and the margin falls to 12.7 deg at ss_hot with
+ESR 0. With 200 mOhm the ESR zero holds the loop gain up to about 10 MHz and the least
+margin, found at 50 mA, falls to 7.0 to 31.8 deg. The range was run at ff_cold and ss_hot only. At
 1 uF with ESR 0 and 10 mOhm the sign-off run covers every corner (section 4).
+
+8.7 Enable input
+~~~~~~~~~~~~~~~~
+
+The thresholds of ``en`` are listed below, from a ramp of ``en`` up and down over 100 us each
+through 1 kOhm, with the enable block on its loads (``enable_input --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot``). A threshold is the input voltage at which ``off`` crosses
+half of VIN. The hysteresis is 351 to 541 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising (V)
+     - Falling (V)
+     - Rising / VIN
+     - Falling / VIN
+     - Hysteresis (mV)
+   * - tt
+     - 1.064
+     - 0.653
+     - 0.591
+     - 0.363
+     - 410
+   * - ss_cold
+     - 1.019
+     - 0.479
+     - 0.629
+     - 0.296
+     - 541
+   * - ss_hot
+     - 0.965
+     - 0.614
+     - 0.596
+     - 0.379
+     - 351
+   * - ff_cold
+     - 1.167
+     - 0.691
+     - 0.590
+     - 0.349
+     - 477
+   * - ff_hot
+     - 1.151
+     - 0.758
+     - 0.581
+     - 0.383
+     - 393
 
 9. Layout
 ---------
