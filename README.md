@@ -59,13 +59,14 @@ simulates their extracted netlists.
 
 The table below gives the worst figure over the corners that each row names. Every figure comes
 from the sign-off run `signoff run signoff/citron_rail.toml` that `make test` made under
-`.ci/run` on a fresh clone at commit 574574a. A figure marked extracted comes from the whole
+`.ci/run` on a fresh clone at commit 4d5fb05. A figure marked extracted comes from the whole
 regulator with the error amplifier, the LTE buffer and the bias mirrors simulated from their
-extracted layouts (capacitance only), and the pass device, divider, soft start, ceiling clamp
-and top level from their schematics. The pass device's schematic carries the gate fringe of one
-extracted segment. The model's row compares the model (section 6 of the datasheet) with the
-extracted transistors at the same corner. The project's own rows add room under the locked
-rows, the ceiling clamp and the false state.
+extracted layouts (capacitance only), and the pass device, divider, soft start, ceiling clamp,
+enable block, current limit and top level from their schematics. The pass device's schematic
+carries the gate fringe of one extracted segment. The model's row compares the model (section 6
+of the datasheet) with the extracted transistors at the same corner. The project's own rows add
+room under the locked rows, the ceiling clamp, the false state, the enable input and the
+current limit.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -73,68 +74,75 @@ rows, the ceiling clamp and the false state.
 | `regulation`, settled error, both ESR values | at most 36 mV | 17.8 mV | ff_hot, ESR 10 mOhm | extracted | met |
 | `undershoot`, 0 to 50 mA in 100 ns | at most 40 mV | 34.0 mV | tt, ESR 0 | extracted | met |
 | `overshoot`, 50 to 0 mA in 100 ns | at most 40 mV | 18.8 mV | ff_hot, ESR 0 | extracted | met |
-| `phase_margin`, every load and ESR | at least 45 deg | 56.0 deg | ss_cold, ESR 0, 50 mA | extracted | met |
-| `startup_time` | at most 100 us | 63.1 us | ss_cold | extracted | met |
+| `phase_margin`, every load and ESR | at least 45 deg | 55.7 deg | ss_cold, ESR 0, 50 mA | extracted | met |
+| `startup_time` | at most 100 us | 63.2 us | ss_cold | extracted | met |
 | `startup_peak`, both initial states | at most 1.26 V | 1.215 V | ff_hot | extracted | met |
-| `quiescent_current`, every load | at most 90 uA | 82.5 uA | tt, 50 mA | extracted | met |
+| `quiescent_current`, every load | at most 90 uA | 84.4 uA | tt, 50 mA | extracted | met |
 | `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1698 V | ss_cold, 1.62 V | extracted | met |
 | `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2308 V | ff_hot, 1.98 V | extracted | met |
-| `psr` at 10 kHz, 50 mA | at least 35 dB | 38.2 dB | ss_cold, 50 mA | extracted | met |
+| `psr` at 10 kHz, 50 mA | at least 35 dB | 38.3 dB | ss_cold, 50 mA | extracted | met |
 | `buffer_zout_ratio` at 1 MHz, equal current | at most 0.25 | 0.228 | tt | extracted | met |
 | `model_undershoot_error`, ESR 0 | at most 20 % | 13.3 % | ss_cold, ESR 0 | model against extracted | met |
 | `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 59.3 uVrms | tt, 50 mA | extracted | met |
 | `lte_loop_margin`, the buffer's own loop (project row) | at least 50 deg | 63.4 deg | ss_hot, no load | extracted | met |
 | `false_state_margin`, M12 and the pull-up over M15 with M13 off, mean less 3 sigma (project row) | at least 0 uA | 7.19 uA | ss_cold, 1.62 V | extracted | met |
 | `false_state_recovery`, output error 1.5 ms after a start from the false state, every sample (project row) | at most 5 mV | 0.013 mV | ss_hot, 1.62 V | extracted | met |
-| `clamp_window`, the clamp's trip between no-load ea and the ceiling, mean less 3 sigma (project row) | at least 0 mV | 12.3 mV | ss_hot, 1.98 V | extracted | met |
+| `clamp_window`, the clamp's trip between no-load ea and the ceiling, mean less 3 sigma (project row) | at least 0 mV | 13.9 mV | ss_hot, 1.98 V | extracted | met |
 | `clamp_idle`, the clamp's pull-up and shunt current at every load (project row) | at most 1 uA | 0.27 uA | tt, 1.98 V | extracted | met |
-| `clamp_active`, the clamp's shunt current with no load (project row) | at least 30 uA | 1558 uA | ff_hot, 1.98 V | extracted | met |
+| `clamp_active`, the clamp's shunt current with no load (project row) | at least 30 uA | 1559 uA | ff_hot, 1.98 V | extracted | met |
 | `clamp_loop_margin`, 0, 0.1 and 1.4 mA, both supplies (project row) | at least 48 deg | 74.8 deg | ff_hot, ESR 0, 1.4 mA, 1.62 V | extracted | met |
 | `undershoot_room` (project row) | at most 36 mV | 34.0 mV | tt, ESR 0 | extracted | met |
-| `phase_margin_room` (project row) | at least 48 deg | 56.0 deg | ss_cold, ESR 0, 50 mA | extracted | met |
+| `phase_margin_room` (project row) | at least 48 deg | 55.7 deg | ss_cold, ESR 0, 50 mA | extracted | met |
 | `buffer_zout_room` (project row) | at most 0.23 | 0.228 | tt | extracted | met |
+| `shutdown_current`, `en` low, output at 0 V (project row) | at most 1 uA at tt | 3.57 uA | tt | extracted | not met, listed |
+| `shutdown_output`, open output with `en` low (project row) | at most 100 mV | 53.5 mV | ff_hot | extracted | met |
+| `enable_startup_time`, from `en`, 0 and 50 mA (project row) | at most 100 us | 73.6 us | ss_cold, 50 mA | extracted | met |
+| `enable_startup_peak` (project row) | at most 1.26 V | 1.218 V | ff_hot, no load | extracted | met |
+| `enable_toggle_time`, `en` low for 2 us at 50 mA (project row) | at most 100 us | 73.8 us | ss_cold, 50 mA | extracted | met |
+| `enable_toggle_peak` (project row) | at most 1.26 V | 1.201 V | ff_hot, 50 mA | extracted | met |
+| `short_current_min`, into a short, both supplies (project row) | at least 75 mA | 128.1 mA | ff_hot, 1.98 V | extracted | met |
+| `short_current_max`, into a short, both supplies (project row) | at most 200 mA | 166.1 mA | ff_cold, 1.62 V | extracted | met |
+| `short_recovery_peak`, after the short (project row) | at most 1.26 V | 1.220 V | ff_hot, 1.98 V | extracted | met |
+| `limit_off_margin`, trip load over 50 mA (project row) | at least 1.3 | 1.90 | ff_hot, 1.98 V | extracted | met |
 
-Every row is met. The sign-off extraction counts the MIM devices' plate-to-plate capacitance
-twice, which the pending list records as a fault of the tool. Without it (`make plain-mim`,
-then `signoff sim ... loop` and `load_step` on those netlists at commit 574574a) the least
-phase margin is 55.90 deg (ss_cold, 50 mA, ESR 0, over every corner, load and ESR value) and
-the largest undershoot 33.73 mV (tt, ESR 0, over every corner and ESR value), against
-56.02 deg and 33.96 mV on the sign-off extraction. The figures of the table were made at commit
-574574a, whose run failed only its faults check, because the tail-cut fault no longer moved
-the row it was aimed at. The commits after it aim that fault at the undershoot and change only
-documents and the pending list. The run at commit b9618fe passed every check of the regulator
-with the same figures to the last digit.
+Every row of the specification is met. The shutdown current at tt, 3.57 uA against 1 uA, is
+not: it is the 30.6 mm pass device's leakage at L 0.15 with its gate at VIN, and the pending
+list records it with its attempts. At ff_hot the shutdown current is 1.52 mA (row
+`shutdown_current_corners`, printed at every corner). The run at 4d5fb05 failed only because
+that pending row was not yet committed. The commits after it change the documents, the pending
+list, the line transient testbench and a test, and the run at the final commit gave the same
+figures (section 4).
+
+The sign-off extraction counts the MIM devices' plate-to-plate capacitance twice, which the
+pending list records as a fault of the tool. Without it (`make plain-mim`, then `signoff sim
+... loop` and `load_step` on those netlists at commit 574574a, before the enable block and the
+current limit) the least phase margin was 55.90 deg and the largest undershoot 33.73 mV,
+against 56.02 deg and 33.96 mV on the sign-off extraction then.
 
 The model takes its parameters from block runs at each corner and predicts the undershoot
-within 4.0 to 13.3 % of the transistors. It leaves out the speed-up capacitor across the
-divider, so its undershoot reads high (datasheet, section 6).
+within 4.1 to 13.3 % of the transistors. It leaves out the speed-up capacitor across the
+divider, the ceiling clamp, the enable block and the current limit, so its undershoot reads
+high (datasheet, section 6).
 
-The supply rejection at ss_cold, 1.62 V and 50 mA, missed by 10 dB before, is met with 3.2 dB
-to spare. The pass device moved to L 0.15 at the W/L of the former 45 mm at L 0.22, which lifts
-its gate there from 0.527 to 0.610 V and the amplifier output to 0.219 V, over the floor near
-0.16 V at which the output device keeps its output resistance. The shorter channel leaks about
-1 mA at ff_hot with the gate near its ceiling, far more than the divider draws, so a ceiling
-clamp now holds that end: once `ea` nears its ceiling, the clamp sinks the leakage from the
-output and pulls the gate up (*Pass gate window*, section 7). The same pull-up removes the
-false state, which missed at 3 sigma before. The LTE buffer's reference devices are strings of
-fingers that cut the spread of M13's current from 19 to 11 %, so that the gate holds over
-M13's drain at its 3 sigma high. A speed-up capacitor of about 2 pF across the divider's upper
-string cancels the divider's input pole, which lifts the least outer margin from 46.4 to
-56.0 deg and lets the divider run at 7.4 uA in place of 13 uA. The quiescent current falls
-from 86.5 to 82.5 uA.
-
-The zout testbench now compares the buffer with a plain follower of M13's width at the
-buffer's whole current (25.26 against 25.13 uA). Its follower had been left at 24.65 uA while
-the buffer drew 26.87 uA, which flattered the ratio by about 6 % (*Buffer comparison at unequal
-current*).
+An active-high `en` input now powers the regulator down: it opens the bias pin, pulls `vbp`,
+`ea` and the gate to VIN, empties the soft start, resets the current limit and discharges the
+output. The current limit copies the pass current with four fingers of the pass device whose
+drains are on the output and whose source drop across 75 Ohm is compared with 1 uA in a matched
+resistor, because at L 0.15 a copy with its drain elsewhere misstates the current by a factor
+of two to four (*Ground-referenced current sense at L 0.15*). Above its set point it lifts `ea`
+through a PMOS mirror, and the buffer raises the gate. It adds 1.9 uA to the quiescent current,
+84.4 uA at tt and 50 mA, and costs 0.3 deg of outer margin. Both blocks were read by reviewers
+before they were built (*citron-rail design review*, section 6), and the limit's set point
+moves with mismatch by more than the rows show (ten samples at tt, 1.98 V: 112 to 171 mA into a
+short and a trip of 1.60 to 2.74 times 50 mA).
 
 The planted faults are caught. `fault_cc1_plate` (Cc1's top plates on vss in the schematic and
-the layout) takes the zout ratio to 0.515 at tt, and `fault_mim_swapped` fails LVS of the LTE buffer.
-`fault_tail_cut` (the six amplifier tail units at W 2.5 in place of W 10, in the schematic and
-the layout) no longer takes the outer margin under 45 deg with the speed-up capacitor in
-place, so it is aimed at the undershoot, which it fails at four corners (61.5 mV at tt with
-ESR 0, `signoff sim signoff/citron_rail.toml load_step --corner tt --at esr=0` on a copy with
-the patch applied, commit 574574a).
+the layout) takes the zout ratio to 0.515 at tt, and `fault_mim_swapped` fails LVS of the LTE
+buffer. `fault_tail_cut` (the six amplifier tail units at W 2.5 in place of W 10) fails the
+undershoot at four corners (61.5 mV at tt with ESR 0 at commit 574574a). `fault_sense_width`
+(the sense fingers typed at W 400 in place of W 40) takes the current into a short to 14.7 to
+20.5 mA, under the 75 mA of `short_current_min` at every corner and supply (faults check of
+the sign-off run at commit 4d5fb05).
 
 ## 3. Use
 
