@@ -405,7 +405,7 @@ the README unless a single ``signoff sim`` run is named.
      - blocks shutdown_current
      - None within the gate window: a longer pass device meets it but loses the supply
        rejection at ss_cold. Listed with three attempts.
-     - ``shutdown_current`` at tt (3.56 uA, listed), ``shutdown_current_corners`` printed at
+     - ``shutdown_current`` at tt (3.57 uA, listed), ``shutdown_current_corners`` printed at
        every corner
    * - 31
      - At ff_hot the pass device leaks 1.36 mA with its gate at VIN, so a discharge device
