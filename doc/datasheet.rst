@@ -1092,54 +1092,54 @@ are listed below.
      - Settled change (mV)
    * - tt
      - 0
-     - 341.15
-     - 1212.98
-     - 341.15
+     - 2.45
+     - 2.33
+     - 2.45
    * - tt
      - 50
-     - 325.55
-     - 2360.73
-     - 325.55
+     - 9.76
+     - 9.12
+     - 2.24
    * - ss_cold
      - 0
-     - 414.02
-     - 724.34
-     - 414.02
+     - 1.55
+     - 1.50
+     - 1.55
    * - ss_cold
      - 50
-     - 402.51
-     - 2436.90
-     - 402.51
+     - 9.08
+     - 7.76
+     - 2.86
    * - ss_hot
      - 0
-     - 446.89
-     - 519.71
-     - -246.38
+     - 0.59
+     - 1.39
+     - 0.59
    * - ss_hot
      - 50
-     - 432.08
-     - 103.07
-     - -1727.98
+     - 9.52
+     - 8.90
+     - 1.73
    * - ff_cold
      - 0
-     - 226.17
-     - 1204.53
-     - 226.17
+     - 2.65
+     - 2.60
+     - 2.65
    * - ff_cold
      - 50
-     - 214.40
-     - 2338.57
-     - 214.40
+     - 9.70
+     - 8.88
+     - 3.05
    * - ff_hot
      - 0
-     - 255.38
-     - 1184.47
-     - 252.12
+     - 4.17
+     - 4.17
+     - 4.17
    * - ff_hot
      - 50
-     - 241.89
-     - 2212.19
-     - 237.45
+     - 11.12
+     - 10.73
+     - 2.81
 
 The largest excursion is 11.1 mV at ff_hot and 50 mA. With no load the output is pulled down
 by the divider alone, so it moves to its new level over several hundred microseconds with no
