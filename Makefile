@@ -122,12 +122,18 @@ mismatch: $(BUILT)
 	$(PYTHON) scripts/mismatch_groups.py --normal --extracted build/extracted --doc doc/mismatch.rst -j 4
 
 # unit tests, then the whole sign-off of every configuration
+# signoff splits its cores evenly among the planted faults, and each fault runs
+# its corners one after another on its share. With three faults on eight cores
+# the longest (the load step at every corner) then holds the run for minutes
+# while cores stand idle, so the run is given twice the machine's cores.
+SIGNOFF_CORES ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 test: $(BUILT)
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  signoff run -j $(SIGNOFF_CORES) $$config 2>&1 | tee build/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
