@@ -110,8 +110,9 @@ not: it is the 30.6 mm pass device's leakage at L 0.15 with its gate at VIN, and
 list records it with its attempts. At ff_hot the shutdown current is 1.52 mA (row
 `shutdown_current_corners`, printed at every corner). The run at 4d5fb05 failed only because
 that pending row was not yet committed. The commits after it change the documents, the pending
-list, the line transient testbench and a test, and the run at the final commit gave the same
-figures (section 4).
+list, the line transient testbench, a test and the cores that `make test` gives signoff, and
+the runs at commits ad93c0e and 1905e93 passed with the same figures to the last digit
+(section 4).
 
 The sign-off extraction counts the MIM devices' plate-to-plate capacitance twice, which the
 pending list records as a fault of the tool. Without it (`make plain-mim`, then `signoff sim
@@ -222,12 +223,16 @@ and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 On a fresh clone with an empty HOME, `make sim` took 2 min 1 s of wall time on the 8-core
 machine that the project is built on (commit ec30563), most of it in the one 760 us transient.
-The whole of `.ci/run` on a fresh clone took 17 min 54 s at commit 5e656ea, 18 min 31 s at
-commit 574574a, whose faults check failed (section 2), and 22 min 18 s at commit b9618fe,
-which passed with the same row figures to the last digit. At b9618fe the regulator's `spec`
-check took 875 s, with the model testbench and the 300 runs each of the false state, its
-recovery and the clamp's window among its runs. Its `faults` check took 380 s, and the three
-block configurations about two minutes together. The lte_loop testbench finds its feedback
+The whole of `.ci/run` on a fresh clone took 22 min 18 s at commit b9618fe, before the enable
+block and the current limit. With them it took 33 min 1 s at commit ad93c0e and 30 min 5 s at
+commit 1905e93, which gives signoff twice the machine's cores, because signoff splits its cores
+evenly among the planted faults and runs each fault's corners in turn on its share. At 1905e93
+the regulator's `spec` check took 1298 s and its `faults` check 422 s (773 s at ad93c0e), and
+the three block configurations about a minute together. The same `spec` check took 1120 s at
+ad93c0e with identical figures, and a lone `dc` run of the circuit of b9618fe took 7.2 s on the
+machine during these runs against 4.95 s a run in the sign-off run at b9618fe, so the wall time
+moves by several minutes with the machine's load. The 30 minutes that CI aims at are missed by
+5 s in the faster run here, and the pending list records it. The lte_loop testbench finds its feedback
 input by false position from the operating points it has already solved, in about 7 s a run
 (LTE loop search for the set current too slow).
 
