@@ -222,7 +222,8 @@ failure is on the pending list. `.ci/run` installs the Python packages and calls
 and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 On a fresh clone with an empty HOME, `make sim` took 2 min 1 s of wall time on the 8-core
-machine that the project is built on (commit ec30563), most of it in the one 760 us transient.
+machine that the project is built on (commit ec30563), most of it in the one 760 us transient,
+and 5 min 44 s at commit 54ed240 while a whole CI run shared the machine.
 The whole of `.ci/run` on a fresh clone took 22 min 18 s at commit b9618fe, before the enable
 block and the current limit. With them it took 33 min 1 s at commit ad93c0e and 30 min 5 s at
 commit 1905e93, which gives signoff twice the machine's cores, because signoff splits its cores
