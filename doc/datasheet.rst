@@ -406,7 +406,7 @@ The rows of the specification are listed below.
      - dB
      - extracted
    * - LTE buffer output impedance over the plain follower's
-     - 1 MHz, equal current, tt only
+     - 1 MHz, equal current, 1 and 50 mA, tt only
      - 
      - 0.228
      - 
@@ -430,6 +430,9 @@ The rows of the specification are listed below.
      - uVrms
      - extracted
 
+With no load, which the ``zout`` testbench does not run, the extracted buffer's output
+impedance ratio is over 0.25; the specification holds this row on the schematic.
+
 The output noise counts no noise of the reference source itself. The sign-off extraction
 counts the MIM devices' plate-to-plate capacitance twice (*MIM plate-to-plate capacitance
 counted twice*). Without that share the least phase margin is 55.90 deg (ss_cold, 50 mA,
@@ -440,8 +443,8 @@ from ``signoff sim`` runs of ``loop`` and ``load_step`` on the plain netlists at
 
 The project holds further rows of its own in the same run, listed below. Three more hold room
 under the locked rows: the undershoot at most 36 mV, the phase margin at least 48 deg at
-every corner, load and ESR value, and the buffer's output impedance ratio at most 0.23. All
-three are met with the figures of the table above.
+every corner, load and ESR value, and the buffer's output impedance ratio at most 0.23 at 1 and
+50 mA. All three are met with the figures of the table above.
 
 .. list-table::
    :header-rows: 1

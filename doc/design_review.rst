@@ -487,3 +487,9 @@ the README unless a single ``signoff sim`` run is named.
      - low, risks start-up from ``en``
      - MOFF holds ``vc`` at 0 V from ``off`` (Limiter integrator floating while disabled).
      - ``enable_startup_time`` and ``enable_startup_peak`` at every corner
+   * - 41
+     - Extracted zout ratio given without its loads; ``zout`` runs 1 and 50 mA, and with no
+       load the ratio is over 0.25.
+     - documents only
+     - Loads named in the README and datasheet.
+     - ``zout`` at 1 and 50 mA only

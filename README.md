@@ -81,7 +81,7 @@ current limit.
 | `vout_low`, mean less 3 sigma | at least 1.164 V | 1.1698 V | ss_cold, 1.62 V | extracted | met |
 | `vout_high`, mean plus 3 sigma | at most 1.236 V | 1.2308 V | ff_hot, 1.98 V | extracted | met |
 | `psr` at 10 kHz, 50 mA | at least 35 dB | 38.3 dB | ss_cold, 50 mA | extracted | met |
-| `buffer_zout_ratio` at 1 MHz, equal current | at most 0.25 | 0.228 | tt | extracted | met |
+| `buffer_zout_ratio` at 1 MHz, equal current, 1 and 50 mA | at most 0.25 | 0.228 | tt | extracted | met |
 | `model_undershoot_error`, ESR 0 | at most 20 % | 13.3 % | ss_cold, ESR 0 | model against extracted | met |
 | `output_noise`, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 59.3 uVrms | tt, 50 mA | extracted | met |
 | `lte_loop_margin`, the buffer's own loop (project row) | at least 50 deg | 63.4 deg | ss_hot, no load | extracted | met |
@@ -93,7 +93,7 @@ current limit.
 | `clamp_loop_margin`, 0, 0.1 and 1.4 mA, both supplies (project row) | at least 48 deg | 74.8 deg | ff_hot, ESR 0, 1.4 mA, 1.62 V | extracted | met |
 | `undershoot_room` (project row) | at most 36 mV | 34.0 mV | tt, ESR 0 | extracted | met |
 | `phase_margin_room` (project row) | at least 48 deg | 55.7 deg | ss_cold, ESR 0, 50 mA | extracted | met |
-| `buffer_zout_room` (project row) | at most 0.23 | 0.228 | tt | extracted | met |
+| `buffer_zout_room` at 1 MHz, equal current, 1 and 50 mA (project row) | at most 0.23 | 0.228 | tt | extracted | met |
 | `shutdown_current`, `en` low, output at 0 V (project row) | at most 1 uA at tt | 3.57 uA | tt | extracted | not met, listed |
 | `shutdown_output`, open output with `en` low (project row) | at most 100 mV | 53.5 mV | ff_hot | extracted | met |
 | `enable_startup_time`, from `en`, 0 and 50 mA (project row) | at most 100 us | 73.6 us | ss_cold, 50 mA | extracted | met |
